@@ -1,0 +1,55 @@
+.subckt if_lna gn_p gp_p gn_n gp_n out_p out_n fb_p fb_n iref trim2 trim1 trim0 vdd vss
+
+* amplifying inverters
+* short channels keep the gate load near 135 ff per side
+XMN_P out_p gn_p vss vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+XMP_P out_p gp_p vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+XMN_N out_n gn_n vss vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+XMP_N out_n gp_n vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+
+* common-mode self-bias of the nmos gates
+* the outputs meet at mid, so the gates see only the common mode and each inverter stays out of diode connection
+XMS_P out_p vdd mid vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMS_N out_n vdd mid vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* about 3 megohm into the 4 pf coupling capacitor, 12 us
+XMG_P mid vdd gn_p vss sg13_lv_nmos w=0.15u l=75u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMG_N mid vdd gn_n vss sg13_lv_nmos w=0.15u l=75u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* differential dc servo from the tia outputs, crossed for negative feedback
+* about ten times the mid path, for a loop gain near 8 that takes out the inverters' current mismatch
+* five segments, because one lumped 75 um device couples its ends through its channel charge
+XMF1_P fb_p vss f1_p vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF2_P f1_p vss f2_p vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF3_P f2_p vss f3_p vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF4_P f3_p vss f4_p vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF5_P f4_p vss gn_p vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF1_N fb_n vss f1_n vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF2_N f1_n vss f2_n vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF3_N f2_n vss f3_n vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF4_N f3_n vss f4_n vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF5_N f4_n vss gn_n vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* pmos gate bias from the mirror
+* vbp runs from 0.48 v (ss_cold) to 0.87 v (ff_hot), so an nmos and a pmos triode device share the
+* job, and neither leaves the gate hanging at the far end of that range after power-up
+XMH_P vbp vss gp_p vdd sg13_lv_pmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMHN_P vbp vdd gp_p vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMH_N vbp vss gp_n vdd sg13_lv_pmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMHN_N vbp vdd gp_n vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* mirror, 1:4 to each amplifying pmos
+XMPD vbp vbp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+
+* reference and trim legs, unit 2.2u/1u, 5 units fixed plus 1, 2 and 4 switched
+* code 4 gives 4x the reference. a step moves the current 11%, because only the pmos current of
+* one path moves and v_x takes back part of it, which leaves about 2.5% of chain gain.
+XMR iref iref vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMB vbp vdd db vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBL db iref vss vss sg13_lv_nmos w=11u l=1u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u
+XMS0 vbp trim0 d0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML0 d0 iref vss vss sg13_lv_nmos w=2.2u l=1u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XMS1 vbp trim1 d1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XML1 d1 iref vss vss sg13_lv_nmos w=4.4u l=1u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
+XMS2 vbp trim2 d2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XML2 d2 iref vss vss sg13_lv_nmos w=8.8u l=1u ng=2 as=2.992p ad=1.672p ps=19.36u pd=9.48u
+.ends if_lna

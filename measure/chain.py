@@ -1,0 +1,42 @@
+from . import tones, wrdata
+from .run import main, report
+
+LO = 1932e6
+WANTED, FLAT, FUNDAMENTAL = 5798e6, 5800.5e6, 1935e6
+START, STOP = 0.1e-6, 1.15e-6
+
+
+def intermediate(rf):
+    """The IF of an input at rf: its distance from the nearest LO harmonic that it mixes with."""
+    harmonic = 1 if rf < 2.5 * LO else 3
+    return abs(rf - harmonic * LO)
+
+
+def measure(folder):
+    data = wrdata.read(folder / "chain.dat", ["vif", "vpin", "vemf", "vifnode"])
+    t = data["time"]
+    inputs = [WANTED, FLAT, FUNDAMENTAL]
+    # the pins also carry the lo harmonics and the images of the wanted tones, so fit them too
+    rf_lines = inputs + [LO, 2 * LO, 3 * LO, 3 * LO - 2e6, 3 * LO - 4.5e6]
+    if_lines = [intermediate(rf) for rf in inputs]
+    pin = tones.fit(t, data["vpin"], rf_lines, START, STOP)
+    emf = tones.fit(t, data["vemf"], inputs, START, STOP)
+    out = tones.fit(t, data["vif"], if_lines, START, STOP)
+    node = tones.fit(t, data["vifnode"], if_lines, START, STOP)
+
+    wanted, flat, fundamental = (out[intermediate(rf)] for rf in inputs)
+    cg = tones.ratio_db(wanted, pin[WANTED])
+    report("cg_db", cg)
+    report("cg_flat_db", tones.ratio_db(flat, pin[FLAT]))
+    report("if_droop_db", cg - tones.ratio_db(flat, pin[FLAT]))
+    # referred to the emf, so that the lighter loading of the fundamental mode counts against rejection
+    report("rejection_db", tones.ratio_db(wanted, emf[WANTED]) - tones.ratio_db(fundamental, emf[FUNDAMENTAL]))
+    report("cg_emf_db", tones.ratio_db(wanted, emf[WANTED]))
+    report("pin_over_emf", abs(pin[WANTED]) / abs(emf[WANTED]))
+    report("ifnode_over_emf", abs(node[intermediate(WANTED)]) / abs(emf[WANTED]))
+    report("ifnode_over_pin", abs(node[intermediate(WANTED)]) / abs(pin[WANTED]))
+    print("source: schematic netlists, nominal devices")
+
+
+if __name__ == "__main__":
+    main(measure)

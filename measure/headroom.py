@@ -1,0 +1,84 @@
+import numpy as np
+
+from . import MeasureError
+from .run import main, report
+
+STATES = {"101": (1, -1, 1), "110": (1, 1, -1), "011": (-1, 1, 1)}
+CODES = (0, 1, 4, 5, 6, 7)
+
+
+def read_table(path, columns):
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not rows or any(len(row) != columns for row in rows):
+        raise MeasureError(f"{path.name} does not hold rows of {columns} fields")
+    return rows
+
+
+def path_gains(rows):
+    """Each path's gain at each code of path a, from the three held states.
+
+    In a held state every quad passes the pins to its LNA straight or crossed, so the output is
+    the signed sum of the three path gains, and three states give the three gains.
+    """
+    seen = {}
+    for row in rows:
+        state, code, real, imag = row
+        try:
+            code, gain = int(code), complex(float(real), float(imag))
+        except ValueError:
+            code = None
+        if state not in STATES or code not in CODES:
+            raise MeasureError(f"unreadable row: {' '.join(row)}")
+        # the deck appends with >>, so a second run into the same folder repeats every row
+        if (state, code) in seen:
+            raise MeasureError(f"paths.txt holds state {state} at code {code} twice")
+        seen[state, code] = gain
+    signs = np.array([STATES[state] for state in STATES], dtype=float)
+    gains = {}
+    for code in CODES:
+        missing = [state for state in STATES if (state, code) not in seen]
+        if missing:
+            raise MeasureError(f"code {code} lacks the held states {', '.join(missing)}")
+        gains[code] = np.linalg.solve(signs, [seen[state, code] for state in STATES])
+    return gains
+
+
+def trim_steps(gains):
+    """Step of path a against the mean of b and c, per code step, in % of path a at mid-code."""
+    reference = abs(gains[4][0])
+    steps = {}
+    for low in (0, 4, 6):
+        before, after = np.abs(gains[low]), np.abs(gains[low + 1])
+        own = 100 * (after[0] - before[0]) / reference
+        cross = 100 * np.mean(after[1:] - before[1:]) / reference
+        steps[low] = own, cross
+    return steps
+
+
+def measure(folder):
+    margins = read_table(folder / "sat.txt", 2)
+    values = {}
+    for name, value in margins:
+        if name in values:
+            raise MeasureError(f"sat.txt holds {name} twice")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"unreadable margin {name} {value}") from None
+        report(name, values[name])
+    report("sat_min_mv", min(values.values()))
+
+    gains = path_gains(read_table(folder / "paths.txt", 4))
+    at_mid = np.abs(gains[4])
+    report("path_spread_pct", 100 * (at_mid.max() - at_mid.min()) / at_mid.mean())
+    for low, (own, cross) in trim_steps(gains).items():
+        report(f"trim_step_{low}_pct", own - cross)
+        report(f"trim_own_{low}_pct", own)
+        report(f"trim_cross_{low}_pct", cross)
+    print("source: operating point and .ac with the lo held, schematic netlists")
+
+
+if __name__ == "__main__":
+    main(measure)

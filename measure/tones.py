@@ -1,0 +1,100 @@
+import numpy as np
+
+from . import MeasureError, _scalar, _time_axis, _vector
+
+POINTS_PER_PERIOD = 20
+COARSEST_DATA_STEP = 1 / 8
+MOST_GRID_POINTS = 1_000_000
+WORST_CONDITION = 10.0
+
+
+def fit(t, y, freqs, start, stop, step=None):
+    """Fit y = c0 + sum Re(A_k exp(j 2 pi f_k t)) over start..stop (s).
+
+    Returns {f_k: A_k}, the complex peak amplitude with its phase referred
+    to t = 0. By default the fit uses the data's own time points, each
+    weighted by the time it stands for. With a step, y is first interpolated
+    onto a uniform grid of that step, at most 1/20 of the highest tone's period.
+    """
+    t, y = _time_axis(t, y)
+    freqs = _vector(freqs, "freqs", min_size=1)
+    start = float(_scalar(start, "start"))
+    stop = float(_scalar(stop, "stop"))
+    if np.any(freqs <= 0):
+        raise MeasureError("tone frequencies must be positive")
+    if stop <= start:
+        raise MeasureError(f"window {start:g}..{stop:g} s is empty")
+    slack = 1e-9 * (t[-1] - t[0])
+    if start < t[0] - slack or stop > t[-1] + slack:
+        raise MeasureError(
+            f"window {start:g}..{stop:g} s is not inside the data {t[0]:g}..{t[-1]:g} s")
+    start, stop = max(start, t[0]), min(stop, t[-1])
+    span = stop - start
+
+    # resolution, the constant term counting as a tone at 0 Hz
+    ladder = np.sort(np.concatenate(([0.0], freqs)))
+    closest = np.min(np.diff(ladder))
+    if closest * span < 1.0:
+        raise MeasureError(
+            f"tones {closest:g} Hz apart (or from DC) cannot be told apart in {span:g} s, "
+            f"{1 / span:g} Hz is the least")
+
+    highest = float(np.max(freqs))
+    inside = (t >= start) & (t <= stop)
+    unknowns = 1 + 2 * freqs.size
+    if np.count_nonzero(inside) < unknowns:
+        raise MeasureError(f"{np.count_nonzero(inside)} data points in the window, too few")
+    # linear interpolation of a coarse record biases the amplitude, so refuse it
+    first = max(np.searchsorted(t, start, "right") - 1, 0)
+    last = min(np.searchsorted(t, stop, "left"), t.size - 1)
+    widest = float(np.max(np.diff(t[first:last + 1])))
+    if widest * highest > COARSEST_DATA_STEP:
+        raise MeasureError(
+            f"data step up to {widest:g} s is too coarse for {highest:g} Hz "
+            f"(at most {COARSEST_DATA_STEP / highest:g} s)")
+
+    finest = 1.0 / (POINTS_PER_PERIOD * highest)
+    if step is None:
+        # the simulator's own points are exact, so fit them where they lie, each weighted by the
+        # time it stands for; interpolating between them reads a 5.8 ghz tone several % low
+        grid = t[inside]
+        samples = y[inside]
+        edges = np.concatenate(([grid[0]], (grid[1:] + grid[:-1]) / 2, [grid[-1]]))
+        weights = np.sqrt(np.diff(edges))
+        if np.any(weights <= 0):
+            raise MeasureError("the time points in the window are not strictly increasing")
+    else:
+        step = float(_scalar(step, "step"))
+        if step <= 0 or step > finest * (1 + 1e-9):
+            raise MeasureError(
+                f"step {step:g} s must be positive and at most {finest:g} s for {highest:g} Hz")
+        count = int(np.floor(span / step + 1e-9)) + 1
+        if count > MOST_GRID_POINTS + 1:
+            raise MeasureError(f"step {step:g} s gives {count} points, at most {MOST_GRID_POINTS}")
+        grid = start + step * np.arange(count)
+        samples = np.interp(grid, t, y)
+        weights = np.ones(count)
+    count = grid.size
+    if count < 2 * unknowns:
+        raise MeasureError(f"{count} points in the window, too few for {unknowns} unknowns")
+
+    # normalised least squares
+    phase = 2 * np.pi * np.outer(grid, freqs)
+    design = np.column_stack([np.ones(count), np.cos(phase), np.sin(phase)]) * weights[:, None]
+    norms = np.linalg.norm(design, axis=0)
+    solution, _, rank, singular = np.linalg.lstsq(design / norms, samples * weights, rcond=None)
+    if rank < unknowns or singular[0] > WORST_CONDITION * singular[-1]:
+        raise MeasureError("tone fit is ill-conditioned")
+    solution = solution / norms
+    cosine = solution[1:1 + freqs.size]
+    sine = solution[1 + freqs.size:]
+    return {float(f): complex(a, -b) for f, a, b in zip(freqs, cosine, sine)}
+
+
+def ratio_db(a, b):
+    """20 log10(|a| / |b|) in dB."""
+    a = _scalar(a, "a", allow_complex=True)
+    b = _scalar(b, "b", allow_complex=True)
+    if a == 0 or b == 0:
+        raise MeasureError("ratio of a zero amplitude has no value in dB")
+    return float(20 * np.log10(abs(a) / abs(b)))

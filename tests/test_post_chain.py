@@ -1,0 +1,91 @@
+import numpy as np
+import pytest
+from spicefiles import spoil, time_axis, write_wrdata
+
+from measure import MeasureError
+from measure.chain import FLAT, FUNDAMENTAL, LO, STOP, WANTED, measure
+
+# the pins load the wanted tones more than the fundamental
+EMF = {WANTED: 1e-3, FLAT: 0.8e-3, FUNDAMENTAL: 10e-3}
+PIN_OVER_EMF = {WANTED: 0.6, FLAT: 0.55, FUNDAMENTAL: 0.85}
+CG_DB, CG_FLAT_DB, REJECTION_DB = 24.0, 22.5, 31.0
+NODE_OVER_PIN = 0.12
+LO_LINES = {LO: 3e-3, 2 * LO: 1e-3, 3 * LO: 0.5e-3, 3 * LO - 2e6: 0.2e-3, 3 * LO - 4.5e6: 0.15e-3}
+
+# 12 points in the shortest period, where the fit's interpolation reads 5.8 GHz 2.3% low
+STEP = 1 / (12 * FLAT)
+SLACK_DB = 0.25
+
+
+def db(x):
+    return 20 * np.log10(x)
+
+
+def tone(t, amplitude, frequency, phase):
+    return amplitude * np.cos(2 * np.pi * frequency * t + phase)
+
+
+def if_amplitudes():
+    cg_emf = {WANTED: CG_DB + db(PIN_OVER_EMF[WANTED]), FLAT: CG_FLAT_DB + db(PIN_OVER_EMF[FLAT])}
+    cg_emf[FUNDAMENTAL] = cg_emf[WANTED] - REJECTION_DB
+    return {f: EMF[f] * 10 ** (cg_emf[f] / 20) for f in EMF}
+
+
+def write_chain(folder):
+    t = time_axis(STOP, STEP)
+    phases = iter(np.random.default_rng(5).uniform(-np.pi, np.pi, size=20))
+    intermediate = {WANTED: 2e6, FLAT: 4.5e6, FUNDAMENTAL: 3e6}
+    out = if_amplitudes()
+
+    vemf = sum(tone(t, EMF[f], f, next(phases)) for f in EMF)
+    vpin = sum(tone(t, EMF[f] * PIN_OVER_EMF[f], f, next(phases)) for f in EMF)
+    vpin += sum(tone(t, a, f, next(phases)) for f, a in LO_LINES.items())
+    vif = 0.6 + sum(tone(t, out[f], intermediate[f], next(phases)) for f in EMF)
+    vif += tone(t, 2e-3, 3 * LO, next(phases))
+    node_w = NODE_OVER_PIN * PIN_OVER_EMF[WANTED] * EMF[WANTED]
+    vifnode = 0.45 + tone(t, node_w, 2e6, next(phases)) + tone(t, 0.3 * node_w, 3e6, next(phases))
+    return write_wrdata(folder / "chain.dat", ("time", t), vif=vif, vpin=vpin, vemf=vemf, vifnode=vifnode)
+
+
+def test_known_gains(tmp_path, printed):
+    measure(write_chain(tmp_path).parent)
+    figures = printed()
+    assert figures["cg_db"] == pytest.approx(CG_DB, abs=SLACK_DB)
+    assert figures["cg_flat_db"] == pytest.approx(CG_FLAT_DB, abs=SLACK_DB)
+    assert figures["if_droop_db"] == pytest.approx(CG_DB - CG_FLAT_DB, abs=0.01)
+    assert figures["rejection_db"] == pytest.approx(REJECTION_DB, abs=SLACK_DB)
+    assert figures["cg_emf_db"] == pytest.approx(CG_DB + db(PIN_OVER_EMF[WANTED]), abs=SLACK_DB)
+    assert figures["pin_over_emf"] == pytest.approx(PIN_OVER_EMF[WANTED], rel=1e-4)
+    assert figures["ifnode_over_emf"] == pytest.approx(
+        NODE_OVER_PIN * PIN_OVER_EMF[WANTED], rel=0.03)
+    assert figures["ifnode_over_pin"] == pytest.approx(NODE_OVER_PIN, rel=0.03)
+
+
+def test_missing_file(tmp_path, run_main):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure(tmp_path)
+    code, message = run_main(measure, tmp_path)
+    assert code == 1 and "chain.dat" in message
+
+
+def small_file(folder, end=STOP, names=("vif", "vpin", "vemf", "vifnode")):
+    t = np.linspace(0, end, 100)
+    return write_wrdata(folder / "chain.dat", ("time", t), **{name: np.sin(1e7 * t) for name in names})
+
+
+def test_garbled_row(tmp_path):
+    spoil(small_file(tmp_path), 50, " 5.0e-07  0.1  0.2  nan  0.3")
+    with pytest.raises(MeasureError, match="line 50"):
+        measure(tmp_path)
+
+
+def test_missing_vector(tmp_path):
+    small_file(tmp_path, names=("vif", "vpin", "vemf"))
+    with pytest.raises(MeasureError, match="vifnode"):
+        measure(tmp_path)
+
+
+def test_record_too_short(tmp_path):
+    small_file(tmp_path, 0.8e-6)
+    with pytest.raises(MeasureError, match="window"):
+        measure(tmp_path)
