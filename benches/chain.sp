@@ -52,8 +52,6 @@ XDUT rf_p rf_n lo_a lo_b lo_c trim_a2 trim_a1 trim_a0 trim_b2 trim_b1 trim_b0
 
 .meas tran i_core avg i(VDD) from={tsettle} to={tsettle+twin}
 .meas tran i_lo avg i(VDDLO) from={tsettle} to={tsettle+twin}
-.meas tran power_mw param='-1e3*vdd*(i_core+i_lo)'
-.meas tran lo_power_mw param='-1e3*vdd*i_lo'
 
 .control
 save if_p if_n rf_p rf_n sp sn xdut.xcore.if_ap xdut.xcore.if_an i(VDD) i(VDDLO)

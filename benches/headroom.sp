@@ -45,7 +45,7 @@ echo "sum node common mode"
 print (v(xdut.sum_p)+v(xdut.sum_n))/2
 * v_ds - v_dsat of the current sources
 let sat_lna_p_mv = 1e3 * @n.xdut.xcore.xla.xmp_p.nsg13_lv_pmos[vsat]
-let sat_lna_n_mv = 1e3 * @n.xdut.xcore.xla.xmp_n.nsg13_lv_pmos[vsat]
+let sat_lna_n_mv = 1e3 * @n.xdut.xcore.xla.xmn_p.nsg13_lv_nmos[vsat]
 let sat_mirror_mv = 1e3 * @n.xdut.xcore.xla.xmbl.nsg13_lv_nmos[vsat]
 let sat_leg_mv = 1e3 * @n.xdut.xcore.xla.xml2.nsg13_lv_nmos[vsat]
 let sat_tia_tail_mv = 1e3 * @n.xdut.xtia.xmtail.nsg13_lv_nmos[vsat]

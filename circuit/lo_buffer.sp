@@ -12,16 +12,15 @@ XNtrue2_a true2_a true1_a vss vss sg13_lv_nmos w=2.6u l=0.13u ng=2 as=0.884p ad=
 XPtrue2_a true2_a true1_a vdd_lo vdd_lo sg13_lv_pmos w=5.6u l=0.13u ng=2 as=1.904p ad=0.952p ps=12.56u pd=6.28u
 
 * phase a complement branch
-* the pass gate stands in for true1 and is always on. the pmos is the wider
-* device because it carries the rising edge, and the sizes of this branch
-* were set against the true branch at tt, ss_cold and ff_hot for skew and duty.
+* pass gate always on, in place of true1. both branches were sized together
+* at tt, ss_cold and ff_hot for skew and duty, so resize them together.
 XNpass_a comp1_a vdd_lo lo_inv_a vss sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 XPpass_a comp1_a vss lo_inv_a vdd_lo sg13_lv_pmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
 XNcomp_a comp2_a comp1_a vss vss sg13_lv_nmos w=2.8u l=0.13u ng=2 as=0.952p ad=0.476p ps=6.96u pd=3.48u
 XPcomp_a comp2_a comp1_a vdd_lo vdd_lo sg13_lv_pmos w=5.7u l=0.13u ng=2 as=1.938p ad=0.969p ps=12.76u pd=6.38u
 
 * phase a drivers, placed at quad a
-* sized for the edges into two switch gates and 125 um of route
+* about 32 fF of switch gates and route on each output
 XNdrvp_a lop_a true2_a vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.765p ps=10.36u pd=5.18u
 XPdrvp_a lop_a true2_a vdd_lo vdd_lo sg13_lv_pmos w=10.8u l=0.13u ng=2 as=3.672p ad=1.836p ps=22.96u pd=11.48u
 XNdrvn_a lon_a comp2_a vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.765p ps=10.36u pd=5.18u

@@ -43,7 +43,9 @@ First review
        about 120.
      - serious
      - Common-mode-only self-bias: triode devices from both summing nodes to a midpoint, and
-       from the midpoint to the NMOS gates. TIA input devices of 100 um2.
+       from the midpoint to the NMOS gates. TIA input devices of 100 um2. The first mismatch
+       run then showed 209 mV sigma from the inverters' own current mismatch through R_F, so
+       each NMOS gate also takes a differential DC servo from the opposite TIA output (case S1).
      - ``offset``, 30 fixed-seed mismatch samples of the whole circuit with the LO held, at
        tt and ss_cold, judged against a 60 mV sigma by the project row ``output_offset``
        (``make offset``).
@@ -114,3 +116,50 @@ Second review
      - serious
      - The TIA input pair is NMOS, 100 um by 1 um per device.
      - ``headroom`` prints the TIA tail margin at every corner.
+
+Review of the DC servo and the PMOS gate bias
+---------------------------------------------
+
+The differential DC servo in the IF-LNAs and the paired triode devices of the PMOS gate bias
+changed the plan, so they were reviewed in the same way, with short simulations of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The servo loop crosses over between 12 and 180 kHz over the corners, with its loop gain
+       spread from 3 to 13 by the PMOS triode resistance. With the LO held, the gain relative
+       to 2 MHz peaks by up to 6 dB near 355 kHz at ff_hot and falls by 5 dB at 125 kHz, inside
+       the band of the 802.11ba subcarriers (0.125 to 3.875 MHz). No row sees it.
+     - moderate
+     - Open. A pole of its own in the servo path with a fast start-up path, or a servo
+       resistance that tracks the midpoint path. A 20 pF pole alone flattened the band but
+       failed the 2% start-up row for the worst mismatch sample at ss_cold.
+     - ``tia_loop`` prints the servo margin. A subcarrier-response bench is pending.
+   * - S2
+     - The servo lifts the NMOS gates above V_X toward the output common mode, so V_X falls by
+       20 mV and the TIA tail kept only 34 mV of V_DS - V_DSsat at ff_hot.
+     - moderate
+     - The TIA's bias mirrors moved from 2 um to 0.5 um channels at the same widths, which
+       halves their current density. The tail now keeps 54 mV at ff_hot.
+     - ``headroom`` at every corner, judged by the project row ``headroom`` (at least 50 mV).
+   * - S3
+     - The headroom bench read the PMOS of side n as the LNA NMOS, so the NMOS margin was never
+       checked.
+     - minor
+     - The bench reads the NMOS.
+     - ``headroom``.
+   * - S4
+     - The PMOS gate bias through a PMOS triode device alone left the PMOS gates near 0 V for
+       over 300 us after a ramp at ss_cold, every inverter at 1.4 mA.
+     - serious
+     - An NMOS triode device in parallel. Checked sound: 0.95 to 2.2 Mohm over the corners,
+       settled within 0.02% by 100 us at every corner and within 0.5% for the worst mismatch
+       sample at ss_cold.
+     - ``startup.lna_error_pct`` at every corner.

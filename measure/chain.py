@@ -1,4 +1,7 @@
-from . import tones, wrdata
+import os
+import re
+
+from . import MeasureError, tones, wrdata
 from .run import main, report
 
 LO = 1932e6
@@ -12,9 +15,34 @@ def intermediate(rf):
     return abs(rf - harmonic * LO)
 
 
+def supply_currents(folder):
+    """The average supply currents that the deck's measures printed to its log."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError("run.log is missing")
+    found = {}
+    for name, value in re.findall(r"(?m)^(i_core|i_lo)\s*=\s*(\S+)", log.read_text(errors="replace")):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{name} reads {value!r}") from None
+    if set(found) != {"i_core", "i_lo"}:
+        raise MeasureError("run.log lacks the measures i_core and i_lo")
+    return found["i_core"], found["i_lo"]
+
+
 def measure(folder):
     data = wrdata.read(folder / "chain.dat", ["vif", "vpin", "vemf", "vifnode"])
     t = data["time"]
+
+    if "SIGNOFF_VDD" not in os.environ:
+        raise MeasureError("SIGNOFF_VDD is not set, so the supply voltage is unknown")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD reads {os.environ['SIGNOFF_VDD']!r}") from None
+    core, lo = supply_currents(folder)
+
     inputs = [WANTED, FLAT, FUNDAMENTAL]
     # the pins also carry the lo harmonics and the images of the wanted tones, so fit them too
     rf_lines = inputs + [LO, 2 * LO, 3 * LO, 3 * LO - 2e6, 3 * LO - 4.5e6]
@@ -35,6 +63,10 @@ def measure(folder):
     report("pin_over_emf", abs(pin[WANTED]) / abs(emf[WANTED]))
     report("ifnode_over_emf", abs(node[intermediate(WANTED)]) / abs(emf[WANTED]))
     report("ifnode_over_pin", abs(node[intermediate(WANTED)]) / abs(pin[WANTED]))
+
+    # the sources' currents flow into their + node, so a supply that delivers power reads negative
+    report("power_mw", -1e3 * vdd * (core + lo))
+    report("lo_power_mw", -1e3 * vdd * lo)
     print("source: schematic netlists, nominal devices")
 
 

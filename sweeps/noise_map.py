@@ -11,7 +11,7 @@ from .variant import ROOT, run_all
 SWITCH = "w=1.7u l=0.13u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u"
 RON_AT_SWITCH = 393.5  # ohm, headroom.ron_ohm at tt for w = 1.7 um
 TARGETS = [200, 300, 400, 600, 1000]
-ADDED_FF = [0, 50, 100]
+ADDED_FF = [0, 100]
 MIM_FF_PER_UM2 = 1.5
 
 

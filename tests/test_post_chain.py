@@ -15,6 +15,8 @@ LO_LINES = {LO: 3e-3, 2 * LO: 1e-3, 3 * LO: 0.5e-3, 3 * LO - 2e6: 0.2e-3, 3 * LO
 # 12 points in the shortest period, where the fit's interpolation reads 5.8 GHz 2.3% low
 STEP = 1 / (12 * FLAT)
 SLACK_DB = 0.25
+# supply currents as ngspice gives them, negative for a source that delivers power
+I_CORE, I_LO = -1.5e-3, -0.9e-3
 
 
 def db(x):
@@ -44,7 +46,13 @@ def write_chain(folder):
     vif += tone(t, 2e-3, 3 * LO, next(phases))
     node_w = NODE_OVER_PIN * PIN_OVER_EMF[WANTED] * EMF[WANTED]
     vifnode = 0.45 + tone(t, node_w, 2e6, next(phases)) + tone(t, 0.3 * node_w, 3e6, next(phases))
+    (folder / "run.log").write_text(f"i_core = {I_CORE:.6e}\ni_lo = {I_LO:.6e}\n")
     return write_wrdata(folder / "chain.dat", ("time", t), vif=vif, vpin=vpin, vemf=vemf, vifnode=vifnode)
+
+
+@pytest.fixture(autouse=True)
+def supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
 
 
 def test_known_gains(tmp_path, printed):
@@ -59,6 +67,25 @@ def test_known_gains(tmp_path, printed):
     assert figures["ifnode_over_emf"] == pytest.approx(
         NODE_OVER_PIN * PIN_OVER_EMF[WANTED], rel=0.03)
     assert figures["ifnode_over_pin"] == pytest.approx(NODE_OVER_PIN, rel=0.03)
+    assert figures["power_mw"] == pytest.approx(2.88, rel=1e-6)
+    assert figures["lo_power_mw"] == pytest.approx(1.08, rel=1e-6)
+
+
+def test_power_needs_the_log_and_the_supply(tmp_path, monkeypatch):
+    write_chain(tmp_path)
+    (tmp_path / "run.log").write_text("i_core = -1.5e-03\ni_lo = failed\n")
+    with pytest.raises(MeasureError, match="i_lo"):
+        measure(tmp_path)
+    (tmp_path / "run.log").write_text("i_core = -1.5e-03\n")
+    with pytest.raises(MeasureError, match="i_core and i_lo"):
+        measure(tmp_path)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(MeasureError, match="run.log"):
+        measure(tmp_path)
+    write_chain(tmp_path)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
+        measure(tmp_path)
 
 
 def test_missing_file(tmp_path, run_main):
@@ -70,6 +97,7 @@ def test_missing_file(tmp_path, run_main):
 
 def small_file(folder, end=STOP, names=("vif", "vpin", "vemf", "vifnode")):
     t = np.linspace(0, end, 100)
+    (folder / "run.log").write_text(f"i_core = {I_CORE:.6e}\ni_lo = {I_LO:.6e}\n")
     return write_wrdata(folder / "chain.dat", ("time", t), **{name: np.sin(1e7 * t) for name in names})
 
 
