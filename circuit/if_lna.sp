@@ -41,9 +41,9 @@ XMHN_N vbp vdd gp_n vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0
 XMPD vbp vbp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
 * reference and trim legs, unit 2.2u/1u, 5 units fixed plus 1, 2 and 4 switched
-* code 4 gives 3x the reference. a step moves the current 11%, because only the pmos current of
+* code 4 gives 2.75x the reference. a step moves the current 11%, because only the pmos current of
 * one path moves and v_x takes back part of it, which leaves about 2.5% of chain gain.
-XMR iref iref vss vss sg13_lv_nmos w=6.5u l=1u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u
+XMR iref iref vss vss sg13_lv_nmos w=7.2u l=1u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XMB vbp vdd db vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBL db iref vss vss sg13_lv_nmos w=11u l=1u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u
 XMS0 vbp trim0 d0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

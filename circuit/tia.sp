@@ -1,9 +1,9 @@
 .subckt tia in_p in_n fb_p fb_n out_p out_n cm_out cm_in iref vocm vdd vss
 
 * bias mirror
-* 0.5 um channels keep the current density low, for tail headroom at ff_hot where v_x is lowest
-XMbias iref iref vss vss sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMtail tail iref vss vss sg13_lv_nmos w=60u l=0.5u ng=5 as=12.24p ad=12.24p ps=74.04u pd=74.04u
+* short, wide channels keep the current density low, for tail headroom at ff_hot where v_x is lowest
+XMbias iref iref vss vss sg13_lv_nmos w=18u l=0.5u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XMtail tail iref vss vss sg13_lv_nmos w=90u l=0.5u ng=5 as=19.8p ad=19.8p ps=110.2u pd=110.2u
 
 * input pair
 * weak inversion, 100 um2 per device for offset
@@ -25,8 +25,8 @@ XM6 mid_p cm_in vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68
 XM7 out_p mid_p vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u
 XM8 out_n mid_n vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=13.6p ad=10.88p ps=83.4u pd=66.72u
 * 14 units, so the cmfb sits near mid-range with the dc current into r_f
-XM9 out_p iref vss vss sg13_lv_nmos w=168u l=0.5u ng=14 as=32.64p ad=28.56p ps=197.4u pd=172.8u
-XM10 out_n iref vss vss sg13_lv_nmos w=168u l=0.5u ng=14 as=32.64p ad=28.56p ps=197.4u pd=172.8u
+XM9 out_p iref vss vss sg13_lv_nmos w=252u l=0.5u ng=14 as=53.28p ad=47.88p ps=293.9u pd=257.3u
+XM10 out_n iref vss vss sg13_lv_nmos w=252u l=0.5u ng=14 as=53.28p ad=47.88p ps=293.9u pd=257.3u
 
 * miller compensation
 XRzp mid_p zero_p vss rppd w=1u l=10u
@@ -35,8 +35,8 @@ XCcp zero_p out_p cap_cmim w=26u l=26u
 XCcn zero_n out_n cap_cmim w=26u l=26u
 
 * common-mode sense
-XMct1 cm_tail_p iref vss vss sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMct2 cm_tail_n iref vss vss sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMct1 cm_tail_p iref vss vss sg13_lv_nmos w=18u l=0.5u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XMct2 cm_tail_n iref vss vss sg13_lv_nmos w=18u l=0.5u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
 XMc1 cm_out out_p cm_tail_p vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 XMc2 cm_ref vocm cm_tail_p vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 XMc3 cm_out out_n cm_tail_n vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u

@@ -22,8 +22,9 @@ def formula(quads, source, ron):
 
 def main():
     workers = int(sys.argv[1]) if len(sys.argv) > 1 else 3
+    # quads b and c left out; their IF nodes keep a DC path so that the LNAs still bias
     one_quad = [(f"XQ{path} rf_p rf_n lop_{path.lower()} lon_{path.lower()} if_{path.lower()}p if_{path.lower()}n vss switch_quad",
-                 f"* quad {path.lower()} left out") for path in "BC"]
+                 f"RQ{path}P if_{path.lower()}p vss 1g\nRQ{path}N if_{path.lower()}n vss 1g") for path in "BC"]
     stiff = [("RSP sp rf_p 225", "RSP sp rf_p 1m"), ("RSN sn rf_n 225", "RSN sn rf_n 1m")]
     jobs = [("three quads, 450 ohm", {}, "chain", "tt"),
             ("one quad, 450 ohm", {"circuit/core.sp": one_quad}, "chain", "tt"),
