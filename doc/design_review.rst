@@ -24,8 +24,8 @@ First review
        source to about a quarter of its EMF. A noise figure referred to the pins hides the loss.
      - serious
      - The noise figure is referred to the source EMF, with the gain from a transient in the
-       same bench. The LNA gate load stays at or below 150 fF per side. R_on starts near
-       400 ohm and is mapped against the noise figure.
+       same bench. The LNA gate load stays at or below 150 fF per side. R_on was mapped from
+       200 to 1000 ohm, and the first cut takes the best point, about 1 kohm (0.67 um switches).
      - ``chain`` prints pin over EMF and IF over EMF. ``make loading`` runs the chain three
        ways against the loading formula. ``make noise-map`` maps the noise figure against
        R_on and the added IF-node capacitance.
@@ -146,8 +146,9 @@ changed the plan, so they were reviewed in the same way, with short simulations 
      - The servo lifts the NMOS gates above V_X toward the output common mode, so V_X falls by
        20 mV and the TIA tail kept only 34 mV of V_DS - V_DSsat at ff_hot.
      - moderate
-     - The TIA's bias mirrors moved from 2 um to 0.5 um channels at the same widths, which
-       halves their current density. The tail now keeps 54 mV at ff_hot.
+     - The TIA's bias mirrors moved from 2 um to 0.5 um channels and 1.5 times the width,
+       which cuts their current density by six. The tail keeps 53 mV at ff_hot, the least
+       margin of any current source, and 79 mV or more at the other corners.
      - ``headroom`` at every corner, judged by the project row ``headroom`` (at least 50 mV).
    * - S3
      - The headroom bench read the PMOS of side n as the LNA NMOS, so the NMOS margin was never

@@ -8,9 +8,9 @@ from pathlib import Path
 
 from .variant import ROOT, run_all
 
-SWITCH = "w=1.7u l=0.13u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u"
-RON_AT_SWITCH = 393.5  # ohm, headroom.ron_ohm at tt for w = 1.7 um
-TARGETS = [200, 300, 400, 600, 1000]
+SWITCH = "w=0.67u l=0.13u ng=1 as=0.2278p ad=0.2278p ps=2.02u pd=2.02u"
+RON_AT_SWITCH = 393.5 * 1.7 / 0.67  # ohm, from headroom.ron_ohm at tt, 393.5 ohm for w = 1.7 um
+TARGETS = [200, 400, 1000]
 ADDED_FF = [0, 100]
 MIM_FF_PER_UM2 = 1.5
 
@@ -21,7 +21,7 @@ def switch(width_um):
 
 
 def edits(target, added):
-    width = 1.7 * RON_AT_SWITCH / target
+    width = 0.67 * RON_AT_SWITCH / target
     changes = {"circuit/switch_quad.sp": [(SWITCH, switch(width))]}
     if added:
         side = math.sqrt(added / MIM_FF_PER_UM2)

@@ -1,8 +1,9 @@
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,15 +30,20 @@ def simulate(work, bench, corner="tt"):
     """The figures that one bench prints at one corner, from signoff sim in the copy."""
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1"],
                           cwd=work, capture_output=True, text=True)
+    # signoff sim exits non-zero when a row is missed, which is a result here, not a failure
     line = next((line for line in done.stdout.splitlines() if line.startswith(f"{bench} {corner}:")), "")
     figures = {name: float(value) for name, value in FIGURE.findall(line)}
-    if done.returncode or not figures:
+    if not figures:
         raise SystemExit(f"{bench} at {corner} in {work} gave no figures:\n{done.stdout}\n{done.stderr}")
     return figures
 
 
 def run_all(jobs, workers):
-    """Run (name, edits, bench, corner) jobs side by side; returns {name: figures}."""
+    """Run (name, edits, bench, corner) jobs side by side; returns {name: figures}.
+
+    Each result is printed as it comes. A job that fails is reported with its reason, and the
+    whole call then fails after the other jobs have finished.
+    """
     def one(job):
         name, edits, bench, corner = job
         work = copy(edits)
@@ -46,5 +52,18 @@ def run_all(jobs, workers):
         finally:
             shutil.rmtree(work, ignore_errors=True)
 
+    results, failures = {}, []
     with ThreadPoolExecutor(workers) as pool:
-        return dict(pool.map(one, jobs))
+        futures = {pool.submit(one, job): job[0] for job in jobs}
+        for future in as_completed(futures):
+            try:
+                name, figures = future.result()
+            except SystemExit as error:
+                failures.append(f"{futures[future]}: {error}")
+                print(f"failed: {futures[future]}", file=sys.stderr, flush=True)
+                continue
+            results[name] = figures
+            print(f"done: {name} {figures}", file=sys.stderr, flush=True)
+    if failures:
+        raise SystemExit("\n".join(failures))
+    return results

@@ -52,11 +52,31 @@ runs `make test`, runs `signoff run` on every configuration in `signoff/` and pr
 
 | target | what it runs |
 |---|---|
-| `make chain`, `make noise`, `make tia_loop`, `make startup`, `make s11`, `make headroom`, `make offset` | one bench at `CORNER` (default tt) |
+| `make chain`, `make noise`, `make tia_loop`, `make startup`, `make s11`, `make headroom` | one bench at `CORNER` (default tt) |
+| `make offset`, `make headroom-record` | the offset mismatch run at tt and ss_cold, and the headroom bench at every corner, recorded in doc/ |
 | `make signoff` | the whole sign-off, every bench at every corner |
 | `make loading` | the chain in three loadings against the N-path formula (doc/loading.md) |
 | `make noise-map` | the noise figure against R_on and added IF-node capacitance (doc/noise_map.md) |
 | `make test` | the measurement code's tests |
+
+## Benches
+
+Every bench is a plain ngspice deck that includes the top level, feeds it from real source
+impedances (450 ohm differential at the RF pins, 100 ohm with 30 ps edges on the LO phases),
+loads the IF outputs with 1 pF per side, and prints its figures after a Python post step in
+measure/.
+
+| bench | what it runs | figures |
+|---|---|---|
+| chain | whole chain, three tones from the 450 ohm source (5798, 5800.5 and 1935 MHz at f_LO = 1932 MHz), 0.1 us settling and a 1.05 us least-squares fit | cg_db, if_droop_db, rejection_db, power_mw, lo_power_mw, pin_over_emf, ifnode_over_emf |
+| noise | .noise at 2 MHz with the LO held, then a 0.62 us transient for the gain from the source EMF | nf_db, an estimate with the folded source terms (0.23) added |
+| tia_loop | .ac return ratios by double injection: the TIA's differential and common-mode loops, and the LNAs' DC servo | pm_deg, cm_pm_deg, servo_pm_deg |
+| startup | supplies ramped from 0 V in 1 us with the LO held, against the conducting operating point | bias_error_pct at 5 us, lna_error_pct at 100 us |
+| s11 | 50 ohm port through the 1:3 transformer (Q = 30) and bond wires, 0.32 us transient, reflection fitted apart from the image 4 MHz away | s11_db |
+| headroom | operating point, and .ac path gains in three held LO states at path a's codes 0 to 7 | sat_min_mv, trim_step_N_pct, ron_ohm |
+| offset | operating point with the LO held, one mismatch sample per run | offset_mv |
+
+CPU_TABLE
 
 ## Files
 

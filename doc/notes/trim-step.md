@@ -4,4 +4,4 @@ Symptom: with legs sized for 5% of the PMOS current per code, the headroom bench
 
 Cause: a code moves only the PMOS of one path, which is half of that path's g_m. The shared V_X then moves the NMOS currents of all three paths, so the other two paths follow by about a fifth of the step and the difference that the trim search acts on shrinks further.
 
-Fix: legs of 11% of the current per code step (5 units fixed plus 1, 2 and 4, code 4 at four times the reference). The effective step is now 2.4% at mid-code, 3.0% at code 0 and 2.2% at code 7.
+Fix: legs of 11% of the current per code step (5 units fixed plus 1, 2 and 4). The effective step at tt is now 2.4% at mid-code, 3.2% at code 0 and 2.2% at code 7, and 2.3 to 2.5% at mid-code over the corners (doc/headroom.md).
