@@ -48,14 +48,14 @@ XDUT rf_p rf_n lo_a lo_b lo_c trim_a2 trim_a1 trim_a0 trim_b2 trim_b1 trim_b0
 + trim_c2 trim_c1 trim_c0 if_p if_n vdd_lo vdd 0 polka_triplet
 
 .option method=gear trtol=20 reltol=2e-3
-.tran 2p {tsettle+twin} 0 20p
 
 .meas tran i_core avg i(VDD) from={tsettle} to={tsettle+twin}
 .meas tran i_lo avg i(VDDLO) from={tsettle} to={tsettle+twin}
 
 .control
 save if_p if_n rf_p rf_n sp sn xdut.xcore.if_ap xdut.xcore.if_an i(VDD) i(VDDLO)
-run
+* from the control section alone, so that batch mode does not run the transient twice
+tran 2p 1.15u 0 20p
 let vif = v(if_p) - v(if_n)
 let vpin = v(rf_p) - v(rf_n)
 let vemf = v(sp) - v(sn)

@@ -5,7 +5,6 @@ polka-triplet s11 by transient reflection through the 1:3 transformer, schematic
 .param rf_mhz=5800
 .param frf={rf_mhz*1e6} flo={(frf-2e6)/3} tlo={1/flo} tedge=30p
 .param aport=20m
-.param tstop=0.32u
 
 VDD vdd 0 {vdd}
 VDDLO vdd_lo 0 {vdd}
@@ -56,13 +55,13 @@ XDUT rf_p rf_n lo_a lo_b lo_c trim_a2 trim_a1 trim_a0 trim_b2 trim_b1 trim_b0
 + trim_c2 trim_c1 trim_c0 if_p if_n vdd_lo vdd 0 polka_triplet
 
 .option method=gear trtol=20 reltol=2e-3
-.tran 2p {tstop} 0 15p
 
 .control
 set wr_singlescale
 set wr_vecnames
 save pp i(VAMM)
-run
+* from the control section alone, so that batch mode does not run the transient twice
+tran 2p 0.32u 0 15p
 let vport = v(pp)
 let iport = i(VAMM)
 wrdata s11.dat vport iport
