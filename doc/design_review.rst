@@ -67,13 +67,17 @@ First review
    * - R6
      - With 4 um switches and long LO routes the LO buffers exceed 1.6 mW.
      - moderate
-     - Switches of 1.7 um and a final driver at each quad.
-     - ``chain`` prints ``lo_power_mw`` at every corner.
+     - Switches of 0.67 um and a final driver at each quad. The buffers still take 1.94 mW
+       at tt for edges near 35 ps, so the 1.6 mW budget is not met, while the total stays
+       under 4 mW (3.80 mW).
+     - ``chain`` prints ``lo_power_mw`` and ``power_mw``.
    * - R7
      - Fault reruns and mismatch transients push CI past its time.
      - moderate
      - Faults aim at short benches. The mismatch row is built from block benches in the model.
-     - The CI log prints each bench's CPU time and the whole sign-off time.
+       The chain bench alone takes 17 to 20 minutes of one thread per corner, because the
+       2 and 3 MHz tones need a 1.05 us fit. The whole sign-off takes 24 minutes on 8 cores.
+     - The CI log prints each bench's time and the whole sign-off time.
 
 Second review
 -------------

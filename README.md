@@ -30,7 +30,36 @@ from its schematic with junction areas and estimated wire loads. No block is dra
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run of `.ci/run` on a clean clone of the project (`signoff run
+signoff/polka_triplet.toml`, every bench at the four corners), all from the schematic netlists
+with nominal devices unless a row says otherwise. Nothing is extracted yet. The corners are tt
+(1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
+
+| row | limit | worst | where | range over corners | status |
+|---|---|---|---|---|---|
+| conversion gain, RF pins to IF output, 2 MHz IF | at least 20 dB | 20.5 dB | ss_cold | 20.5 to 26.7 dB (24.5 at tt) | met |
+| IF response, gain at 2 MHz minus gain at 4.5 MHz | within 3 dB | 1.88 dB | ss_hot | 1.23 to 1.88 dB | met |
+| third harmonic over fundamental, nominal devices (function row) | at least 20 dB | 64.3 dB | ff_hot | 64.3 to 70.9 dB | met |
+| DSB noise figure from 450 ohm, estimate from .noise with folded terms | at most 18 dB | 21.8 dB | ss_hot | 19.9 to 21.8 dB | missed, pending |
+| TIA differential loop phase margin | at least 55 deg | 107 deg | ss_cold | 107 to 125 deg | met |
+| TIA common-mode loop phase margin | at least 55 deg | 85 deg | ff_hot | 85 to 90 deg | met |
+| bias error 5 us after the supply ramp | at most 2% | 7e-7 % | ff_hot | | met |
+| LNA self-bias error 100 us after the ramp | at most 2% | 0.028% | ss_hot | | met |
+| total power with the LO running | at most 4 mW | 3.80 mW | tt | | met |
+| LO buffer power (reported) | | 1.94 mW | tt | | stretch |
+| S11 through the 1:3 transformer | at most -10 dB | -12.7 dB | ss_hot, 5500 MHz | -24.6 to -12.7 dB | stretch, met |
+| output offset, 30 fixed-seed mismatch samples, LO held (project row) | sigma at most 60 mV | 35.0 mV | ss_cold | 24.2 mV at tt | met |
+| least V_DS - V_DSsat of the current sources (project row) | at least 50 mV | 53 mV | ff_hot | 53 to 101 mV | met |
+| rejection before trim (mismatch run in the model) | at least 20 dB | | | | not built, pending |
+| model against transistors | at most 1 dB | | | | not built, pending |
+| trim search bench, reset, slack, routing | | | | | not built, pending |
+
+At tt the chain draws 3.80 mW, of which the LO buffers take 1.94 mW. The source is loaded to
+0.64 of its EMF at the pins, and the IF node carries 0.135 of the EMF, within 0.1 dB of the
+N-path charge-holding formula (doc/loading.md). The noise figure misses its limit at every
+corner. Its map against R_on and the IF-node capacitance is in doc/noise_map.md. The sign-off
+ends `SIGNOFF OPEN`, because every failing row and every part not built yet stands in
+`signoff/pending`, which CI prints.
 
 ## Set-up and use
 
@@ -38,8 +67,9 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. Python 3 with numpy and pytest runs the measurement code.
 
-On a fresh machine, the first command runs the main job (the whole chain at the typical corner,
-printing its figures) and the second passes the tests:
+On a fresh machine with `make` (Debian's package of that name, which `.ci/run` installs), the
+first command runs the main job (the whole chain at the typical corner, printing its figures)
+and the second passes the tests:
 
 ```
 make chain
@@ -76,7 +106,22 @@ measure/.
 | headroom | operating point, and .ac path gains in three held LO states at path a's codes 0 to 7 | sat_min_mv, trim_step_N_pct, ron_ohm |
 | offset | operating point with the LO held, one mismatch sample per run | offset_mv |
 
-CPU_TABLE
+Run times from the same CI sign-off run, in seconds of wall time of one ngspice thread with
+eight runs side by side on eight cores, against the plan's budgets. The whole sign-off took
+24 minutes.
+
+| bench | at tt | plan's budget |
+|---|---|---|
+| chain | 1142 s | 10 min |
+| noise | 654 s | 6 min |
+| tia_loop | 4 s | 1 min |
+| startup | 7 s | 2 min |
+| s11, per frequency | 293 s | 2 min |
+| headroom | 26 s | |
+| offset, per sample | 2 to 4 s | |
+
+The chain and noise benches run over budget because the 1 MHz spacing of the 2 and 3 MHz IF
+tones needs a 1.05 us fit, and each LO period of the whole circuit takes about 60 time steps.
 
 ## Files
 
