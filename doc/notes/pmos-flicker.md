@@ -1,6 +1,6 @@
 # PMOS flicker noise at the 2 MHz IF
 
-Symptom: the first noise estimate was near 22 dB with ideal LO edges and an ideal TIA.
+Symptom: the first noise estimate, from a scratch deck of the core with ideal LO edges and an ideal TIA (not a project bench), was near 22 dB.
 
 Cause: at L = 0.13 um the PMOS flicker corner lies near 5 MHz, so its input noise at 2 MHz is 11 to 13 nV/rtHz against 4.6 to 5.6 nV/rtHz for the NMOS. The PMOS channel then gave over half of the output noise. The 450 ohm source is also loaded to about 0.43 of its EMF, because the LNA gate capacitance sits on the RF pins through the switches.
 
