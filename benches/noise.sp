@@ -46,6 +46,10 @@ set wr_vecnames
 noise v(if_p,if_n) VRFP lin 2 1.9e6 2e6
 setplot noise1
 wrdata noise.dat onoise_spectrum
+* each generator's share at 2 mhz, a pts_per_summary of 1
+noise v(if_p,if_n) VRFP lin 1 2e6 2e6 1
+setplot noise3
+print all > noise_groups.txt
 save if_p if_n sp sn
 tran 2p 0.62u 0 20p
 let vif = v(if_p) - v(if_n)

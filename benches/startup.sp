@@ -1,4 +1,4 @@
-polka-triplet start-up: supplies ramped from zero, lo held, against the conducting operating point, schematic
+polka-triplet start-up: supplies ramped from zero in 1 us and in 100 us, lo held, against the conducting operating point, schematic
 .include ../circuit/polka_triplet.sp
 
 .param vdd=1.2
@@ -32,16 +32,19 @@ CLN if_n 0 1p
 XDUT rf_p rf_n lo_a lo_b lo_c trim_a2 trim_a1 trim_a0 trim_b2 trim_b1 trim_b0
 + trim_c2 trim_c1 trim_c0 if_p if_n vdd_lo vdd 0 polka_triplet
 
-.option method=gear
+* the default tolerance stalls the ramp at ss_hot with a timestep too small on rf_p
+.option method=gear reltol=1e-4
 
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.xbias.vr
+save xdut.xbias.vr @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xla.xmn_p.nsg13_lv_nmos[ids] @n.xdut.xcore.xla.xmp_p.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xlb.xmn_p.nsg13_lv_nmos[ids] @n.xdut.xcore.xlb.xmp_p.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xlc.xmn_p.nsg13_lv_nmos[ids] @n.xdut.xcore.xlc.xmp_p.nsg13_lv_pmos[ids]
 op
+let iref_ua = 1e6 * @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
+echo "iref_op_ua $&iref_ua"
 let vr_op = v(xdut.xbias.vr)
 let na_op = @n.xdut.xcore.xla.xmn_p.nsg13_lv_nmos[ids]
 let pa_op = @n.xdut.xcore.xla.xmp_p.nsg13_lv_pmos[ids]
@@ -49,22 +52,27 @@ let nb_op = @n.xdut.xcore.xlb.xmn_p.nsg13_lv_nmos[ids]
 let pb_op = @n.xdut.xcore.xlb.xmp_p.nsg13_lv_pmos[ids]
 let nc_op = @n.xdut.xcore.xlc.xmn_p.nsg13_lv_nmos[ids]
 let pc_op = @n.xdut.xcore.xlc.xmp_p.nsg13_lv_pmos[ids]
-tran 10n 301u 0 200n uic
-let ones = time * 0 + 1
-let vr = v(xdut.xbias.vr)
-let vr_ref = ones * op1.vr_op
-let na = @n.xdut.xcore.xla.xmn_p.nsg13_lv_nmos[ids]
-let pa = @n.xdut.xcore.xla.xmp_p.nsg13_lv_pmos[ids]
-let nb = @n.xdut.xcore.xlb.xmn_p.nsg13_lv_nmos[ids]
-let pb = @n.xdut.xcore.xlb.xmp_p.nsg13_lv_pmos[ids]
-let nc = @n.xdut.xcore.xlc.xmn_p.nsg13_lv_nmos[ids]
-let pc = @n.xdut.xcore.xlc.xmp_p.nsg13_lv_pmos[ids]
-let na_ref = ones * op1.na_op
-let pa_ref = ones * op1.pa_op
-let nb_ref = ones * op1.nb_op
-let pb_ref = ones * op1.pb_op
-let nc_ref = ones * op1.nc_op
-let pc_ref = ones * op1.pc_op
-wrdata startup.dat vr vr_ref na na_ref pa pa_ref nb nb_ref pb pb_ref nc nc_ref pc pc_ref
+* the slow ramp catches a broken start-up path, which the fast one hides
+foreach ramp 1u 100u
+  alterparam tramp=$ramp
+  reset
+  tran 10n 301u 0 200n uic
+  let ones = time * 0 + 1
+  let vr = v(xdut.xbias.vr)
+  let vr_ref = ones * op1.vr_op
+  let na = @n.xdut.xcore.xla.xmn_p.nsg13_lv_nmos[ids]
+  let pa = @n.xdut.xcore.xla.xmp_p.nsg13_lv_pmos[ids]
+  let nb = @n.xdut.xcore.xlb.xmn_p.nsg13_lv_nmos[ids]
+  let pb = @n.xdut.xcore.xlb.xmp_p.nsg13_lv_pmos[ids]
+  let nc = @n.xdut.xcore.xlc.xmn_p.nsg13_lv_nmos[ids]
+  let pc = @n.xdut.xcore.xlc.xmp_p.nsg13_lv_pmos[ids]
+  let na_ref = ones * op1.na_op
+  let pa_ref = ones * op1.pa_op
+  let nb_ref = ones * op1.nb_op
+  let pb_ref = ones * op1.pb_op
+  let nc_ref = ones * op1.nc_op
+  let pc_ref = ones * op1.pc_op
+  wrdata startup_{$ramp}.dat vr vr_ref na na_ref pa pa_ref nb nb_ref pb pb_ref nc nc_ref pc pc_ref
+end
 .endc
 .end

@@ -1,44 +1,50 @@
 .subckt if_lna gn_p gp_p gn_n gp_n out_p out_n fb_p fb_n iref trim2 trim1 trim0 vdd vss
 
 * amplifying inverters
-* short channels keep the gate load near 135 ff per side
-XMN_P out_p gn_p vss vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-XMP_P out_p gp_p vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-XMN_N out_n gn_n vss vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-XMP_N out_n gp_n vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+* long channels and large gates for flicker noise at 2 mhz. the if node already holds its charge,
+* so the 1.2 pf of pmos gate costs little there (doc/noise_budget.md). the nmos stays at 12 um2,
+* because its gate leakage through the triode bias pulls v_x down (doc/notes/gate-leakage-vx.md)
+XMN_P out_p gn_p vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
+XMP_P out_p gp_p vdd vdd sg13_lv_pmos w=256u l=0.5u ng=16 as=48.96p ad=43.52p ps=294.1u pd=261.4u
+XMN_N out_n gn_n vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
+XMP_N out_n gp_n vdd vdd sg13_lv_pmos w=256u l=0.5u ng=16 as=48.96p ad=43.52p ps=294.1u pd=261.4u
 
 * common-mode self-bias of the nmos gates
 * the outputs meet at mid, so the gates see only the common mode and each inverter stays out of diode connection
 XMS_P out_p vdd mid vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMS_N out_n vdd mid vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* about 3 megohm into the 4 pf coupling capacitor, 12 us
-XMG_P mid vdd gn_p vss sg13_lv_nmos w=0.15u l=75u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMG_N mid vdd gn_n vss sg13_lv_nmos w=0.15u l=75u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* about 1.2 megohm into the 9.6 pf coupling capacitor and the gate, 12 us
+XMG_P mid vdd gn_p vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMG_N mid vdd gn_n vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * differential dc servo from the tia outputs, crossed for negative feedback
-* about ten times the mid path, for a loop gain near 8 that takes out the inverters' current mismatch
-* five segments, because one lumped 75 um device couples its ends through its channel charge
-XMF1_P fb_p vss f1_p vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMF2_P f1_p vss f2_p vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMF3_P f2_p vss f3_p vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMF4_P f3_p vss f4_p vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMF5_P f4_p vss gn_p vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMF1_N fb_n vss f1_n vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMF2_N f1_n vss f2_n vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMF3_N f2_n vss f3_n vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMF4_N f3_n vss f4_n vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMF5_N f4_n vss gn_n vdd sg13_lv_pmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* nmos triode segments like the mid path, so that their ratio, and the loop gain near 4.5, holds
+* over corners. its own pole at s puts the crossover near 20 khz, below the lowest subcarrier
+XMF1_P fb_p vdd f1_p vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF2_P f1_p vdd f2_p vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF3_P f2_p vdd s_p vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF4_P s_p vdd f4_p vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF5_P f4_p vdd gn_p vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF1_N fb_n vdd f1_n vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF2_N f1_n vdd f2_n vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF3_N f2_n vdd s_n vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF4_N s_n vdd f4_n vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMF5_N f4_n vdd gn_n vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* differential, so the common-mode start-up does not see it
+XCS s_p s_n cap_cmim w=70u l=70u
 
 * pmos gate bias from the mirror
 * vbp runs from 0.48 v (ss_cold) to 0.87 v (ff_hot), so an nmos and a pmos triode device share the
 * job, and neither leaves the gate hanging at the far end of that range after power-up
-XMH_P vbp vss gp_p vdd sg13_lv_pmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMHN_P vbp vdd gp_p vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMH_N vbp vss gp_n vdd sg13_lv_pmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMHN_N vbp vdd gp_n vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* each shortened with the larger coupling capacitor, the pmos less, because it is the low
+* resistance of the pair at ff_hot and sets the gate noise there
+XMH_P vbp vss gp_p vdd sg13_lv_pmos w=0.15u l=9u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMHN_P vbp vdd gp_p vss sg13_lv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMH_N vbp vss gp_n vdd sg13_lv_pmos w=0.15u l=9u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMHN_N vbp vdd gp_n vss sg13_lv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* mirror, 1:4 to each amplifying pmos
-XMPD vbp vbp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* mirror, 1:8 to each amplifying pmos
+XMPD vbp vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=2 as=10.88p ad=5.44p ps=65.36u pd=32.68u
 
 * reference and trim legs, unit 2.2u/1u, 5 units fixed plus 1, 2 and 4 switched
 * code 4 gives 2.75x the reference. a step moves the current 11%, because only the pmos current of

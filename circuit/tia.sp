@@ -7,8 +7,8 @@ XMtail tail iref vss vss sg13_lv_nmos w=90u l=0.5u ng=5 as=19.8p ad=19.8p ps=110
 
 * input pair
 * weak inversion, 100 um2 per device for offset
-XM1 mid_n in_p tail vss sg13_lv_nmos w=100u l=1u ng=10 as=20.4p ad=17p ps=124.1u pd=103.4u
-XM2 mid_p in_n tail vss sg13_lv_nmos w=100u l=1u ng=10 as=20.4p ad=17p ps=124.1u pd=103.4u
+XM1 mid_n in_p tail vss sg13_lv_nmos w=200u l=1u ng=20 as=40.8p ad=34p ps=248.2u pd=206.8u
+XM2 mid_p in_n tail vss sg13_lv_nmos w=200u l=1u ng=20 as=40.8p ad=34p ps=248.2u pd=206.8u
 
 * first-stage loads
 * xm3 and xm4 are diode-connected in common mode only, through the rhigh pair. with plain

@@ -1,4 +1,6 @@
-from . import MeasureError, noise, tones, wrdata
+import re
+
+from . import MeasureError, groups, noise, tones, wrdata
 from .run import main, report
 
 LO = 1932e6
@@ -21,6 +23,17 @@ def measure(folder):
     report("nf_db", noise.nf_dsb_db(density, gain))
     report("out_noise_nv", 1e9 * density ** 0.5)
     report("gain_emf_db", tones.ratio_db(out[WANTED - 3 * LO], emf[WANTED]))
+
+    # where the noise comes from, by device group, in % of the output density
+    for name in ("noise_groups.txt", "cells.spice", "run.sp"):
+        if not (folder / name).is_file():
+            raise MeasureError(f"{name} is missing")
+    printed = (folder / "noise_groups.txt").read_text(errors="replace")
+    if not re.search(r"(?m)^frequency = 2\.0+e\+06$", printed):
+        raise MeasureError("noise_groups.txt is not at 2 MHz")
+    netlist = groups.parse((folder / "cells.spice").read_text() + (folder / "run.sp").read_text())
+    for name, share in groups.shares(groups.read_print(printed), netlist).items():
+        report(f"share_{name}_pct", share)
     print("source: estimate from .noise with the lo held and folded source terms added, schematic netlists")
 
 

@@ -1,32 +1,65 @@
+import re
+
 from . import MeasureError, settle, wrdata
 from .run import main, report
 
-RAMP_END = 1e-6
-BIAS_AT, LNA_AT = RAMP_END + 5e-6, RAMP_END + 100e-6
+RAMPS = {"1u": 1e-6, "100u": 100e-6}
+BIAS_AFTER, LNA_AFTER = 5e-6, 100e-6
 SETTLED_PCT = 2.0
 DEVICES = ["na", "pa", "nb", "pb", "nc", "pc"]
+# ngspice falls back to these when the operating point fails, and then goes on as if it had not
+FAILED_OP = ("Transient op started", "stepping failed", "singular matrix", "Timestep too small")
 
 
-def measure(folder):
+def reference_current(folder):
+    """The bias core's current at the operating point, in uA, from the log; fails on a failed op."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError("run.log is missing")
+    text = log.read_text(errors="replace")
+    for marker in FAILED_OP:
+        if marker.lower() in text.lower():
+            raise MeasureError(f"the operating point did not converge: run.log says '{marker}'")
+    found = re.findall(r"(?m)^iref_op_ua\s+(\S+)", text)
+    if len(found) != 1:
+        raise MeasureError("run.log does not hold iref_op_ua exactly once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"iref_op_ua reads {found[0]!r}") from None
+
+
+def ramp_errors(path, ramp_end):
+    """Bias and worst LNA error (%) after one ramp, and at the end of its record."""
     names = ["vr", "vr_ref"] + [name + end for name in DEVICES for end in ("", "_ref")]
-    data = wrdata.read(folder / "startup.dat", names)
+    data = wrdata.read(path, names)
     t = data["time"]
 
     # against the conducting operating point, so that a core stuck at leakage reads as 100% off
     def error(name, at):
         return settle.error_pct(t, data[name], at, data[name + "_ref"][0])
 
-    bias = error("vr", BIAS_AT)
-    lna = settle.worst([error(name, LNA_AT) for name in DEVICES])
-    bias_end = error("vr", t[-1])
-    lna_end = settle.worst([error(name, t[-1]) for name in DEVICES])
-    report("bias_error_pct", bias)
-    report("lna_error_pct", lna)
-    report("bias_end_error_pct", bias_end)
-    report("lna_end_error_pct", lna_end)
-    if max(bias_end, lna_end) > SETTLED_PCT:
-        raise MeasureError(f"the ramped circuit ends {max(bias_end, lna_end):.3g}% away from its conducting operating point")
-    print("source: transient from a supply ramp, schematic netlists")
+    bias = error("vr", ramp_end + BIAS_AFTER)
+    lna = settle.worst([error(name, ramp_end + LNA_AFTER) for name in DEVICES])
+    end = settle.worst([error("vr", t[-1])] + [error(name, t[-1]) for name in DEVICES])
+    return bias, lna, end
+
+
+def measure(folder):
+    iref = reference_current(folder)
+    found = {ramp: ramp_errors(folder / f"startup_{ramp}.dat", end) for ramp, end in RAMPS.items()}
+
+    report("iref_ua", iref)
+    for ramp, (bias, lna, _) in found.items():
+        report(f"bias_error_{ramp}_pct", bias)
+        report(f"lna_error_{ramp}_pct", lna)
+    report("bias_error_pct", max(bias for bias, _, _ in found.values()))
+    report("lna_error_pct", max(lna for _, lna, _ in found.values()))
+    end = max(end for _, _, end in found.values())
+    report("end_error_pct", end)
+    if end > SETTLED_PCT:
+        raise MeasureError(f"a ramped circuit ends {end:.3g}% away from its conducting operating point")
+    print("source: transients from two supply ramps, schematic netlists")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,6 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 from spicefiles import spoil, time_axis, write_wrdata
@@ -19,7 +22,12 @@ def source_density():
     return 2 * GAIN ** 2 * 4 * BOLTZMANN * 290 * 450
 
 
+GROUPS = Path(__file__).parent / "cases" / "noise_groups"
+
+
 def write_noise(folder, freq=(1.9e6, 2e6)):
+    for name in ("cells.spice", "run.sp", "noise_groups.txt"):
+        shutil.copy(GROUPS / name, folder / name)
     # ten times the noise at 1.9 mhz, so that the wrong point shows
     spectrum = np.sqrt(EXCESS * source_density()) * np.array([10.0, 1.0])
     return write_wrdata(folder / "noise.dat", ("frequency", freq), onoise_spectrum=spectrum)
@@ -41,6 +49,8 @@ def test_known_noise_figure(tmp_path, printed):
     assert figures["nf_db"] == pytest.approx(10 * np.log10(1 + FOLDED_LIMIT + EXCESS), abs=SLACK_DB)
     assert figures["out_noise_nv"] == pytest.approx(1e9 * np.sqrt(EXCESS * source_density()), rel=1e-5)
     assert figures["gain_emf_db"] == pytest.approx(20 * np.log10(GAIN), abs=SLACK_DB)
+    assert figures["share_switch_pct"] == pytest.approx(100 * 36 / 71, rel=1e-5)
+    assert figures["share_lna_p_flicker_pct"] == pytest.approx(100 * 9 / 71, rel=1e-5)
 
 
 def test_no_point_at_2mhz(tmp_path):
@@ -75,4 +85,21 @@ def test_gain_run_too_short(tmp_path):
     write_noise(tmp_path)
     write_gain(tmp_path, stop=0.5e-6)
     with pytest.raises(MeasureError, match="window"):
+        measure(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["noise_groups.txt", "cells.spice", "run.sp"])
+def test_missing_group_input(tmp_path, name):
+    write_noise(tmp_path)
+    write_gain(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasureError, match=name.replace(".", r"\.")):
+        measure(tmp_path)
+
+
+def test_groups_at_another_frequency(tmp_path):
+    write_noise(tmp_path)
+    write_gain(tmp_path)
+    spoil(tmp_path / "noise_groups.txt", 1, "frequency = 1.900000e+06")
+    with pytest.raises(MeasureError, match="not at 2 MHz"):
         measure(tmp_path)
