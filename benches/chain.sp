@@ -53,9 +53,15 @@ XDUT rf_p rf_n lo_a lo_b lo_c trim_a2 trim_a1 trim_a0 trim_b2 trim_b1 trim_b0
 .meas tran i_lo avg i(VDDLO) from={tsettle} to={tsettle+twin}
 
 .control
-save if_p if_n rf_p rf_n sp sn xdut.xcore.if_ap xdut.xcore.if_an i(VDD) i(VDDLO)
+save if_p if_n rf_p rf_n sp sn xdut.xcore.if_ap xdut.xcore.if_an i(VDD) i(VDDLO) i(VLOA) i(VLOB) i(VLOC)
 * from the control section alone, so that batch mode does not run the transient twice
 tran 2p 1.15u 0 20p
+* charge that each lo phase source delivers, the long route and the input inverter
+foreach phase a b c
+  let delivered = -i(vlo{$phase})
+  let delivered = delivered * (delivered gt 0)
+  meas tran q_lo_{$phase} integ delivered from=0.1u to=1.15u
+end
 let vif = v(if_p) - v(if_n)
 let vpin = v(rf_p) - v(rf_n)
 let vemf = v(sp) - v(sn)

@@ -15,20 +15,28 @@ def intermediate(rf):
     return abs(rf - harmonic * LO)
 
 
-def supply_currents(folder):
-    """The average supply currents that the deck's measures printed to its log."""
+LOGGED = ("i_core", "i_lo", "q_lo_a", "q_lo_b", "q_lo_c")
+
+
+def logged(folder):
+    """The supply currents and lo input charges that the deck's measures printed to its log."""
     log = folder / "run.log"
     if not log.is_file():
         raise MeasureError("run.log is missing")
     found = {}
-    for name, value in re.findall(r"(?m)^(i_core|i_lo)\s*=\s*(\S+)", log.read_text(errors="replace")):
+    pattern = r"(?mi)^(" + "|".join(LOGGED) + r")\s*=\s*(\S+)"
+    for name, value in re.findall(pattern, log.read_text(errors="replace")):
+        name = name.lower()
+        if name in found:
+            raise MeasureError(f"run.log holds {name} twice")
         try:
             found[name] = float(value)
         except ValueError:
             raise MeasureError(f"{name} reads {value!r}") from None
-    if set(found) != {"i_core", "i_lo"}:
-        raise MeasureError("run.log lacks the measures i_core and i_lo")
-    return found["i_core"], found["i_lo"]
+    missing = [name for name in LOGGED if name not in found]
+    if missing:
+        raise MeasureError(f"run.log lacks the measures {', '.join(missing)}")
+    return found
 
 
 def measure(folder):
@@ -41,7 +49,8 @@ def measure(folder):
         vdd = float(os.environ["SIGNOFF_VDD"])
     except ValueError:
         raise MeasureError(f"SIGNOFF_VDD reads {os.environ['SIGNOFF_VDD']!r}") from None
-    core, lo = supply_currents(folder)
+    found = logged(folder)
+    core, lo = found["i_core"], found["i_lo"]
 
     inputs = [WANTED, FLAT, FUNDAMENTAL]
     # the pins also carry the lo harmonics and the images of the wanted tones, so fit them too
@@ -67,6 +76,8 @@ def measure(folder):
     # the sources' currents flow into their + node, so a supply that delivers power reads negative
     report("power_mw", -1e3 * vdd * (core + lo))
     report("lo_power_mw", -1e3 * vdd * lo)
+    periods = (STOP - START) * LO
+    report("lo_charge_fc", 1e15 * sum(found[f"q_lo_{phase}"] for phase in "abc") / periods)
     print("source: schematic netlists, nominal devices")
 
 

@@ -17,6 +17,10 @@ STEP = 1 / (12 * FLAT)
 SLACK_DB = 0.25
 # supply currents as ngspice gives them, negative for a source that delivers power
 I_CORE, I_LO = -1.5e-3, -0.9e-3
+# charge per lo phase source over the fit window, unequal so that a dropped phase shows
+CHARGE = {"a": 30e-12, "b": 40e-12, "c": 50e-12}
+LOG = f"i_core = {I_CORE:.6e}\ni_lo = {I_LO:.6e}\n" + "".join(
+    f"q_lo_{phase}              =  {q:.5e} from=  1.00000e-07 to=  1.15000e-06\n" for phase, q in CHARGE.items())
 
 
 def db(x):
@@ -46,7 +50,7 @@ def write_chain(folder):
     vif += tone(t, 2e-3, 3 * LO, next(phases))
     node_w = NODE_OVER_PIN * PIN_OVER_EMF[WANTED] * EMF[WANTED]
     vifnode = 0.45 + tone(t, node_w, 2e6, next(phases)) + tone(t, 0.3 * node_w, 3e6, next(phases))
-    (folder / "run.log").write_text(f"i_core = {I_CORE:.6e}\ni_lo = {I_LO:.6e}\n")
+    (folder / "run.log").write_text(LOG)
     return write_wrdata(folder / "chain.dat", ("time", t), vif=vif, vpin=vpin, vemf=vemf, vifnode=vifnode)
 
 
@@ -69,15 +73,20 @@ def test_known_gains(tmp_path, printed):
     assert figures["ifnode_over_pin"] == pytest.approx(NODE_OVER_PIN, rel=0.03)
     assert figures["power_mw"] == pytest.approx(2.88, rel=1e-6)
     assert figures["lo_power_mw"] == pytest.approx(1.08, rel=1e-6)
+    # 120 pc over 1.05 us at 1932 mhz is 2028.6 periods
+    assert figures["lo_charge_fc"] == pytest.approx(120e3 / 2028.6, rel=1e-4)
 
 
 def test_power_needs_the_log_and_the_supply(tmp_path, monkeypatch):
     write_chain(tmp_path)
-    (tmp_path / "run.log").write_text("i_core = -1.5e-03\ni_lo = failed\n")
+    (tmp_path / "run.log").write_text(LOG.replace("i_lo = -9.000000e-04", "i_lo = failed"))
     with pytest.raises(MeasureError, match="i_lo"):
         measure(tmp_path)
-    (tmp_path / "run.log").write_text("i_core = -1.5e-03\n")
-    with pytest.raises(MeasureError, match="i_core and i_lo"):
+    (tmp_path / "run.log").write_text(LOG.replace("q_lo_b", "q_lo_x"))
+    with pytest.raises(MeasureError, match="lacks the measures q_lo_b"):
+        measure(tmp_path)
+    (tmp_path / "run.log").write_text(LOG + "i_core = -1.6e-03\n")
+    with pytest.raises(MeasureError, match="i_core twice"):
         measure(tmp_path)
     (tmp_path / "run.log").unlink()
     with pytest.raises(MeasureError, match="run.log"):
@@ -97,7 +106,7 @@ def test_missing_file(tmp_path, run_main):
 
 def small_file(folder, end=STOP, names=("vif", "vpin", "vemf", "vifnode")):
     t = np.linspace(0, end, 100)
-    (folder / "run.log").write_text(f"i_core = {I_CORE:.6e}\ni_lo = {I_LO:.6e}\n")
+    (folder / "run.log").write_text(LOG)
     return write_wrdata(folder / "chain.dat", ("time", t), **{name: np.sin(1e7 * t) for name in names})
 
 

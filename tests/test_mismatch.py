@@ -1,0 +1,284 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.headroom import STATES
+from measure.mismatch import (LO, PERIOD, bench, crossings, drive_phase, gain_error, measure, on_resistance,
+                              phase_errors, pin_over_emf, simulate)
+from spicefiles import write_wrdata
+
+CODES = (0, 1, 4, 5, 6, 7)
+IDEAL = (0.0, PERIOD / 3, 2 * PERIOD / 3)
+BASE = 21.8 - 12.5j
+
+
+def solver_steps(start, stop, seed=7):
+    """An uneven time grid of 2 to 6 ps steps, as a transient gives."""
+    steps = np.random.default_rng(seed).uniform(2e-12, 6e-12, int((stop - start) / 2e-12) + 2)
+    t = start + np.concatenate(([0], np.cumsum(steps)))
+    return t[t <= stop]
+
+
+def drive(t, delay, duty=0.5):
+    """A differential drive that is high from delay to delay + duty * PERIOD in every period."""
+    tilt = np.pi * (duty - 0.5)
+    return 1.2 * np.tanh(6 * (np.sin(2 * np.pi * LO * (t - delay) - tilt) + np.sin(tilt)))
+
+
+def write_drives(folder, delays=IDEAL, duties=(0.5, 0.5, 0.5), periods=4):
+    t = solver_steps(2 * PERIOD, (2 + periods) * PERIOD)
+    vectors = {f"drive_{path}": drive(t, delay, duty) for path, delay, duty in zip("abc", delays, duties)}
+    return write_wrdata(folder / "drives.txt", ("time", t), **vectors)
+
+
+def write_switches(folder, ron, order=1):
+    rows = []
+    for path in "abc":
+        # state 101 holds quads a and c straight and b crossed
+        on = (3, 4) if path == "b" else (1, 2)
+        for device in (1, 2, 3, 4):
+            gds = 1 / ron if device in on else 2e-10
+            rows.append(f"xcore.xq{path}.xm{device} {gds:.6g}\n")
+    path = folder / "switches.txt"
+    path.write_text("".join(rows[::order]))
+    return path
+
+
+def write_paths(folder, name, gains):
+    lines = []
+    for state, signs in STATES.items():
+        for code in CODES:
+            output = np.dot(signs, gains)
+            lines.append(f"{state} {code} {output.real:.9G} {output.imag:.9G}\n")
+    path = folder / name
+    path.write_text("".join(lines))
+    return path
+
+
+def write_sample(folder, delays=IDEAL, gains_1=(1, 1, 1), gains_3=(1, 1, 1), ron=1080.0):
+    write_drives(folder, delays)
+    write_switches(folder, ron)
+    write_paths(folder, "paths_3mhz.txt", BASE * np.array(gains_1))
+    write_paths(folder, "paths_2mhz.txt", BASE * np.array(gains_3))
+
+
+def expected_db(fundamental_sum, third_sum, ron=1080.0):
+    """Rejection from each band's path sum in units of one path: 2/pi and 2/(3 pi) coefficients, loading."""
+    return 20 * np.log10(pin_over_emf(3, ron) * third_sum / (3 * pin_over_emf(1, ron) * fundamental_sum))
+
+
+def test_crossings_resolve_a_tenth_of_a_picosecond():
+    t = solver_steps(0, 3 * PERIOD)
+    delay = 123.4567e-12
+    times, rising = crossings(t, drive(t, delay))
+    exact = delay + PERIOD / 2 * np.arange(times.size)
+    assert times.size == 6
+    assert np.max(np.abs(times - exact)) < 0.02e-12
+    assert list(rising) == [True, False] * 3
+
+
+@pytest.mark.parametrize("delay_ps, duty", [(40.0, 0.5), (301.7, 0.47), (77.7, 0.53)])
+def test_drive_phase_and_duty(delay_ps, duty):
+    t = solver_steps(2 * PERIOD, 6 * PERIOD)
+    phase, measured = drive_phase(t, drive(t, delay_ps * 1e-12, duty), "a")
+    centre = delay_ps * 1e-12 + duty * PERIOD / 2
+    assert phase == pytest.approx((360 * LO * centre + 180) % 360 - 180, abs=0.01)
+    assert measured == pytest.approx(duty, abs=1e-4)
+
+    # lop and lon swapped: the high half is the other one
+    swapped, complement = drive_phase(t, -drive(t, delay_ps * 1e-12, duty), "a")
+    assert (swapped - phase) % 360 == pytest.approx(180, abs=0.01)
+    assert complement == pytest.approx(1 - duty, abs=1e-4)
+
+
+def test_phase_errors_known_and_wrapped():
+    assert phase_errors([4.0, 131.0, 255.0]) == pytest.approx([-6.0, 1.0, 5.0])
+    # the same spacing across the 360 degree wrap, and in the other order of sizes
+    assert phase_errors([354.0, 121.0, 245.0]) == pytest.approx([-6.0, 1.0, 5.0])
+    assert phase_errors([0.0, 114.0, 246.0]) == pytest.approx([0.0, -6.0, 6.0])
+
+
+def test_pin_over_emf_formula():
+    # the third harmonic's mode at 1080 ohm, 0.644 on transistors
+    assert pin_over_emf(3, 1080.0) == pytest.approx(1 / (1 + (8 / 3) * 450 / 2160), rel=1e-12)
+    assert pin_over_emf(3, 1080.0) == pytest.approx(0.644, abs=0.002)
+    assert pin_over_emf(1, 1080.0) == pytest.approx(0.74227, abs=1e-5)
+    assert pin_over_emf(1, 500.0) > pin_over_emf(3, 500.0)
+
+
+def test_gain_error_rms():
+    assert gain_error([1.03, 1.0, 0.97]) == pytest.approx(np.sqrt(2 / 3) * 0.03, rel=1e-9)
+    assert gain_error(BASE * np.array([1, 1 + 0.02j, 1])) == pytest.approx(np.sqrt(2) / 3 * 0.02, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_on_resistance(tmp_path, order):
+    from measure.headroom import read_table
+
+    write_switches(tmp_path, 700.0, order)
+    assert on_resistance(read_table(tmp_path / "switches.txt", 2)) == pytest.approx(700.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda rows: rows[:-1], "holds 11 switches"),
+    (lambda rows: rows + rows[:1], "repeated"),
+    (lambda rows: rows[:1] + ["xcore.xqa.xm2 1.4e-3O\n"] + rows[2:], "unreadable gds"),
+    (lambda rows: [row.replace("2e-10", "1.4e-3") for row in rows], "half the switches"),
+    (lambda rows: [row.replace("xqa", "xqd") for row in rows], "unexpected"),
+])
+def test_switches_garbled(tmp_path, change, message):
+    from measure.headroom import read_table
+
+    path = write_switches(tmp_path, 700.0)
+    path.write_text("".join(change(path.read_text().splitlines(keepends=True))))
+    with pytest.raises(MeasureError, match=message):
+        on_resistance(read_table(path, 2))
+
+
+def test_one_path_gain_high(tmp_path, printed):
+    write_sample(tmp_path, gains_1=(1.02, 1, 1), gains_3=(1.02, 1, 1))
+    measure(tmp_path)
+    figures = printed()
+    assert figures["rejection_db"] == pytest.approx(expected_db(0.02, 3.02), abs=0.01)
+    assert figures["gain_error_pct"] == pytest.approx(100 * np.sqrt(2) / 3 * 0.02 / 1.00667, rel=1e-4)
+    assert figures["phase_error_deg"] == pytest.approx(0, abs=0.01)
+    assert figures["pin_over_emf_3"] == pytest.approx(0.6429, abs=1e-4)
+    assert figures["pin_over_emf_1"] == pytest.approx(0.7423, abs=1e-4)
+    assert figures["ron_ohm"] == pytest.approx(1080, rel=1e-5)
+
+
+def test_each_band_takes_its_own_if_gains(tmp_path, printed):
+    write_sample(tmp_path, gains_1=(1.02, 1, 1), gains_3=(1, 1.05, 1))
+    measure(tmp_path)
+    figures = printed()
+    assert figures["rejection_db"] == pytest.approx(expected_db(0.02, 3.05), abs=0.01)
+    assert figures["gain_error_pct"] == pytest.approx(100 * np.sqrt(2) / 3 * 0.02 / 1.00667, rel=1e-4)
+
+
+def test_duty_scales_each_harmonic(tmp_path, printed):
+    # path a high for 47% from the same rising edge: its centre moves 5.4 degrees early
+    write_sample(tmp_path)
+    t = solver_steps(2 * PERIOD, 6 * PERIOD)
+    write_wrdata(tmp_path / "drives.txt", ("time", t), drive_a=drive(t, IDEAL[0], 0.47),
+                 drive_b=drive(t, IDEAL[1]), drive_c=drive(t, IDEAL[2]))
+    measure(tmp_path)
+    shift = np.radians(-0.03 * 180)
+    fundamental = abs(np.sin(0.47 * np.pi) * np.exp(1j * shift) - 1)
+    third = abs(-np.sin(3 * 0.47 * np.pi) * np.exp(3j * shift) + 2)
+    assert printed()["rejection_db"] == pytest.approx(expected_db(fundamental, third), abs=0.01)
+
+
+@pytest.mark.parametrize("path", [0, 1, 2])
+def test_lo_phase_turns_each_band_by_its_harmonic(tmp_path, printed, path):
+    # 30 degrees late on one drive: the fundamental's sum is |e^j30 - 1| and the third's |e^j90 + 2|
+    delays = list(IDEAL)
+    delays[path] += PERIOD / 12
+    write_sample(tmp_path, delays=delays)
+    measure(tmp_path)
+    figures = printed()
+    assert figures["rejection_db"] == pytest.approx(expected_db(2 * np.sin(np.radians(15)), np.sqrt(5)), abs=0.02)
+    assert figures["phase_error_deg"] == pytest.approx(np.sqrt((20**2 + 2 * 10**2) / 3), abs=0.01)
+
+
+@pytest.mark.parametrize("lag, expected", [(1, 2 * np.sin(np.radians(0.5))), (-1, 2 * np.sin(np.radians(1.5)))])
+def test_lo_phase_against_gain_phase(tmp_path, printed, lag, expected):
+    # path a's gain lags 1 degree at both IFs; a drive 2 degrees late partly makes up for it in the upper sideband
+    delays = list(IDEAL)
+    delays[0] += lag * 2 / 360 * PERIOD
+    turn = np.exp(-1j * np.radians(1))
+    write_sample(tmp_path, delays=delays, gains_1=(turn, 1, 1), gains_3=(turn, 1, 1))
+    measure(tmp_path)
+    third = abs(np.exp(1j * np.radians(3 * 2 * lag - 1)) + 2)
+    assert printed()["rejection_db"] == pytest.approx(expected_db(expected, third), abs=0.02)
+
+
+@pytest.mark.parametrize("late", [1, 2], ids=["b_late", "c_late"])
+def test_gain_and_phase_stay_with_their_path(tmp_path, printed, late):
+    # path b 3% high, and path b or path c 3 degrees late
+    delays = list(IDEAL)
+    delays[late] += 3 / 360 * PERIOD
+    write_sample(tmp_path, delays=delays, gains_1=(1, 1.03, 1), gains_3=(1, 1.03, 1))
+    measure(tmp_path)
+    turns = np.radians([0, 120, 240]) + np.radians(3) * (np.arange(3) == late)
+    gains = np.array([1, 1.03, 1])
+    fundamental = abs(np.sum(gains * np.exp(1j * turns)))
+    third = abs(np.sum(gains * np.exp(3j * turns)))
+    assert printed()["rejection_db"] == pytest.approx(expected_db(fundamental, third), abs=0.01)
+
+
+@pytest.mark.parametrize("missing", ["drives.txt", "switches.txt", "paths_2mhz.txt", "paths_3mhz.txt"])
+def test_missing_file(tmp_path, run_main, missing):
+    write_sample(tmp_path, gains_1=(1.02, 1, 1))
+    (tmp_path / missing).unlink()
+    code, message = run_main(measure, tmp_path)
+    assert code == 1 and missing in message
+
+
+def test_drive_that_stops(tmp_path):
+    write_sample(tmp_path, gains_1=(1.02, 1, 1))
+    t = solver_steps(2 * PERIOD, 6 * PERIOD)
+    held = np.where(t < 3.6 * PERIOD, drive(t, 0.0), 1.2)
+    write_wrdata(tmp_path / "drives.txt", ("time", t), drive_a=held, drive_b=drive(t, IDEAL[1]), drive_c=drive(t, IDEAL[2]))
+    with pytest.raises(MeasureError, match="drive a has 1 high halves"):
+        measure(tmp_path)
+
+
+def test_drive_at_the_wrong_frequency(tmp_path):
+    t = solver_steps(2 * PERIOD, 6 * PERIOD)
+    with pytest.raises(MeasureError, match="does not switch at f_LO"):
+        drive_phase(t, drive(t * 0.9, 0.0), "b")
+
+
+def test_short_transient(tmp_path):
+    write_sample(tmp_path, gains_1=(1.02, 1, 1))
+    write_drives(tmp_path, periods=2)
+    with pytest.raises(MeasureError, match="LO periods are needed"):
+        measure(tmp_path)
+
+
+def test_garbled_drive_and_path(tmp_path):
+    from spicefiles import spoil
+
+    write_sample(tmp_path, gains_1=(1.02, 1, 1))
+    spoil(tmp_path / "drives.txt", 40, "1.0e-9 0.5 nan 0.2")
+    with pytest.raises(MeasureError, match="drives.txt"):
+        measure(tmp_path)
+
+    write_sample(tmp_path, gains_1=(1.02, 1, 1))
+    path = tmp_path / "paths_2mhz.txt"
+    path.write_text(path.read_text().replace("110 4 ", "110 4x "))
+    with pytest.raises(MeasureError, match="unreadable row"):
+        measure(tmp_path)
+
+
+def test_model_missing(tmp_path, monkeypatch):
+    write_sample(tmp_path, gains_1=(1.02, 1, 1))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MeasureError, match="iverilog is not installed"):
+        measure(tmp_path)
+
+
+def test_bench_without_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
+        bench(tmp_path)
+
+
+def test_failed_simulation(tmp_path):
+    deck = "failing deck\nV1 a 0 dc 1\nR1 a 0 {nowhere}\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(MeasureError, match="ngspice failed on broken.sp"):
+        simulate(tmp_path, "broken.sp", deck)
+
+
+def test_held_steps_set_state_and_code():
+    from measure.mismatch import held_steps
+
+    steps = held_steps().split("ac lin 3 2e+06 3e+06\n")
+    assert len(steps) == 19
+    # the fourth step: state 101, path a at code 5 (binary 101), its rows written after its analysis
+    assert "alter vloa dc = $rail\nalter vlob dc = 0\nalter vloc dc = $rail\n" in steps[3]
+    assert "alter vta2 dc = $rail\nalter vta1 dc = 0\nalter vta0 dc = $rail\n" in steps[3]
+    assert '"101 5 $&low_re $&low_im" >> paths_2mhz.txt' in steps[4]
+    # state 011 at code 6 (binary 110)
+    assert "alter vloa dc = 0\nalter vlob dc = $rail\nalter vloc dc = $rail\n" in steps[16]
+    assert "alter vta2 dc = $rail\nalter vta1 dc = $rail\nalter vta0 dc = 0\n" in steps[16]

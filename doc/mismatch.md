@@ -1,0 +1,86 @@
+# Rejection before trim
+
+The rejection row compares the output for an input at the LO fundamental (1935 MHz, 3 MHz IF) with the output for the same EMF at the third harmonic (5798 MHz, 2 MHz IF), before any trim. It is judged on the worst of 30 fixed-seed mismatch samples at tt, and must be at least 20 dB. A whole-chain transient per sample would take about 20 minutes, so each sample is built from two short transistor runs whose results are combined in the real-number SystemVerilog model.
+
+## Bench
+
+The `mismatch` bench is a command bench (`python3 -m measure.mismatch`) that lists lo_buffer, core, tia and bias as cells. signoff runs it once per corner and sample. It writes two ngspice decks into the run folder. Both include the sample's header and netlist from signoff, so the corner and the mismatch draw are those of the sample, and both place the top level with its estimated wire loads. The RF pins see the 450 ohm source (225 ohm a side), the trim pins sit at mid-code 4 and the IF outputs carry 1 pF a side.
+
+| deck | what it runs | what it gives |
+|---|---|---|
+| lo_phase.sp | LO phases from 100 ohm sources with 30 ps edges at 1932 MHz, two periods to settle and four to measure, at most 5 ps a step | the crossings of lop_x - lon_x for each quad |
+| paths.sp | operating point in the held state 101, then .ac at 2, 2.5 and 3 MHz in the held states 101, 110 and 011 at path a's codes 0, 1, 4, 5, 6 and 7, the states set by `alter` | every switch's gds, and each path's complex gain from the pins at 2 and 3 MHz |
+
+Each crossing is the zero of a cubic through the four time points around it. The phase of a drive is the middle of its high half, averaged over the measured periods, and its duty is the high time over the period. A step of 5 ps puts the phases within 0.01 degree (0.015 ps) of a run at 0.5 ps. The phase errors are the differences from 0, 120 and 240 degrees with their mean removed, because a common delay does not change the rejection.
+
+The path gains are solved from the three held states as in the headroom bench, and the model uses those at code 4. The six codes are run because the shared solver expects all of them. R_on is the mean of 1/gds over the six conducting switches. These switches are the only inner devices that the bench names.
+
+A sample takes about 16 s of one ngspice thread, about a third of it for the transient. The held states are set with `alter` rather than `alterparam` and `reset`, so that each operating point starts from the last one. This halves the time of the held-state deck and gives the same gains to the printed digit.
+
+## Source loading of the two modes
+
+Each quad connects the pins, through 2 R_on, to its IF voltage v_k with the sign s_k(t) = +-1 of its drive. With a = R_s/(2 R_on), the pin voltage is
+
+    v_pin = (e + a * sum_j s_j v_j) / (1 + 3a)
+
+An IF node that holds its charge settles where the mean current into it is zero, so v_k = <s_k v_pin>. The mean of s_k s_k is 1 and that of two different quads' waves is -1/3, which gives
+
+    (1 + 3a) v_k = <s_k e> + a * (v_k - (1/3) * sum_{j != k} v_j)
+
+At the third harmonic the three <s_k e> are equal, so the sum over the other two quads is 2 v_k and v_k = <s_k e>/(1 + (8/3) a), the form given in the architecture description (section Source loading) and checked there on transistors within 0.1 dB. At the fundamental the three <s_k e> are 120 degrees apart and add to zero, so the sum is -v_k and
+
+    v_k = <s_k e> / (1 + (5/3) a)
+
+The model applies p_n = 1/(1 + k_n a) to band n, with k_3 = 8/3 and k_1 = 5/3, as the pin-over-EMF factor of that band. The fundamental mode therefore loads the source less than the third. At R_on = 700 ohm p_1 is 0.65 and p_3 is 0.54, so the fundamental reaches the IF 1.6 dB stronger, relative to the third, than a model with one loading for both bands would give.
+
+## Model
+
+The model in model/front_end.sv is baseband-equivalent. The output for a unit EMF tone in band n is
+
+    Y_n = p_n * sum_k g_k(f_IF,n) * (2/(n pi)) sin(n pi d_k) * exp(+j n phi_k)
+
+where g_k is the path gain from the pins at the band's IF, d_k the duty and phi_k the phase of drive k (a lag is positive). Both tones lie above their LO harmonic, so they are converted by the conjugate LO coefficient, and a late drive turns the IF phasor forward. The rejection is 20 log10(|Y_3|/|Y_1|).
+
+`mixer_path` turns one path's pin phasor into its output phasor, and `harmonic_band` applies the band's loading and sums the three paths. Its ports are reals:
+
+| port | direction | meaning |
+|---|---|---|
+| emf_re, emf_im | in | tone EMF as an IF phasor |
+| pin_over_emf | in | loading factor p_n of the band |
+| gain_a_re ... gain_c_im | in | path gains from the pins at the band's IF |
+| phase_a, phase_b, phase_c | in | drive phases at f_LO in radians, a lag positive |
+| duty_a, duty_b, duty_c | in | drive duty cycles |
+| out_re, out_im | out | output phasor |
+
+The harmonic is the parameter HARMONIC. `mismatch_top` (model/mismatch_top.sv) reads a file of name and value pairs given by `+params=FILE`, places one band for n = 1 and one for n = 3, and prints fundamental_out, third_out and rejection_db. It stops with an error on an unknown, repeated, missing or unreadable parameter. The bench writes model_params.txt, runs it in Icarus (`iverilog -g2012`, `vvp`) and reports its rejection.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| rejection_db | third-harmonic output over fundamental output for equal EMF, from the model |
+| gain_error_pct | rms of the three complex path gains at 3 MHz about their mean, relative to the mean |
+| phase_error_deg | rms of the three drive phase errors |
+| pin_over_emf_1, pin_over_emf_3 | loading factors of the fundamental and the third-harmonic mode |
+| ron_ohm | mean R_on of the conducting switches |
+
+The rejection is about the square root of 3 times the rms of the combined error (gain error plus phase error in radians), scaled by p_1/p_3.
+
+## Result at tt
+
+Model with block parameters from the schematic netlists, run with `signoff sim signoff/polka_triplet.toml mismatch --corner tt --samples 30 -j 2` (the `make mismatch` run on two cores). The circuit was the uncommitted working tree above commit 9affd72 (80 um coupling capacitors, LO wire loads on the input routes) before the LO buffer redesign, so the run must be repeated once those changes are committed.
+
+| figure | worst | range over 30 samples | sigma |
+|---|---|---|---|
+| rejection_db | 25.5 dB (sample 6) | 25.5 to 43.1 dB (median 33.7) | 4.7 dB |
+| gain_error_pct | | 0.08 to 1.50% | 0.37% |
+| phase_error_deg | | 0.08 to 0.88 deg | 0.23 deg |
+| pin_over_emf_1 | | 0.647 to 0.653 | |
+| pin_over_emf_3 | | 0.534 to 0.541 | |
+| ron_ohm | | 687 to 707 ohm | |
+
+The row is met with 5.5 dB of margin. Over the 30 samples the rms gain error is 0.76% and the rms phase error 0.51 degree (0.89% in radians), so the LO phase term is slightly larger, and the two are of the same size. The worst sample is set by its path gains (1.50% against 1.01% for its phases). The phase term comes from the LO buffer, whose mismatch is budgeted at 0.5 degree sigma.
+
+## Limits
+
+The loading factors assume ideal switches and IF nodes that hold their charge, and use one R_on for the three quads. The path gains are taken with the LO held, so the gain of each path during switching is taken as its held gain times the LO coefficient. When the core is extracted, its switches are renamed and the gds lines of the bench must follow.
