@@ -1,4 +1,4 @@
-polka-triplet headroom and trim: saturation margins at the operating point, path gains with the lo held, schematic
+polka-triplet headroom and trim: saturation margins at the operating point, path gains with the lo held
 .include ../circuit/polka_triplet.sp
 
 .param vdd=1.2
@@ -41,13 +41,14 @@ XDUT rf_p rf_n lo_a lo_b lo_c trim_a2 trim_a1 trim_a0 trim_b2 trim_b1 trim_b0
 
 .control
 op
-echo "sum node common mode"
-print (v(xdut.sum_p)+v(xdut.sum_n))/2
+* v_x, which the tia input pair sits on
+let vx_mv = 500 * (v(xdut.sum_p) + v(xdut.sum_n))
+echo "vx_mv $&vx_mv" > levels.txt
 * v_ds - v_dsat of the current sources
-let sat_lna_p_mv = 1e3 * @n.xdut.xcore.xla.xmp_p.nsg13_lv_pmos[vsat]
-let sat_lna_n_mv = 1e3 * @n.xdut.xcore.xla.xmn_p.nsg13_lv_nmos[vsat]
-let sat_mirror_mv = 1e3 * @n.xdut.xcore.xla.xmbl.nsg13_lv_nmos[vsat]
-let sat_leg_mv = 1e3 * @n.xdut.xcore.xla.xml2.nsg13_lv_nmos[vsat]
+let sat_lna_p_mv = 1e3 * @n.xdut.xcore.{core:lna_p_a}.nsg13_lv_pmos[vsat]
+let sat_lna_n_mv = 1e3 * @n.xdut.xcore.{core:lna_n_a}.nsg13_lv_nmos[vsat]
+let sat_mirror_mv = 1e3 * @n.xdut.xcore.{core:mirror_a}.nsg13_lv_nmos[vsat]
+let sat_leg_mv = 1e3 * @n.xdut.xcore.{core:leg_a}.nsg13_lv_nmos[vsat]
 let sat_tia_tail_mv = 1e3 * @n.xdut.xtia.xmtail.nsg13_lv_nmos[vsat]
 let sat_tia_load_mv = 1e3 * @n.xdut.xtia.xm5.nsg13_lv_pmos[vsat]
 let sat_tia_sink_mv = 1e3 * @n.xdut.xtia.xm9.nsg13_lv_nmos[vsat]
@@ -63,8 +64,8 @@ echo "sat_tia_sink_mv $&sat_tia_sink_mv" >> sat.txt
 echo "sat_cmfb_tail_mv $&sat_cmfb_tail_mv" >> sat.txt
 echo "sat_bias_out_mv $&sat_bias_out_mv" >> sat.txt
 
-let ron_ohm = 1 / @n.xdut.xcore.xqa.xm1.nsg13_lv_nmos[gds]
-print ron_ohm
+let ron_ohm = 1 / @n.xdut.xcore.{core:switch_lop_a}.nsg13_lv_nmos[gds]
+echo "ron_ohm $&ron_ohm" >> levels.txt
 
 * baseband gain from the pins in three held states, path a at codes 0 1 4 5 6 7
 foreach state 101 110 011

@@ -1,4 +1,4 @@
-polka-triplet start-up: supplies ramped from zero in 1 us and in 100 us, lo held, against the conducting operating point, schematic
+polka-triplet start-up: supplies ramped from zero in 1 us and in 100 us, lo held, against the conducting operating point
 .include ../circuit/polka_triplet.sp
 
 .param vdd=1.2
@@ -39,19 +39,19 @@ XDUT rf_p rf_n lo_a lo_b lo_c trim_a2 trim_a1 trim_a0 trim_b2 trim_b1 trim_b0
 set wr_singlescale
 set wr_vecnames
 save xdut.xbias.vr @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
-+ @n.xdut.xcore.xla.xmn_p.nsg13_lv_nmos[ids] @n.xdut.xcore.xla.xmp_p.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xlb.xmn_p.nsg13_lv_nmos[ids] @n.xdut.xcore.xlb.xmp_p.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xlc.xmn_p.nsg13_lv_nmos[ids] @n.xdut.xcore.xlc.xmp_p.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.{core:lna_n_a}.nsg13_lv_nmos[ids] @n.xdut.xcore.{core:lna_p_a}.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.{core:lna_n_b}.nsg13_lv_nmos[ids] @n.xdut.xcore.{core:lna_p_b}.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.{core:lna_n_c}.nsg13_lv_nmos[ids] @n.xdut.xcore.{core:lna_p_c}.nsg13_lv_pmos[ids]
 op
 let iref_ua = 1e6 * @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
 echo "iref_op_ua $&iref_ua"
 let vr_op = v(xdut.xbias.vr)
-let na_op = @n.xdut.xcore.xla.xmn_p.nsg13_lv_nmos[ids]
-let pa_op = @n.xdut.xcore.xla.xmp_p.nsg13_lv_pmos[ids]
-let nb_op = @n.xdut.xcore.xlb.xmn_p.nsg13_lv_nmos[ids]
-let pb_op = @n.xdut.xcore.xlb.xmp_p.nsg13_lv_pmos[ids]
-let nc_op = @n.xdut.xcore.xlc.xmn_p.nsg13_lv_nmos[ids]
-let pc_op = @n.xdut.xcore.xlc.xmp_p.nsg13_lv_pmos[ids]
+let na_op = @n.xdut.xcore.{core:lna_n_a}.nsg13_lv_nmos[ids]
+let pa_op = @n.xdut.xcore.{core:lna_p_a}.nsg13_lv_pmos[ids]
+let nb_op = @n.xdut.xcore.{core:lna_n_b}.nsg13_lv_nmos[ids]
+let pb_op = @n.xdut.xcore.{core:lna_p_b}.nsg13_lv_pmos[ids]
+let nc_op = @n.xdut.xcore.{core:lna_n_c}.nsg13_lv_nmos[ids]
+let pc_op = @n.xdut.xcore.{core:lna_p_c}.nsg13_lv_pmos[ids]
 * the slow ramp catches a broken start-up path, which the fast one hides
 foreach ramp 1u 100u
   alterparam tramp=$ramp
@@ -60,12 +60,12 @@ foreach ramp 1u 100u
   let ones = time * 0 + 1
   let vr = v(xdut.xbias.vr)
   let vr_ref = ones * op1.vr_op
-  let na = @n.xdut.xcore.xla.xmn_p.nsg13_lv_nmos[ids]
-  let pa = @n.xdut.xcore.xla.xmp_p.nsg13_lv_pmos[ids]
-  let nb = @n.xdut.xcore.xlb.xmn_p.nsg13_lv_nmos[ids]
-  let pb = @n.xdut.xcore.xlb.xmp_p.nsg13_lv_pmos[ids]
-  let nc = @n.xdut.xcore.xlc.xmn_p.nsg13_lv_nmos[ids]
-  let pc = @n.xdut.xcore.xlc.xmp_p.nsg13_lv_pmos[ids]
+  let na = @n.xdut.xcore.{core:lna_n_a}.nsg13_lv_nmos[ids]
+  let pa = @n.xdut.xcore.{core:lna_p_a}.nsg13_lv_pmos[ids]
+  let nb = @n.xdut.xcore.{core:lna_n_b}.nsg13_lv_nmos[ids]
+  let pb = @n.xdut.xcore.{core:lna_p_b}.nsg13_lv_pmos[ids]
+  let nc = @n.xdut.xcore.{core:lna_n_c}.nsg13_lv_nmos[ids]
+  let pc = @n.xdut.xcore.{core:lna_p_c}.nsg13_lv_pmos[ids]
   let na_ref = ones * op1.na_op
   let pa_ref = ones * op1.pa_op
   let nb_ref = ones * op1.nb_op

@@ -58,6 +58,15 @@ def trim_steps(gains):
 
 
 def measure(folder):
+    levels = dict(read_table(folder / "levels.txt", 2))
+    for name in ("vx_mv", "ron_ohm"):
+        if name not in levels:
+            raise MeasureError(f"levels.txt lacks {name}")
+        try:
+            report(name, float(levels[name]))
+        except ValueError:
+            raise MeasureError(f"unreadable level {name} {levels[name]}") from None
+
     margins = read_table(folder / "sat.txt", 2)
     values = {}
     for name, value in margins:
@@ -77,7 +86,7 @@ def measure(folder):
         report(f"trim_step_{low}_pct", own - cross)
         report(f"trim_own_{low}_pct", own)
         report(f"trim_cross_{low}_pct", cross)
-    print("source: operating point and .ac with the lo held, schematic netlists")
+    print("source: operating point and .ac with the lo held")
 
 
 if __name__ == "__main__":

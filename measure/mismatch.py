@@ -5,12 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, _time_axis, wrdata
+from . import MeasureError, _time_axis, probes, wrdata
+from .command import simulate, top_level
 from .headroom import CODES, STATES, path_gains, read_table
 from .run import main, report
 
 ROOT = Path(__file__).resolve().parents[1]
-TOP = ROOT / "circuit" / "polka_triplet.sp"
 MODEL = [ROOT / "model" / "front_end.sv", ROOT / "model" / "mismatch_top.sv"]
 
 LO = 1932e6
@@ -25,13 +25,11 @@ IF_HZ = {1: 3e6, 3: 2e6}
 GAIN_FILES = {1: "paths_3mhz.txt", 3: "paths_2mhz.txt"}
 LOADING = {1: 5 / 3, 3: 8 / 3}
 
-# The only inner devices named here: the four switches of each quad, read for R_on.
-SWITCHES = [f"xcore.xq{path}.xm{device}" for path in PATHS for device in (1, 2, 3, 4)]
+# the four switches of each quad, read for R_on, by label: the netlist's own names differ between
+# the schematic and the extraction, so measure.probes finds them by their gate nets
+SWITCHES = [f"switch_{path}{device}" for path in PATHS for device in (1, 2, 3, 4)]
 
 FILES = ("drives.txt", "switches.txt", "paths_2mhz.txt", "paths_3mhz.txt", "model_params.txt", "model.log")
-FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
-                     r"unable to open|undefined parameter|not a valid .* line|transient op finished", re.I | re.M)
-
 
 BENCH = """\
 VDD vdd 0 {vdd}
@@ -133,38 +131,23 @@ def held_steps():
     return "".join(steps)
 
 
-def top_level():
-    """The top subcircuit with its wire loads, without the leaf includes that signoff supplies."""
-    if not TOP.is_file():
-        raise MeasureError(f"{TOP} is missing")
-    lines = [line for line in TOP.read_text().splitlines() if not line.lower().startswith(".include")]
-    return "\n".join(lines)
-
-
 def deck(title, header, netlist, body):
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', top_level(), f".param flo={LO:.6g}",
                       BENCH, body, ".end", ""])
 
 
-def switch_lines():
+def switch_lines(netlist):
+    devices = probes.flatten(Path(netlist).read_text())
     lines = []
-    for name in SWITCHES:
-        vector = "gds_" + name.replace(".", "_")
-        lines.append(f"let {vector} = @n.xdut.{name}.nsg13_lv_nmos[gds]")
-        lines.append(f'echo "{name} $&{vector}" >> switches.txt')
+    for path in PATHS:
+        found = probes.find(devices, f"switch_{path}")
+        if len(found) != 4:
+            raise MeasureError(f"quad {path} has {len(found)} switches, not 4")
+        for index, name in enumerate(found, start=1):
+            label = f"switch_{path}{index}"
+            lines.append(f"let gds_{label} = @n.xdut.xcore.{name}.nsg13_lv_nmos[gds]")
+            lines.append(f'echo "{label} $&gds_{label}" >> switches.txt')
     return "\n".join(lines)
-
-
-def simulate(folder, name, text):
-    path = folder / name
-    path.write_text(text)
-    log = path.with_suffix(".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    found = FAILURE.search(log.read_text(errors="replace"))
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise MeasureError(f"ngspice failed on {name}: {reason}; see {log}")
 
 
 def crossings(t, y):
@@ -321,7 +304,7 @@ def bench(folder):
     header, netlist = given["SIGNOFF_HEADER"], given["SIGNOFF_NETLIST"]
     lo = fill(LO_DECK, step=f"{STEP:.3g}", stop=f"{(SETTLE + PERIODS) * PERIOD:.6g}", start=f"{SETTLE * PERIOD:.6g}")
     simulate(folder, "lo_phase.sp", deck("polka-triplet lo drive phases, written by measure/mismatch.py", header, netlist, lo))
-    held = fill(PATHS_DECK, switches=switch_lines(), steps=held_steps())
+    held = fill(PATHS_DECK, switches=switch_lines(netlist), steps=held_steps())
     simulate(folder, "paths.sp", deck("polka-triplet path gains with the lo held, written by measure/mismatch.py", header,
                                       netlist, held))
     measure(folder)

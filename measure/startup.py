@@ -13,16 +13,16 @@ FAILED_OP = ("Transient op started", "stepping failed", "singular matrix", "Time
 
 def reference_current(folder):
     """The bias core's current at the operating point, in uA, from the log; fails on a failed op."""
-    log = folder / "run.log"
+    log = folder / "startup.log"
     if not log.is_file():
-        raise MeasureError("run.log is missing")
+        raise MeasureError("startup.log is missing")
     text = log.read_text(errors="replace")
     for marker in FAILED_OP:
         if marker.lower() in text.lower():
-            raise MeasureError(f"the operating point did not converge: run.log says '{marker}'")
+            raise MeasureError(f"the operating point did not converge: startup.log says '{marker}'")
     found = re.findall(r"(?m)^iref_op_ua\s+(\S+)", text)
     if len(found) != 1:
-        raise MeasureError("run.log does not hold iref_op_ua exactly once")
+        raise MeasureError("startup.log does not hold iref_op_ua exactly once")
     try:
         return float(found[0])
     except ValueError:
@@ -59,7 +59,7 @@ def measure(folder):
     report("end_error_pct", end)
     if end > SETTLED_PCT:
         raise MeasureError(f"a ramped circuit ends {end:.3g}% away from its conducting operating point")
-    print("source: transients from two supply ramps, schematic netlists")
+    print("source: transients from two supply ramps")
 
 
 if __name__ == "__main__":

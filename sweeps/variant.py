@@ -14,7 +14,7 @@ FIGURE = re.compile(r"(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)")
 def copy(edits):
     """A copy of the project's circuits and benches with text edits {path: [(old, new), ...]}."""
     work = Path(tempfile.mkdtemp(prefix="polka-variant-"))
-    for folder in ("circuit", "benches", "measure", "signoff"):
+    for folder in ("circuit", "benches", "measure", "signoff", "model", "tests", "layout"):
         shutil.copytree(ROOT / folder, work / folder)
     for path, changes in edits.items():
         text = (work / path).read_text()

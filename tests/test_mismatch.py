@@ -38,7 +38,7 @@ def write_switches(folder, ron, order=1):
         on = (3, 4) if path == "b" else (1, 2)
         for device in (1, 2, 3, 4):
             gds = 1 / ron if device in on else 2e-10
-            rows.append(f"xcore.xq{path}.xm{device} {gds:.6g}\n")
+            rows.append(f"switch_{path}{device} {gds:.6g}\n")
     path = folder / "switches.txt"
     path.write_text("".join(rows[::order]))
     return path
@@ -122,9 +122,9 @@ def test_on_resistance(tmp_path, order):
 @pytest.mark.parametrize("change, message", [
     (lambda rows: rows[:-1], "holds 11 switches"),
     (lambda rows: rows + rows[:1], "repeated"),
-    (lambda rows: rows[:1] + ["xcore.xqa.xm2 1.4e-3O\n"] + rows[2:], "unreadable gds"),
+    (lambda rows: rows[:1] + ["switch_a2 1.4e-3O\n"] + rows[2:], "unreadable gds"),
     (lambda rows: [row.replace("2e-10", "1.4e-3") for row in rows], "half the switches"),
-    (lambda rows: [row.replace("xqa", "xqd") for row in rows], "unexpected"),
+    (lambda rows: [row.replace("switch_a", "switch_d") for row in rows], "unexpected"),
 ])
 def test_switches_garbled(tmp_path, change, message):
     from measure.headroom import read_table

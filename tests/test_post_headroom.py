@@ -35,7 +35,11 @@ def gains(code, swap=False):
     return magnitudes * np.exp(1j * (np.array(PHASES) + 0.01 * code))
 
 
+LEVELS = "vx_mv 412.5\nron_ohm 699.4\n"
+
+
 def write_margins(folder, rows=MARGINS):
+    (folder / "levels.txt").write_text(LEVELS)
     path = folder / "sat.txt"
     path.write_text("".join(f"{name} {value}\n" for name, value in rows))
     return path
@@ -118,6 +122,7 @@ def test_garbled_path_row(tmp_path, row, message):
 def test_garbled_margin(tmp_path, row, message):
     lines = [f"{name} {value}" for name, value in MARGINS]
     lines[3] = row
+    (tmp_path / "levels.txt").write_text(LEVELS)
     (tmp_path / "sat.txt").write_text("\n".join(lines) + "\n")
     write_paths(tmp_path)
     with pytest.raises(MeasureError, match=message):
@@ -146,7 +151,29 @@ def test_binary_garbage(tmp_path):
         measure(tmp_path)
 
 
-@pytest.mark.parametrize("missing", ["sat.txt", "paths.txt"])
+def test_levels(tmp_path, printed):
+    write_margins(tmp_path)
+    write_paths(tmp_path)
+    measure(tmp_path)
+    figures = printed()
+    assert figures["vx_mv"] == pytest.approx(412.5)
+    assert figures["ron_ohm"] == pytest.approx(699.4)
+
+
+@pytest.mark.parametrize("levels, message", [
+    ("vx_mv 412.5\n", "lacks ron_ohm"),
+    ("vx_mv 4l2.5\nron_ohm 699.4\n", "unreadable level"),
+    ("vx_mv\nron_ohm 699.4\n", "rows of 2 fields"),
+])
+def test_garbled_levels(tmp_path, levels, message):
+    write_margins(tmp_path)
+    write_paths(tmp_path)
+    (tmp_path / "levels.txt").write_text(levels)
+    with pytest.raises(MeasureError, match=message):
+        measure(tmp_path)
+
+
+@pytest.mark.parametrize("missing", ["levels.txt", "sat.txt", "paths.txt"])
 def test_missing_file(tmp_path, run_main, missing):
     write_margins(tmp_path)
     write_paths(tmp_path)

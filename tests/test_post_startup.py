@@ -41,7 +41,7 @@ def write_ramp(folder, ramp, bias=BIAS, lna=LNA, drop=None):
 def write_run(folder, log=LOG, slow=None, fast=None):
     write_ramp(folder, "1u", **(fast or {}))
     write_ramp(folder, "100u", **(slow or {}))
-    (folder / "run.log").write_text(log)
+    (folder / "startup.log").write_text(log)
 
 
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)], ids=["forward", "reversed"])
@@ -130,7 +130,7 @@ def test_garbled_row(tmp_path):
         measure(tmp_path)
 
 
-@pytest.mark.parametrize("name", ["startup_1u.dat", "startup_100u.dat", "run.log"])
+@pytest.mark.parametrize("name", ["startup_1u.dat", "startup_100u.dat", "startup.log"])
 def test_missing_file(tmp_path, name):
     write_run(tmp_path)
     (tmp_path / name).unlink()
