@@ -2,8 +2,10 @@ CONFIG := signoff/polka_triplet.toml
 CORNER ?= tt
 PYTHON ?= python3
 STAMP := build/.setup
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup test chain noise tia_loop startup s11 headroom offset headroom-record signoff loading noise-map pending clean
+.PHONY: layout layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive offset mismatch headroom-record signoff loading noise-map crossed pending clean
 
 setup: $(STAMP)
 
@@ -15,11 +17,14 @@ $(STAMP):
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-chain noise tia_loop startup s11 headroom: $(STAMP)
+chain noise tia_loop startup s11 headroom lo_drive: $(STAMP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 offset: $(STAMP)
 	$(PYTHON) -m sweeps.record offset tt,ss_cold
+
+mismatch: $(STAMP)
+	signoff sim $(CONFIG) mismatch --corner tt --samples 30
 
 headroom-record: $(STAMP)
 	$(PYTHON) -m sweeps.record headroom tt,ss_cold,ss_hot,ff_hot
@@ -27,11 +32,20 @@ headroom-record: $(STAMP)
 loading: $(STAMP)
 	$(PYTHON) -m sweeps.loading 3
 
+crossed: $(STAMP)
+	$(PYTHON) -m sweeps.crossed 4
+
 noise-map: $(STAMP)
-	$(PYTHON) -m sweeps.noise_map 6
+	$(PYTHON) -m sweeps.noise_map 4
 
 signoff: $(STAMP)
 	signoff run $(CONFIG)
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(LAYOUT_PYTHON) layout/core.py build/layout/core.gds
+
+layout-picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py build/layout/core.gds doc/core_layout.png
 
 pending:
 	cat signoff/pending

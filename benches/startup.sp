@@ -32,8 +32,9 @@ CLN if_n 0 1p
 XDUT rf_p rf_n lo_a lo_b lo_c trim_a2 trim_a1 trim_a0 trim_b2 trim_b1 trim_b0
 + trim_c2 trim_c1 trim_c0 if_p if_n vdd_lo vdd 0 polka_triplet
 
-* the default tolerance stalls the ramp at ss_hot with a timestep too small on rf_p
-.option method=gear reltol=1e-4
+* the default tolerances stall the fast ramp at ss_hot, and with some mismatch samples at ss_cold,
+* with a timestep too small
+.option method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-13
 
 .control
 set wr_singlescale

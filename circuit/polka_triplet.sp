@@ -12,13 +12,17 @@ XTIA sum_p sum_n sum_p sum_n if_p if_n cmfb cmfb iref_tia vocm vdd vss tia
 XBIAS iref_a iref_b iref_c iref_tia vocm vdd vss bias
 
 * estimated wire loads, 0.2 ff per um of route
-* final drivers to their quads, 125 um
-CW_LOPA lop_a vss 25f
-CW_LONA lon_a vss 25f
-CW_LOPB lop_b vss 25f
-CW_LONB lon_b vss 25f
-CW_LOPC lop_c vss 25f
-CW_LONC lon_c vss 25f
+* the final lo drivers sit beside their quads, 20 um away, and the long
+* 125 um routes carry the lo phases to the input inverters instead
+CW_LOA lo_a vss 25f
+CW_LOB lo_b vss 25f
+CW_LOC lo_c vss 25f
+CW_LOPA lop_a vss 4f
+CW_LONA lon_a vss 4f
+CW_LOPB lop_b vss 4f
+CW_LONB lon_b vss 4f
+CW_LOPC lop_c vss 4f
+CW_LONC lon_c vss 4f
 * lna outputs to the tia, 100 um
 CW_SUMP sum_p vss 20f
 CW_SUMN sum_n vss 20f
