@@ -23,9 +23,9 @@ CW_LOPB lop_b vss 4f
 CW_LONB lon_b vss 4f
 CW_LOPC lop_c vss 4f
 CW_LONC lon_c vss 4f
-* lna outputs to the tia, 100 um
-CW_SUMP sum_p vss 20f
-CW_SUMN sum_n vss 20f
+* core edge to the tia, 30 um; the routes inside the core come from its extraction
+CW_SUMP sum_p vss 6f
+CW_SUMN sum_n vss 6f
 * bias routes, 200 um
 CW_IREFA iref_a vss 40f
 CW_IREFB iref_b vss 40f

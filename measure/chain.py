@@ -2,11 +2,11 @@ import os
 import re
 
 from . import MeasureError, tones, wrdata
-from .run import main, report
+from .run import main, netlists, report
 
 LO = 1932e6
-WANTED, FLAT, FUNDAMENTAL = 5798e6, 5800.5e6, 1935e6
-START, STOP = 0.1e-6, 1.15e-6
+WANTED, FLAT, FUNDAMENTAL = 5798e6, 5800.5e6, 1935.25e6
+START, STOP = 0.05e-6, 0.85e-6
 
 
 def intermediate(rf):
@@ -78,7 +78,7 @@ def measure(folder):
     report("lo_power_mw", -1e3 * vdd * lo)
     periods = (STOP - START) * LO
     report("lo_charge_fc", 1e15 * sum(found[f"q_lo_{phase}"] for phase in "abc") / periods)
-    print("source: schematic netlists, nominal devices")
+    print(f"source: {netlists(folder)}, nominal devices")
 
 
 if __name__ == "__main__":

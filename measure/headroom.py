@@ -1,7 +1,7 @@
 import numpy as np
 
 from . import MeasureError
-from .run import main, report
+from .run import main, netlists, report
 
 STATES = {"101": (1, -1, 1), "110": (1, 1, -1), "011": (-1, 1, 1)}
 CODES = (0, 1, 4, 5, 6, 7)
@@ -86,7 +86,7 @@ def measure(folder):
         report(f"trim_step_{low}_pct", own - cross)
         report(f"trim_own_{low}_pct", own)
         report(f"trim_cross_{low}_pct", cross)
-    print("source: operating point and .ac with the lo held")
+    print(f"source: operating point and .ac with the lo held, {netlists(folder)}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import numpy as np
 
 from . import MeasureError, _scalar, _time_axis, settle, wrdata
-from .run import main, report
+from .run import main, netlists, report
 
 LO = 1932e6
 PERIOD = 1 / LO
@@ -143,7 +143,7 @@ def measure(folder):
     report("phase_error_deg", settle.worst(np.abs(phase_errors(phases))))
     report("lo_power_mw", 1e3 * vdd * current)
     report("lo_charge_fc", 1e15 * charge)
-    print("source: schematic netlists, nominal devices")
+    print(f"source: {netlists(folder)}, nominal devices")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import re
 
 from . import MeasureError, groups, noise, tones, wrdata
-from .run import main, report
+from .run import main, netlists, report
 
 LO = 1932e6
 WANTED = 5798e6
@@ -34,7 +34,7 @@ def measure(folder):
     netlist = groups.parse((folder / "cells.spice").read_text() + (folder / "run.sp").read_text())
     for name, share in groups.shares(groups.read_print(printed), netlist).items():
         report(f"share_{name}_pct", share)
-    print("source: estimate from .noise with the lo held and folded source terms added, schematic netlists")
+    print(f"source: estimate from .noise with the lo held and folded source terms added, {netlists(folder)}")
 
 
 if __name__ == "__main__":

@@ -17,6 +17,16 @@ def folder():
     return path
 
 
+def netlists(folder):
+    """Which netlists a run simulated, from the cells that signoff wrote into its folder."""
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        return "netlists not recorded in the run folder"
+    if "extracted by magic" in cells.read_text(errors="replace").lower():
+        return "the core extracted, the other blocks schematic"
+    return "schematic netlists"
+
+
 def report(name, value):
     value = float(value)
     if not math.isfinite(value):

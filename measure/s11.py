@@ -1,7 +1,7 @@
 import os
 
 from . import MeasureError, sparam, tones, wrdata
-from .run import main, report
+from .run import main, netlists, report
 
 START = 0.05e-6
 IMAGE_OFFSET = 4e6
@@ -22,7 +22,7 @@ def measure(folder):
     volts = tones.fit(t, data["vport"], lines, START, t[-1])
     amps = tones.fit(t, data["iport"], lines, START, t[-1])
     report("s11_db", sparam.s11_db(volts[rf], amps[rf]))
-    print("source: transient reflection at the 50 ohm port, schematic netlists")
+    print(f"source: transient reflection at the 50 ohm port, {netlists(folder)}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import re
 
 from . import MeasureError, settle, wrdata
-from .run import main, report
+from .run import main, netlists, report
 
 RAMPS = {"1u": 1e-6, "100u": 100e-6}
 BIAS_AFTER, LNA_AFTER = 5e-6, 100e-6
@@ -59,7 +59,7 @@ def measure(folder):
     report("end_error_pct", end)
     if end > SETTLED_PCT:
         raise MeasureError(f"a ramped circuit ends {end:.3g}% away from its conducting operating point")
-    print("source: transients from two supply ramps")
+    print(f"source: transients from two supply ramps, {netlists(folder)}")
 
 
 if __name__ == "__main__":

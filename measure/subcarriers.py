@@ -1,7 +1,7 @@
 import numpy as np
 
 from . import MeasureError, wrdata
-from .run import main, report
+from .run import main, netlists, report
 
 SUBCARRIERS = 0.125e6 + 0.3125e6 * np.arange(13)
 
@@ -24,7 +24,7 @@ def measure(folder):
     report("spread_db", spread)
     report("highest_mhz", high / 1e6)
     report("lowest_mhz", low / 1e6)
-    print("source: .ac with the lo held, schematic netlists")
+    print(f"source: .ac with the lo held, {netlists(folder)}")
 
 
 if __name__ == "__main__":

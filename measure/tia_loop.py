@@ -1,7 +1,7 @@
 import numpy as np
 
 from . import MeasureError, loop, wrdata
-from .run import main, report
+from .run import main, netlists, report
 
 
 def return_ratio(folder, name, injected):
@@ -23,7 +23,7 @@ def measure(folder):
         report(f"{label}pm_deg", margin)
         report(f"{label}unity_mhz", unity / 1e6)
         report(f"{label}dc_loop_db", 20 * np.log10(abs(ratio[0])))
-    print("source: .ac return ratios by double injection, schematic netlists; the servo is held for the tia loops")
+    print(f"source: .ac return ratios by double injection, {netlists(folder)}; the servo is held for the tia loops")
 
 
 if __name__ == "__main__":

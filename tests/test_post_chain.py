@@ -40,7 +40,7 @@ def if_amplitudes():
 def write_chain(folder):
     t = time_axis(STOP, STEP)
     phases = iter(np.random.default_rng(5).uniform(-np.pi, np.pi, size=20))
-    intermediate = {WANTED: 2e6, FLAT: 4.5e6, FUNDAMENTAL: 3e6}
+    intermediate = {WANTED: 2e6, FLAT: 4.5e6, FUNDAMENTAL: 3.25e6}
     out = if_amplitudes()
 
     vemf = sum(tone(t, EMF[f], f, next(phases)) for f in EMF)
@@ -49,7 +49,7 @@ def write_chain(folder):
     vif = 0.6 + sum(tone(t, out[f], intermediate[f], next(phases)) for f in EMF)
     vif += tone(t, 2e-3, 3 * LO, next(phases))
     node_w = NODE_OVER_PIN * PIN_OVER_EMF[WANTED] * EMF[WANTED]
-    vifnode = 0.45 + tone(t, node_w, 2e6, next(phases)) + tone(t, 0.3 * node_w, 3e6, next(phases))
+    vifnode = 0.45 + tone(t, node_w, 2e6, next(phases)) + tone(t, 0.3 * node_w, 3.25e6, next(phases))
     (folder / "run.log").write_text(LOG)
     return write_wrdata(folder / "chain.dat", ("time", t), vif=vif, vpin=vpin, vemf=vemf, vifnode=vifnode)
 
@@ -73,8 +73,8 @@ def test_known_gains(tmp_path, printed):
     assert figures["ifnode_over_pin"] == pytest.approx(NODE_OVER_PIN, rel=0.03)
     assert figures["power_mw"] == pytest.approx(2.88, rel=1e-6)
     assert figures["lo_power_mw"] == pytest.approx(1.08, rel=1e-6)
-    # 120 pc over 1.05 us at 1932 mhz is 2028.6 periods
-    assert figures["lo_charge_fc"] == pytest.approx(120e3 / 2028.6, rel=1e-4)
+    # 120 pc over 0.8 us at 1932 mhz is 1545.6 periods
+    assert figures["lo_charge_fc"] == pytest.approx(120e3 / 1545.6, rel=1e-4)
 
 
 def test_power_needs_the_log_and_the_supply(tmp_path, monkeypatch):
