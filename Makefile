@@ -5,7 +5,7 @@ STAMP := build/.setup
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive offset mismatch headroom-record signoff loading noise-map crossed pending clean
+.PHONY: layout layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers offset mismatch headroom-record signoff loading noise-map crossed pending clean
 
 setup: $(STAMP)
 
@@ -17,29 +17,30 @@ $(STAMP):
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-chain noise tia_loop startup s11 headroom lo_drive: $(STAMP)
+chain noise tia_loop startup s11 headroom lo_drive subcarriers: $(STAMP) layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-offset: $(STAMP)
+offset: $(STAMP) layout
 	$(PYTHON) -m sweeps.record offset tt,ss_cold
 
-mismatch: $(STAMP)
+mismatch: $(STAMP) layout
 	signoff sim $(CONFIG) mismatch --corner tt --samples 30
 
-headroom-record: $(STAMP)
+headroom-record: $(STAMP) layout
 	$(PYTHON) -m sweeps.record headroom tt,ss_cold,ss_hot,ff_hot
 
-loading: $(STAMP)
+loading: $(STAMP) layout
 	$(PYTHON) -m sweeps.loading 3
 
-crossed: $(STAMP)
+crossed: $(STAMP) layout
 	$(PYTHON) -m sweeps.crossed 4
 
-noise-map: $(STAMP)
+noise-map: $(STAMP) layout
 	$(PYTHON) -m sweeps.noise_map 4
 
-signoff: $(STAMP)
+signoff: $(STAMP) layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(LAYOUT_PYTHON) layout/core.py build/layout/core.gds

@@ -5,13 +5,16 @@ from .run import main
 def table(folder):
     """Seconds of each ngspice run under a signoff output folder, by bench and point.
 
-    signoff writes a run's deck just before ngspice starts and ngspice writes the log to its end,
-    so the two files' times bound the run.
+    signoff writes a run's deck (a command bench's command line) just before the run starts, and
+    the run writes its log to its end, so the two files' times bound the run.
     """
     rows = []
-    for log in sorted(folder.glob("**/spec/*/*/run.log")):
-        deck = log.with_suffix(".sp")
-        seconds = log.stat().st_mtime - deck.stat().st_mtime if deck.is_file() else None
+    starts = {"run.log": "run.sp", "command.log": "command.log.cmd"}
+    for log in sorted(folder.glob("**/spec/*/*/*.log")):
+        if log.name not in starts:
+            continue
+        start = log.parent / starts[log.name]
+        seconds = log.stat().st_mtime - start.stat().st_mtime if start.is_file() else None
         rows.append((log.parent.parent.name, log.parent.name, seconds))
     if not rows:
         raise MeasureError(f"no bench run logs under {folder}")

@@ -16,6 +16,9 @@ def copy(edits):
     work = Path(tempfile.mkdtemp(prefix="polka-variant-"))
     for folder in ("circuit", "benches", "measure", "signoff", "model", "tests", "layout"):
         shutil.copytree(ROOT / folder, work / folder)
+    # the main configuration names the drawn core, although the variants simulate schematics
+    (work / "build" / "layout").mkdir(parents=True)
+    shutil.copy(ROOT / "build" / "layout" / "core.gds", work / "build" / "layout" / "core.gds")
     for path, changes in edits.items():
         text = (work / path).read_text()
         for old, new in changes:
@@ -28,7 +31,8 @@ def copy(edits):
 
 def simulate(work, bench, corner="tt"):
     """The figures that one bench prints at one corner, from signoff sim in the copy."""
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1"],
+    # a variant edits the schematics, so they are simulated in place of the drawn core
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--schematic"],
                           cwd=work, capture_output=True, text=True)
     # signoff sim exits non-zero when a row is missed, which is a result here, not a failure
     line = next((line for line in done.stdout.splitlines() if line.startswith(f"{bench} {corner}:")), "")

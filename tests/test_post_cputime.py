@@ -37,6 +37,17 @@ def test_table(tmp_path):
     assert sorted(table(tmp_path)) == sorted((bench, point, seconds) for (bench, point), seconds in RUNS.items())
 
 
+def test_command_bench(tmp_path):
+    # a command bench's own decks and logs sit beside its command line and do not count apart
+    place = tmp_path / "spec" / "headroom" / "ss_cold"
+    place.mkdir(parents=True)
+    for name, at in (("command.log.cmd", START), ("headroom.sp", START + 1), ("headroom.log", START + 20),
+                     ("command.log", START + 21.5)):
+        (place / name).write_text("x\n")
+        os.utime(place / name, (at, at))
+    assert table(tmp_path) == [("headroom", "ss_cold", 21.5)]
+
+
 def test_log_before_deck_is_negative(tmp_path):
     # a swapped pair of files would show as a negative time, not as a plausible one
     place = tmp_path / "spec" / "chain" / "tt"
