@@ -30,7 +30,7 @@ headroom-record: $(STAMP) layout
 	$(PYTHON) -m sweeps.record headroom tt,ss_cold,ss_hot,ff_hot
 
 loading: $(STAMP) layout
-	$(PYTHON) -m sweeps.loading 3
+	$(PYTHON) -m sweeps.loading 6 tt,ss_hot
 
 crossed: $(STAMP) layout
 	$(PYTHON) -m sweeps.crossed 4

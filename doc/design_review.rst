@@ -168,3 +168,129 @@ changed the plan, so they were reviewed in the same way, with short simulations 
        settled within 0.02% by 100 us at every corner and within 0.5% for the worst mismatch
        sample at ss_cold.
      - ``startup.lna_error_pct`` at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed with CI re-run on a clean clone, the LO drives and IF nodes looked at
+in a short transient, the output noise broken down by device, and the noise estimate checked once
+against a transient with seeded noise sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The noise figure misses 18 dB at every corner (19.9 dB at tt, 21.8 dB at ss_hot), and
+       half of the output noise is the switches, a quarter the LNA PMOS flicker noise of
+       0.13 um channels.
+     - serious
+     - The 150 fF gate rule is withdrawn. The LNA devices are long (0.5 um) and large
+       (PMOS 256 um, 128 um2), with 9.6 pF coupling capacitors and triode devices shortened
+       to keep their time constant. The switches are sized at ss_hot (1 um). The row still
+       misses at ss_hot and ff_hot and stays pending with its analysis (doc/noise_budget.md).
+     - ``noise`` prints each device group's share at every corner. The attempts are in
+       doc/noise_budget.md and ``make noise-map``. The transient check is not built yet
+       (pending).
+   * - F2
+     - The LO buffers take 1.94 mW of 3.80 mW, mostly the 125 um routes estimated between the
+       final drivers and their quads.
+     - serious
+     - One phase is a subcircuit placed three times, its final drivers beside their quads on
+       a 20 um route, the long routes moved to the LO inputs, the taper sized for the real
+       load.
+     - ``chain.lo_power_mw`` against the project row ``lo_budget`` (at most 0.8 mW at tt),
+       ``chain.lo_charge_fc``, and the ``lo_drive`` bench's edge, skew and duty rows at every
+       corner.
+   * - F3
+     - The DC servo peaks the LO-held response by up to 6 dB near 355 kHz at ff_hot and dips
+       it by 5 dB at 125 kHz, inside the subcarriers.
+     - moderate
+     - The servo is a chain of NMOS triode segments, like the midpoint path, so that its loop
+       gain holds near 4 over the corners, with a differential capacitor of its own halfway
+       along. It crosses over between 7 and 18 kHz.
+     - ``subcarriers`` with the project row ``subcarrier_flatness`` (at most 3 dB) at every
+       corner, ``tia_loop`` prints the servo loop, and ``lna_startup_mismatch`` holds the
+       start-up row over 30 mismatch samples at ss_cold.
+   * - F4
+     - The start-up reference could itself sit at zero current, and a 1 us ramp starts the
+       bias core even with no start-up device.
+     - moderate
+     - The bench prints the bias core's current at the operating point, fails when the
+       operating point did not converge, and runs a 100 us ramp beside the 1 us one.
+     - The project row ``bias_reference`` (5 to 20 uA) and both ramps in ``bias_startup`` and
+       ``lna_startup``. The planted fault ``bias_startup_pullup`` (the start-up pull-up's
+       gate on vdd) must fail ``bias_startup``.
+   * - F5
+     - The conversion gain kept 0.55 dB at ss_cold and the TIA tail 3 mV over the headroom
+       row at ff_hot, ahead of extraction.
+     - moderate
+     - The LNAs take the power that the LO buffer handed back, and the TIA pair is 200 um
+       wide. See G3 for the tail.
+     - ``chain`` and ``headroom`` at every corner, on the extracted core.
+   * - F6
+     - One LO phase was written three times, so a resize could miss one phase.
+     - minor
+     - ``lo_phase`` is one subcircuit placed three times.
+     - The ``mismatch`` bench reads the three drives' phases. The planted fault
+       ``lo_phase_route`` must fail the rejection row.
+   * - F7
+     - CI time after extraction, with the chain bench alone at 17 to 20 minutes a corner.
+     - moderate
+     - The chain's fundamental tone moved to a 3.25 MHz IF, so that every IF tone lies
+       1.25 MHz from the others and a 0.8 us window separates them (1.05 us before), with
+       0.05 us of settling. Faults aim at short benches.
+     - The CI log prints each bench's time and the whole sign-off time.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - Slow LO edges at ss_hot lower the conversion and raise every device term, so the switches
+       alone give about 18.5 dB there.
+     - serious
+     - Open in part. The buffer meets 0.8 mW at tt with 32 ps edges at tt but 48 ps at ss_hot.
+       35 ps at ss_hot took about 1.5 mW in every sizing tried. The noise budget at tt, ss_hot
+       and ff_hot is in doc/noise_budget.md.
+     - ``lo_drive`` (project row ``lo_edge``, pending at the slow corners), ``noise`` at every
+       corner.
+   * - G2
+     - A 0.6 mW LO budget does not hold with wider switches and faster edges.
+     - serious
+     - ``lo_budget`` at 0.8 mW at tt. The LNAs take what remains under 4 mW.
+     - ``chain.lo_power_mw``, ``chain.lo_charge_fc`` at every corner, ``chain.power_mw`` at tt
+       on the extracted core.
+   * - G3
+     - Bigger LNA NMOS devices pull V_X down at ff_hot, where the TIA tail had 3 mV of margin.
+     - serious
+     - The LNA NMOS gate leaks about 80 nA at ff_hot through the megohm triode bias, which
+       pulled V_X down by 55 mV with a 24 um2 gate. The NMOS stays at 12 um2 (doc/notes), and
+       the TIA pair doubles to 200 um for a lower V_GS. The tail keeps 78 mV or more.
+     - ``headroom`` prints V_X and the tail margin at every corner.
+   * - G4
+     - Larger coupling capacitors stretch the self-bias time past the start-up row.
+     - serious
+     - Each triode device was shortened with the capacitance that it drives (gate feed 75 to
+       30 um, PMOS gate bias 12 and 30 um to 9 and 12 um), so R (C_c + C_g) stays near 12 us.
+     - ``startup.lna_error_pct`` at every corner for both ramps, and over 30 mismatch samples
+       at ss_cold (``lna_startup_mismatch``).
+   * - G5
+     - CI passes 30 minutes once the core is extracted.
+     - moderate
+     - The chain's window is 0.8 us. An extracted chain was timed before the window changed:
+       26.5 minutes of one thread at tt with the 1.05 us window.
+     - The CI log's bench and total times, recorded in the README.
