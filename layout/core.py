@@ -47,6 +47,9 @@ GAP = 1.2  # between items in a row
 TIE_SPACING = 14.0
 MIM_AREA = 5625.0
 MIM_GAP = 2.0
+LO_SPACE = 1.5  # lo track to its shields, centre to centre
+LO_LEVELS = 6
+LO_FLOOR = 2 * MARGIN + 2 * LO_LEVELS * LO_SPACE
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -178,7 +181,14 @@ def tie(kind, direction="up"):
     cell = layout.create_cell(name)
     cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
     stack(cell, 0.5, 0.5, 1, 3)
-    return finish(cell, {"t": (0.5, 0.5)}, {"t": direction}, kind == "ntap1")
+    if direction != "both":
+        return finish(cell, {"t": (0.5, 0.5)}, {"t": direction}, kind == "ntap1")
+
+    # a second stub runs down from the same contact
+    item = finish(cell, {"t": (0.5, 0.5)}, {"t": "up"}, kind == "ntap1")
+    rect(cell, M3, 0.4, item.box.bottom, 0.6, 0.5)
+    item.pins.append(("t", 0.5, item.box.bottom, "down"))
+    return item
 
 
 def capacitor(key="coupling"):
@@ -239,9 +249,12 @@ def resistor():
 class Stack:
     """Rows of items with a channel of metal4 tracks between each pair, and metal3 risers at the left."""
 
-    def __init__(self, cell, exports=(), matched=(), quiet=()):
+    def __init__(self, cell, exports=(), matched=(), quiet=(), apart=(), floor=0.0):
+        """Pins of the nets in apart that reach the lowest channel are left in self.loose for the caller, who
+        draws that channel in the floor height below the first row."""
         self.cell, self.rows, self.exports, self.matched = cell, [], list(exports), [list(group) for group in matched]
         self.quiet = set(quiet)
+        self.apart, self.floor, self.loose = set(apart), floor, []
 
     def row(self, entries, tie=None):
         """entries: (item, {terminal: net}, mirrored). A tie is put at both ends and wherever the latch-up rule
@@ -275,6 +288,8 @@ class Stack:
                 for terminal, _, _, direction in item.pins:
                     up = (direction == "up") != mirrored
                     channel = index + 1 if up else index
+                    if channel == 0 and nets[terminal] in self.apart:
+                        continue
                     channel_nets[channel].add(nets[terminal])
                     sides.setdefault((channel, nets[terminal]), set()).add(up)
         counts = {}
@@ -296,12 +311,17 @@ class Stack:
             # nets from the row below lowest and those from the row above highest, so that their stubs never cross
             nets = sorted(channel_nets[index], key=lambda net: ((False in sides[index, net]) + (True not in sides[index, net]),
                                                                  self.order(net), net))
-            y += MARGIN
-            for net in nets:
-                y += PITCH * (net in self.quiet)
-                track_y[index, net] = y
-                y += PITCH * (1 + (net in self.quiet))
-            y += MARGIN - PITCH if nets else MARGIN
+            if index == 0 and self.floor:
+                if nets:
+                    raise RuntimeError(f"nets left in the floor channel: {' '.join(nets)}")
+                y = self.floor
+            else:
+                y += MARGIN
+                for net in nets:
+                    y += PITCH * (net in self.quiet)
+                    track_y[index, net] = y
+                    y += PITCH * (1 + (net in self.quiet))
+                y += MARGIN - PITCH if nets else MARGIN
             if index < len(self.rows):
                 layout_rows.append(y)
                 y += heights[index]
@@ -325,6 +345,9 @@ class Stack:
                 if item.well:
                     well += trans * item.box
                 for net, channel, x, y, ty in stubs:
+                    if ty is None:
+                        self.loose.append((net, x, y))
+                        continue
                     rect(self.cell, M3, x - 0.1, y, x + 0.1, ty)
                     cut(self.cell, V3, x, ty)
                     square(self.cell, M3, x, ty, 0.145)
@@ -336,7 +359,8 @@ class Stack:
                 rect(self.cell, NWELL, well.left - 0.4, layout_rows[index] + 0.3, well.right + 0.4,
                      layout_rows[index] + heights[index] - 0.3)
         self.width = left + content + max(offsets) + 2.0
-        verticals = [(net, x, min(y, ty), max(y, ty), None) for row in placed for _, _, stubs in row for net, _, x, y, ty in stubs]
+        verticals = [(net, x, min(y, ty), max(y, ty), None) for row in placed for _, _, stubs in row
+                     for net, _, x, y, ty in stubs if ty is not None]
 
         # risers join a net's tracks, exports run on to the top edge
         for net, rx in self.riser_x.items():
@@ -412,6 +436,9 @@ class Stack:
                 for terminal, px, py, direction in item.pins:
                     point = trans * db.DPoint(px, py)
                     channel = index + 1 if (direction == "up") != mirrored else index
+                    if channel == 0 and nets[terminal] in self.apart:
+                        stubs.append((nets[terminal], channel, point.x, point.y, None))
+                        continue
                     ty = track_y[channel, nets[terminal]]
                     stubs.append((nets[terminal], channel, point.x, point.y, ty))
                     verticals.append((nets[terminal], point.x, min(point.y, ty), max(point.y, ty), index))
@@ -476,6 +503,56 @@ def path_block():
     return block.build()
 
 
+def lo_channel(cell, pins):
+    """Each lo net joins its two gates on a metal4 track of its own between vss shields. The widest pair of gates
+    takes the top track and each narrower pair the next one down, so a shorter track gets longer stubs. LO_SPACE
+    sets that trade, and at 1.5 um the six nets carry equal capacitance in the extraction."""
+    gates = {}
+    for net, x, _ in pins:
+        gates.setdefault(net, []).append(x)
+    top = max(y for _, _, y in pins)
+    feeders = gates.pop("vss")
+    nets = sorted(gates, key=lambda net: (min(gates[net]) - max(gates[net]), net))
+    if len(nets) != LO_LEVELS:
+        raise RuntimeError(f"{len(nets)} lo nets for {LO_LEVELS} levels")
+
+    # shields, fed from the end ties
+    left = min(feeders) - 0.145
+    right = max(feeders) + 0.145
+    shields = [top - MARGIN - 2 * LO_SPACE * level for level in range(LO_LEVELS + 1)]
+    for y in shields:
+        rect(cell, M4, left, y - 0.1, right, y + 0.1)
+
+    # vertical shields between the stubs
+    levels = {net: level for level, net in enumerate(nets)}
+    stubs = sorted((x, net) for net, xs in gates.items() for x in xs)
+    reach = min(x1 - x0 for (x0, _), (x1, _) in zip(stubs, stubs[1:])) / 2
+    between = {}
+    for (x0, net0), (x1, net1) in zip(stubs, stubs[1:]):
+        for x in (round(x0 + reach, 3), round(x1 - reach, 3)):
+            between[x] = min(levels[net0], levels[net1])
+    for x, last in [(x, LO_LEVELS) for x in feeders] + list(between.items()):
+        rect(cell, M3, x - 0.1, shields[last], x + 0.1, top)
+        for y in shields[:last + 1]:
+            cut(cell, V3, x, y)
+            square(cell, M3, x, y, 0.145)
+            square(cell, M4, x, y, 0.145)
+
+    # tracks and their stubs
+    tracks = {}
+    for level, net in enumerate(nets):
+        y = shields[level] - LO_SPACE
+        xs = sorted(gates[net])
+        for x in xs:
+            rect(cell, M3, x - 0.1, y, x + 0.1, top)
+            cut(cell, V3, x, y)
+            square(cell, M3, x, y, 0.145)
+            square(cell, M4, x, y, 0.145)
+        rect(cell, M4, xs[0] - 0.145, y - 0.1, xs[-1] + 0.145, y + 0.1)
+        tracks[net] = (xs[0], y)
+    return tracks
+
+
 def core():
     top = layout.create_cell("core")
     paths = "abc"
@@ -485,12 +562,13 @@ def core():
     gates = [f"g{kind}_{path}{side}" for kind in "np" for path in paths for side in "pn"]
 
     # the lna gates are high-impedance nodes: spaced from their neighbours, and never lengthened
-    plan = Stack(top, matched=[lo, ifs], quiet=gates)
+    plan = Stack(top, matched=[ifs], quiet=gates, apart=lo + ["vss"], floor=LO_FLOOR)
 
     # switch row: each quad in two halves, one lop and one lon device in each
     switch = mos("switch", {"g": "down"})
     dummy = mos("switch")
     ground = (tie("ptap1"), {"t": "vss"}, False)
+    fed = (tie("ptap1", "both"), {"t": "vss"}, False)
     quads = {path: [("rf_p", f"lop_{path}", f"if_{path}p"), ("rf_p", f"lon_{path}", f"if_{path}n"),
                     ("rf_n", f"lon_{path}", f"if_{path}p"), ("rf_n", f"lop_{path}", f"if_{path}n")] for path in paths}
     seen = {path: 0 for path in paths}
@@ -501,8 +579,8 @@ def core():
             seen[path] += 1
             switches.append((switch, {"d": d, "g": g, "s": s}, False))
     shorted = {"d": "vss", "g": "vss", "s": "vss"}
-    plan.row([(resistor(), {"a": "rf_p", "b": "vss"}, False), ground, (dummy, shorted, False), *switches[:6], ground,
-              *switches[6:], (dummy, shorted, False), ground, (resistor(), {"a": "rf_n", "b": "vss"}, False)])
+    plan.row([(resistor(), {"a": "rf_p", "b": "vss"}, False), fed, (dummy, shorted, False), *switches[:6], ground,
+              *switches[6:], (dummy, shorted, False), fed, (resistor(), {"a": "rf_n", "b": "vss"}, False)])
 
     # nmos coupling capacitors, top plates down to the switches and bottom plates up to the nmos gates
     cap = capacitor()
@@ -535,6 +613,11 @@ def core():
     plan.row(entries)
     plan.build()
     labelled = set()
+
+    # lo ports at the left end of their tracks
+    for net, (x, y) in lo_channel(top, plan.loose).items():
+        top.shapes(layer(M4_LABEL)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+        labelled.add(net)
 
     # port labels on the metal4 tracks, the lowest track of each port
     for (channel, net), y in sorted(plan.track_y.items()):

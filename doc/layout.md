@@ -4,15 +4,15 @@ The core (three switch quads, three IF-LNAs, their coupling capacitors and the t
 
 ![core layout](core_layout.png)
 
-The picture is drawn by layout/picture.py (`make layout-picture`) from the GDS of the run below. The LO pins are at the bottom edge.
+The picture is drawn by layout/picture.py (`make layout-picture`) from the GDS of the run below. The LO channel is the small block at the bottom edge.
 
 ## Floorplan
 
-Devices stand in rows, and each pair of rows shares a routing channel of horizontal Metal4 tracks. A device pin is taken up or down on Metal3 to the track of its net. A net that appears in more than one channel is joined by a Metal3 riser in the margin at the left. Metal1 and Metal2 stay inside the device cells, and Metal5 and TopMetal1 belong to the capacitors.
+Devices stand in rows, and each pair of rows shares a routing channel of horizontal Metal4 tracks. A device pin is taken up or down on Metal3 to the track of its net. A net that appears in more than one channel is joined by a Metal3 riser in the margin at the left. Metal1 and Metal2 stay inside the device cells, and Metal5 and TopMetal1 belong to the capacitors. The LO channel below the switch row is drawn apart from this scheme (see LO channel).
 
 | from the bottom | contents | nets in the channel above |
 |---|---|---|
-| LO channel | one track for each of lop_a, lon_a, lop_b, lon_b, lop_c, lon_c, labelled at the bottom edge | |
+| LO channel | one shielded track for each of lop_a, lon_a, lop_b, lon_b, lop_c, lon_c, each labelled at its left end | |
 | switch row | the twelve switches, two dummies, the two rppd resistors laid flat at the ends | rf_p, rf_n, the six IF nets, vss |
 | NMOS capacitor row | six coupling capacitors, top plates down to the IF nets, bottom plates up | the six NMOS gate nets |
 | NMOS amplifier row | twelve amplifier halves and two dummies, gates down | sum_p, sum_n, vss, vdd |
@@ -20,7 +20,7 @@ Devices stand in rows, and each pair of rows shares a routing channel of horizon
 | PMOS capacitor row | six coupling capacitors, mirrored, bottom plates down | the six IF nets |
 | bias blocks | one cell, lna_bias, placed for paths a, b and c | the core ports and the gate nets |
 
-The final LO drivers are meant to sit below the switch row, next to the LO tracks.
+The LO channel is 19.6 um high, and its tracks and shields take only the 43 um under the switches. The space on either side of them, under the resistors and the ends of the switch row, is left for the final LO drivers.
 
 ## Row orders
 
@@ -34,13 +34,31 @@ Every interdigitated row is symmetric about its centre. The letters are the path
 
 In the switch row each quad is split in two halves. The first half holds the devices from rf_p (lop to if_p, lon to if_n), the second those from rf_n (lon to if_p, lop to if_n). Each amplifier is drawn as two halves of half its fingers, and LVS merges the two. The bias, servo and trim devices of a path are one cell placed three times, so the three paths carry identical devices and identical local wiring. Inside it, the servo segments and the gate feed stand two to a row, the self-bias, NMOS gate-bias and trim devices share a row, the PMOS gate-bias devices and the mirror stand in an n-well row, and the servo pole capacitor sits on top.
 
+## LO channel
+
+Each LO net joins its two switch gates on a Metal4 track of its own, and every track lies between two vss shield tracks, so all six tracks have the same neighbours. Because the switch row is symmetric, the two gates of each net stand at mirrored places and the six pairs are nested. The widest pair (lop_a) takes the top track and each narrower pair the next track down, so a shorter track gets longer Metal3 stubs. With the track-to-shield distance of 1.5 um (LO_SPACE in the script), what a net saves on its track it spends on its stubs, and the six nets carry the same capacitance with no track run past its own stubs.
+
+| level from the top | net | track between the gate stubs (um) | stub from the row (um) |
+|---|---|---|---|
+| 1 | lop_a | 32.6 | 2.3 |
+| 2 | lon_a | 27.1 | 5.3 |
+| 3 | lop_b | 21.6 | 8.3 |
+| 4 | lon_b | 16.1 | 11.3 |
+| 5 | lop_c | 10.5 | 14.3 |
+| 6 | lon_c | 5.0 | 17.3 |
+
+The seven shields are 3 um apart and run 43 um, from one end tie of the switch row to the other. Those two ties carry a second Metal3 stub down, which feeds every shield through a Via3. Between the stubs of neighbouring gates a vertical Metal3 shield runs down to the shield just above the higher of the two tracks, with a Via3 to every shield that it crosses. The two lon_c stubs, which stand either side of the middle tie, get one vertical shield each at the same distance as the others. The stub of a lower track still crosses every track above it, so each pair of LO nets keeps 0.05 to 0.16 fF of crossing capacitance.
+
+Note that LO_SPACE must be set again if the switch pitch or the switch row order changes. A larger value leaves the lower (shorter) tracks with more capacitance than lop_a, and a smaller one leaves them with less.
+
 ## Routing rules
 
 | rule | value |
 |---|---|
 | track and stub pitch | 0.5 um |
 | gate nets and servo pole nets (high impedance) | an empty slot on each side, never lengthened |
-| LO nets, IF nets | each group lengthened to its longest member along its own tracks |
+| LO nets | one track each between vss shields, track to shield 1.5 um, never lengthened |
+| IF nets | lengthened to the longest member along their own tracks |
 | ties | wherever 14 um of devices have passed in a row, for the 20 um latch-up rule |
 | MIM in one device | at most 5625 um2, so larger capacitors are drawn as pieces in parallel, 2 um apart |
 
@@ -70,10 +88,10 @@ All figures come from `signoff run signoff/core.toml` on the extracted layout, w
 
 | check | result |
 |---|---|
-| size | 520.7 by 424.9 um (the script's outline), core.area_um2 = 219,430 um2 |
+| size | 520.7 by 440.4 um (the script's outline), core.area_um2 = 227,455 um2 |
 | DRC, the kit's KLayout deck on one thread | no violation (density and antenna rules not run) |
 | LVS, Magic and netgen | 125 devices and 26 ports match |
-| wiring capacitance (core.wiring_fF) | 6352 fF |
+| wiring capacitance (core.wiring_fF) | 6346 fF |
 | planted fault layout_open_gate | caught by LVS |
 
 | corner | spread of path gains (limit 1%) | mean path gain (V/V) | a | b | c |
@@ -84,6 +102,17 @@ All figures come from `signoff run signoff/core.toml` on the extracted layout, w
 | ff_hot | 0.40% | 34.07 | 34.14 | 34.06 | 34.01 |
 
 The schematic gives no spread at all, because its three paths are identical. The extracted spread falls from path a to path c at every corner. Path a's bias block sits next to the riser margin, so its gate nets run the shortest way to the blocks, and those nets are not lengthened to match.
+
+The wire capacitance of each LO net below is the sum of every parasitic capacitor that touches the net in the netlist of the same run (extracted). The spread over the six nets is 0.06 fF.
+
+| net | total (fF) | to vss | to the other LO nets | to other nets |
+|---|---|---|---|---|
+| lop_a | 4.89 | 4.17 | 0.37 | 0.34 |
+| lon_a | 4.86 | 4.02 | 0.47 | 0.37 |
+| lop_b | 4.89 | 4.04 | 0.47 | 0.37 |
+| lon_b | 4.90 | 4.05 | 0.47 | 0.37 |
+| lop_c | 4.90 | 4.06 | 0.47 | 0.37 |
+| lon_c | 4.84 | 4.14 | 0.37 | 0.34 |
 
 ## Use
 
