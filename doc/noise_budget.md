@@ -17,7 +17,7 @@ Units of F, from the noise bench on the schematic netlists with the 0.8 mW LO bu
 | ss_hot | 19.96 | 99.2 | 67.2 | 49 | 30.8 | 0.627 | 993 | 48 |
 | ff_hot | 19.45 | 88.1 | 52.7 | 49 | 34.2 | 0.523 | 694 | 26 |
 
-At the fast corners the switch term lies within 7% of its floor. At the slow corners it lies 23% (ss_cold) and 36% (ss_hot) above it, which is the edge factor of 45 to 48 ps edges. The LNA side splits, at tt, into the amplifying devices' channel noise (12.4 units), the NMOS flicker noise (6.4), the PMOS flicker noise (3.1), the triode bias devices (4.2) and the TIA (0.8).
+At the fast corners the switch term lies within 7% of its floor. At the slow corners it lies 23% (ss_cold) and 36% (ss_hot) above it. The loading run (doc/loading.md, `make loading`, schematic) measures the edge factor directly: with the 48 ps edges at ss_hot the IF voltage over EMF lies 0.9 to 1.0 dB below the charge-holding formula in all three loadings, against 0.1 dB at tt, so every device term at ss_hot is about 1 dB higher than faster edges would make it. The LNA side splits, at tt, into the amplifying devices' channel noise (12.4 units), the NMOS flicker noise (6.4), the PMOS flicker noise (3.1), the triode bias devices (4.2) and the TIA (0.8).
 
 For 18 dB at ss_hot, the switches at their floor (49 units, which needs edges as fast as at tt) leave 12.5 units for the LNA side, against 30.8 today and about 22.6 with the edge factor taken out. At ff_hot the switches already take 52.7 units, which leaves 9.2. Both need the LNA side to fall by half or more: the channel term with about twice the LNA current, which the 4 mW total at tt cannot give beside the LO buffer, and the NMOS flicker term with a larger NMOS gate, whose leakage through the triode bias pulls V_X and the TIA tail down (doc/notes/gate-leakage-vx.md). The LO edges at ss_hot cost about 1.5 mW in every buffer sizing tried (doc/notes/lo-buffer-floorplan.md). The row is therefore out of reach at ss_hot and ff_hot with this architecture inside the power limit, and it misses at tt by 0.5 dB.
 
