@@ -15,7 +15,7 @@ a beta-multiplier bias supplies the LNAs and the TIA. All devices are sg13_lv at
                  +----v---v---v----+
                  |    lo_buffer    |  complementary 50% drives
                  +--+-----+-----+--+
-           rf_p     |     |     |            core
+           rf_p     |     |     |            core (drawn)
  1:3  ----+----> quad_a  quad_b  quad_c ---- coupling caps --+
  xfmr     |  rf_n   |     |     |                            |
           |      lna_a   lna_b   lna_c   <-- trim_a/b/c[2:0] |
@@ -25,46 +25,70 @@ a beta-multiplier bias supplies the LNAs and the TIA. All devices are sg13_lv at
           |               bias  (beta multiplier, start-up)  |
 ```
 
-The design is at its first cut. Every block is hand-written transistors on the kit, simulated
-from its schematic with junction areas and estimated wire loads. No block is drawn yet.
+The lo_buffer, tia and bias blocks are hand-written transistors on the kit, simulated from their
+schematics with junction areas and estimated wire loads. The core (the three quads, the three
+IF-LNAs and their coupling capacitors) is drawn by one klayout.db script, layout/core.py, passes
+DRC and LVS in its own configuration (signoff/core.toml), and every bench simulates its
+extraction (doc/layout.md).
+
+![core layout](doc/core_layout.png)
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of the project (`signoff run
-signoff/polka_triplet.toml`, every bench at the four corners), all from the schematic netlists
-with nominal devices unless a row says otherwise. Nothing is extracted yet. The corners are tt
-(1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
+Each row's worst figure over the four corners, on the schematic netlists (`signoff sim
+signoff/polka_triplet.toml` with every bench and `--schematic`) and with the extracted core (the
+sign-off run of `.ci/run` on a clean clone). All figures are for nominal devices unless a row says
+otherwise. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and
+ff_hot (1.32 V, 85 C).
 
-| row | limit | worst | where | range over corners | status |
-|---|---|---|---|---|---|
-| conversion gain, RF pins to IF output, 2 MHz IF | at least 20 dB | 20.5 dB | ss_cold | 20.5 to 26.7 dB (24.5 at tt) | met |
-| IF response, gain at 2 MHz minus gain at 4.5 MHz | within 3 dB | 1.88 dB | ss_hot | 1.23 to 1.88 dB | met |
-| third harmonic over fundamental, nominal devices (function row) | at least 20 dB | 64.3 dB | ff_hot | 64.3 to 70.9 dB | met |
-| DSB noise figure from 450 ohm, estimate from .noise with folded terms | at most 18 dB | 21.8 dB | ss_hot | 19.9 to 21.8 dB | missed, pending |
-| TIA differential loop phase margin | at least 55 deg | 107 deg | ss_cold | 107 to 125 deg | met |
-| TIA common-mode loop phase margin | at least 55 deg | 85 deg | ff_hot | 85 to 90 deg | met |
-| bias error 5 us after the supply ramp | at most 2% | 7e-7 % | ff_hot | | met |
-| LNA self-bias error 100 us after the ramp | at most 2% | 0.028% | ss_hot | | met |
-| total power with the LO running | at most 4 mW | 3.80 mW | tt | | met |
-| LO buffer power (reported) | | 1.94 mW | tt | | stretch |
-| S11 through the 1:3 transformer | at most -10 dB | -12.7 dB | ss_hot, 5500 MHz | -24.6 to -12.7 dB | stretch, met |
-| output offset, 30 fixed-seed mismatch samples, LO held (project row) | sigma at most 60 mV | 35.0 mV | ss_cold | 24.2 mV at tt | met |
-| least V_DS - V_DSsat of the current sources (project row) | at least 50 mV | 53 mV | ff_hot | 53 to 101 mV | met |
-| rejection before trim (mismatch run in the model) | at least 20 dB | | | | not built, pending |
-| model against transistors | at most 1 dB | | | | not built, pending |
-| trim search bench, reset, slack, routing | | | | | not built, pending |
+| row | limit | schematic, worst | extracted core, worst | status |
+|---|---|---|---|---|
+| conversion gain at tt, whole chain (function row) | at least 20 dB | 26.1 dB | 25.9 dB | met |
+| third harmonic over fundamental, nominal devices (function row) | at least 20 dB | 57.6 dB, ss_hot | 38.4 dB, ss_hot | met |
+| conversion gain, RF pins to IF output, 2 MHz IF | at least 20 dB | 24.1 dB, ss_cold | 23.3 dB, ss_cold | met |
+| IF response, gain at 2 MHz minus gain at 4.5 MHz | within 3 dB | 1.12 dB, ss_hot | 1.12 dB, ss_hot | met |
+| rejection before trim, worst of 30 samples at tt, model with block parameters | at least 20 dB | 25.3 dB | 25.0 dB | met |
+| DSB noise figure from 450 ohm, estimate from .noise with folded terms | at most 18 dB | 18.26 to 19.96 dB (ss_hot) | 18.78 to 20.71 dB (ss_hot) | missed, pending |
+| TIA differential loop phase margin | at least 55 deg | 94.0 deg, ss_cold | 92.8 deg, ss_cold | met |
+| TIA common-mode loop phase margin | at least 55 deg | 82.3 deg, ff_hot | 82.4 deg, ff_hot | met |
+| bias error 5 us after the ramp (1 us and 100 us ramps) | at most 2% | 1e-6 % | 1e-6 % | met |
+| LNA self-bias error 100 us after the ramp (both ramps) | at most 2% | 5e-5 %, ss_hot | 7e-4 %, ss_hot | met |
+| total power with the LO running, tt | at most 4 mW | 3.36 mW | 3.44 mW | met |
+| LO buffer power, tt (reported) | | 0.81 mW | 0.88 mW | stretch |
+| S11 through the 1:3 transformer | at most -10 dB | -12.9 dB, ff_hot, 5500 MHz | -13.6 dB, ff_hot, 5800 MHz | stretch, met |
+| model against transistors, rejection after trim, trim search rows | | | | not built, pending |
+| lo_budget: LO buffer power at tt (project row) | at most 0.8 mW | 0.81 mW | 0.88 mW | missed, pending |
+| lo_edge: slowest LO edge at the switch gates (project row) | at most 35 ps | 47.9 ps, ss_hot | 47.9 ps, ss_hot | missed, pending |
+| lo_skew, lo_duty: crossing skew and duty error (project rows) | at most 3 ps, 1.5% | 2.14 ps, 0.65% | 2.14 ps, 0.65% | met |
+| subcarrier_flatness: gain spread over the 13 subcarriers, LO held (project row) | at most 3 dB | 1.23 dB, ss_hot | 1.16 dB, ss_hot | met |
+| output offset, 30 samples, LO held (project row) | sigma at most 60 mV | 8.2 mV, tt | 10.5 mV, tt | met |
+| headroom: least V_DS - V_DSsat of the current sources (project row) | at least 50 mV | 78 mV, ss_cold | 78 mV, ss_cold | met |
+| bias_reference: bias core current at the operating point (project row) | 5 to 20 uA | 6.9 uA, ss_cold | 6.9 uA, ss_cold | met |
+| LNA self-bias error over 30 samples at ss_cold (project row) | at most 2% | 0.029% | 0.027% | met |
+| core_path_spread: spread of the three path gains, core alone (signoff/core.toml) | at most 1% | 0% | 0.40%, ff_hot | met |
 
-At tt the chain draws 3.80 mW, of which the LO buffers take 1.94 mW. The source is loaded to
-0.64 of its EMF at the pins, and the IF node carries 0.135 of the EMF, within 0.1 dB of the
-N-path charge-holding formula (doc/loading.md). The noise figure misses its limit at every
-corner. Its map against R_on and the IF-node capacitance is in doc/noise_map.md. The sign-off
-ends `SIGNOFF OPEN`, because every failing row and every part not built yet stands in
-`signoff/pending`, which CI prints.
+The LO buffer, TIA and bias are schematic in both columns, so the LO rows (lo_edge, lo_skew, lo_duty,
+from the lo_drive bench) read the same. The planted faults (a start-up pull-up with its gate on vdd,
+a 250 fF route typo on LO phase b, and a layout slip that leaves the switch and amplifier gates
+without their contacts) are each caught by the row or check that they aim at, in the same CI run.
+
+At tt the chain draws 3.44 mW with the extracted core, of which the LO buffers take 0.88 mW
+(26% of the total, against 51% in the first cut). The three LO inputs deliver 125 fC a
+period, most of it into the 25 fF routes that carry the phases to the buffers. The noise figure
+misses 18 dB at every corner: the switches sit near the floor that three charge-holding quads set
+(about 16 dB at 290 K, 17 dB at 85 C) and the LNA side would have to fall by half, which the power
+limit does not allow beside the LO buffer (doc/noise_budget.md, with the three recorded attempts).
+The LO buffer takes 0.81 mW in the chain on the schematic (0.79 mW in its own bench) and 0.88 mW
+with the extracted core's LO tracks, against its 0.8 mW budget. Its edges at the slow corners are 45 to 48 ps against 35 ps,
+because every sizing tried needed about 1.5 mW for 35 ps at ss_hot. The sign-off ends
+`SIGNOFF OPEN`: every failing row and every part not built yet stands in `signoff/pending`, which
+CI prints.
 
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
-ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
+ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE` for the
+layout script, and Icarus Verilog for the model. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. Python 3 with numpy and pytest runs the measurement code.
 
 On a fresh machine with `make` (Debian's package of that name, which `.ci/run` installs), the
@@ -76,61 +100,77 @@ make chain
 make test
 ```
 
-Both install what they need first (`make setup`). CI runs `.ci/run`, which installs its packages,
-runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints
+Both install what they need first (`make setup`), and the bench targets draw the core first
+(`make layout`). CI runs `.ci/run`, which installs its packages, runs `make test`, draws the core,
+runs `signoff run` on every configuration in `signoff/`, prints each bench's run time and prints
 `signoff/pending`.
 
 | target | what it runs |
 |---|---|
-| `make chain`, `make noise`, `make tia_loop`, `make startup`, `make s11`, `make headroom` | one bench at `CORNER` (default tt) |
+| `make chain`, `make noise`, `make tia_loop`, `make startup`, `make s11`, `make headroom`, `make subcarriers`, `make lo_drive` | one bench at `CORNER` (default tt) |
+| `make mismatch` | the rejection row's 30 mismatch samples at tt |
+| `make layout`, `make layout-picture` | the core's GDS in build/layout, and doc/core_layout.png from it |
 | `make offset`, `make headroom-record` | the offset mismatch run at tt and ss_cold, and the headroom bench at every corner, recorded in doc/ |
-| `make signoff` | the whole sign-off, every bench at every corner |
-| `make loading` | the chain in three loadings against the N-path formula (doc/loading.md) |
-| `make noise-map` | the noise figure against R_on and added IF-node capacitance (doc/noise_map.md) |
+| `make signoff` | the whole sign-off, every bench at every corner, and the core's configuration |
+| `make loading` | the chain in three loadings at tt and ss_hot against the N-path formula, with the edge factor (doc/loading.md) |
+| `make noise-map` | the noise figure at tt and ss_hot against the switch width and the LNA's gate geometry (doc/noise_map.md) |
+| `make crossed` | the short benches at the crossed corners outside the locked ones (doc/crossed.md) |
 | `make test` | the measurement code's tests |
 
 ## Benches
 
-Every bench is a plain ngspice deck that includes the top level, feeds it from real source
-impedances (450 ohm differential at the RF pins, 100 ohm with 30 ps edges on the LO phases),
-loads the IF outputs with 1 pF per side, and prints its figures after a Python post step in
-measure/.
+Every bench feeds the top level from real source impedances (450 ohm differential at the RF pins,
+100 ohm with 30 ps edges on the LO phases) and loads the IF outputs with 1 pF per side. Most are
+plain ngspice decks with a Python post step in measure/. The headroom and startup benches reach
+inner devices of the core, which the extraction renumbers and splits into fingers, so they run
+as command benches (measure/command.py) that find those devices by their connections
+(measure/probes.py) before they run the same deck.
 
 | bench | what it runs | figures |
 |---|---|---|
-| chain | whole chain, three tones from the 450 ohm source (5798, 5800.5 and 1935 MHz at f_LO = 1932 MHz), 0.1 us settling and a 1.05 us least-squares fit | cg_db, if_droop_db, rejection_db, power_mw, lo_power_mw, pin_over_emf, ifnode_over_emf |
-| noise | .noise at 2 MHz with the LO held, then a 0.62 us transient for the gain from the source EMF | nf_db, an estimate with the folded source terms (0.23) added |
+| chain | whole chain, three tones from the 450 ohm source (5798, 5800.5 and 1935.25 MHz at f_LO = 1932 MHz, so IFs of 2, 4.5 and 3.25 MHz), 0.05 us settling and a 0.8 us least-squares fit | cg_db, if_droop_db, rejection_db, power_mw, lo_power_mw, lo_charge_fc, pin_over_emf, ifnode_over_emf |
+| noise | .noise at 2 MHz with the LO held, by device group, then a 0.62 us transient for the gain from the source EMF | nf_db, an estimate with the folded source terms (0.23) added, and share_GROUP_pct |
 | tia_loop | .ac return ratios by double injection: the TIA's differential and common-mode loops, and the LNAs' DC servo | pm_deg, cm_pm_deg, servo_pm_deg |
-| startup | supplies ramped from 0 V in 1 us with the LO held, against the conducting operating point | bias_error_pct at 5 us, lna_error_pct at 100 us |
+| startup | supplies ramped from 0 V in 1 us and in 100 us with the LO held, against the conducting operating point | bias_error_pct 5 us and lna_error_pct 100 us after the ramp, iref_ua |
+| subcarriers | .ac with the LO held at the 13 subcarrier IFs, 0.125 to 3.875 MHz | spread_db |
 | s11 | 50 ohm port through the 1:3 transformer (Q = 30) and bond wires, 0.32 us transient, reflection fitted apart from the image 4 MHz away | s11_db |
-| headroom | operating point, and .ac path gains in three held LO states at path a's codes 0 to 7 | sat_min_mv, trim_step_N_pct, ron_ohm |
+| headroom | operating point, and .ac path gains in three held LO states at path a's codes 0 to 7 | sat_min_mv, vx_mv, trim_step_N_pct, ron_ohm |
+| lo_drive | the LO buffer on three switch quads, 4.2 ns transient | edge_ps, skew_ps, duty_error_pct, lo_power_mw |
 | offset | operating point with the LO held, one mismatch sample per run | offset_mv |
+| mismatch | command, per sample: an LO transient of the buffer on the core for each drive's phase, held-LO .ac for each path's gain, combined band by band in the SystemVerilog model (model/, Icarus) | rejection_db |
+| core_paths | the core alone (signoff/core.toml) on the TIA and bias, three held LO states | gain_spread_pct |
 
-Run times from the same CI sign-off run, in seconds of wall time of one ngspice thread with
-eight runs side by side on eight cores, against the plan's budgets. The whole sign-off took
-24 minutes.
+Run times from the same CI run, in seconds of wall time of one ngspice thread with eight runs side
+by side on eight cores, with the extracted core. The whole `.ci/run` took 37 minutes: 36 minutes
+for the main sign-off (266 CPU minutes over 198 runs, the faults' reruns included, 254 s of it for
+the faults) and under a minute for the core's configuration. That is over the plan's 30 minutes.
+The extracted chain took 26.5 minutes of one thread at tt with the former 1.05 us window, before
+the window was cut to 0.8 us.
 
-| bench | at tt | plan's budget |
+| bench | per run | plan's budget |
 |---|---|---|
-| chain | 1142 s | 10 min |
-| noise | 654 s | 6 min |
-| tia_loop | 4 s | 1 min |
-| startup | 7 s | 2 min |
-| s11, per frequency | 293 s | 2 min |
-| headroom | 26 s | |
-| offset, per sample | 2 to 4 s | |
+| chain | 942 to 1016 s | 10 min |
+| noise | 716 to 744 s | 6 min |
+| s11, per frequency | 429 to 484 s | 2.5 min |
+| mismatch, per sample | 23 to 44 s | 30 s |
+| startup, per run (four corners and 30 samples at ss_cold) | 23 to 45 s | |
+| headroom | 30 to 38 s | |
+| core_paths | 18 to 38 s | |
+| tia_loop, subcarriers, lo_drive, offset per sample | 2 to 10 s | |
 
-The chain and noise benches run over budget because the 1 MHz spacing of the 2 and 3 MHz IF
-tones needs a 1.05 us fit, and each LO period of the whole circuit takes about 60 time steps.
+The chain, noise and s11 benches set the time. Each LO period of the whole circuit takes about 60
+time steps, and the s11 bench runs three frequencies at every corner.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | circuit/ | one block a file: lo_buffer, switch_quad, if_lna, core, tia, bias and the top level polka_triplet |
+| layout/ | the core's drawing script and its picture script |
 | benches/ | ngspice decks, one a bench |
-| measure/ | the measurement code that the benches' post steps run (tone fit, noise figure, S11, loop gain, settling) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| measure/ | the measurement code that the benches' post steps and command benches run |
+| model/ | the real-number SystemVerilog model |
+| signoff/ | the configurations, the locked limits and the pending list |
 | sweeps/ | the recorded sweeps |
-| doc/ | the design review, the design notes and the recorded run tables |
-| tests/ | tests of the measurement code; inputs written here are in tests/cases |
+| doc/ | the design review, the noise budget, the layout, the design notes and the recorded run tables |
+| tests/ | tests of the measurement code; inputs written here are in tests/cases, planted faults in tests/faults |

@@ -68,19 +68,19 @@ The rejection is about the square root of 3 times the rms of the combined error 
 
 ## Result at tt
 
-Model with block parameters from the schematic netlists, run with `signoff sim signoff/polka_triplet.toml mismatch --corner tt --samples 30 -j 2` (the `make mismatch` run on two cores). The circuit was the uncommitted working tree above commit 9affd72 (80 um coupling capacitors, LO wire loads on the input routes) before the LO buffer redesign, so the run must be repeated once those changes are committed.
+Model with block parameters from the extracted core and the schematic LO buffer, TIA and bias, from the sign-off run of `.ci/run` on a clean clone (30 fixed-seed samples at tt, the `make mismatch` run).
 
-| figure | worst | range over 30 samples | sigma |
-|---|---|---|---|
-| rejection_db | 25.5 dB (sample 6) | 25.5 to 43.1 dB (median 33.7) | 4.7 dB |
-| gain_error_pct | | 0.08 to 1.50% | 0.37% |
-| phase_error_deg | | 0.08 to 0.88 deg | 0.23 deg |
-| pin_over_emf_1 | | 0.647 to 0.653 | |
-| pin_over_emf_3 | | 0.534 to 0.541 | |
-| ron_ohm | | 687 to 707 ohm | |
+| figure | worst | range over 30 samples | median | sigma |
+|---|---|---|---|---|
+| rejection_db | 25.0 dB (sample 5) | 25.0 to 52.1 dB | 31.7 dB | 6.5 dB |
+| gain_error_pct | | 0.16 to 1.18% | 0.64% | 0.29% |
+| phase_error_deg | | 0.08 to 1.04 deg | 0.49 deg | 0.25 deg |
+| pin_over_emf_1 | | 0.648 to 0.655 | | |
+| pin_over_emf_3 | | 0.535 to 0.542 | | |
+| ron_ohm | | 689 to 711 ohm | | |
 
-The row is met with 5.5 dB of margin. Over the 30 samples the rms gain error is 0.76% and the rms phase error 0.51 degree (0.89% in radians), so the LO phase term is slightly larger, and the two are of the same size. The worst sample is set by its path gains (1.50% against 1.01% for its phases). The phase term comes from the LO buffer, whose mismatch is budgeted at 0.5 degree sigma.
+The row is met with 5.0 dB of margin. Over the 30 samples the rms gain error is 0.73% and the rms phase error 0.61 degree (1.07% in radians), so the LO phase term dominates: it is the larger of the two in 20 samples, and in the worst (0.92 degree against 0.63% of gain). The phase term comes from the LO buffer, whose phase mismatch of about 0.7 degree sigma per drive misses its 0.5 degree budget (doc/notes/lo-buffer-floorplan.md). The same run on the schematic core gave a worst sample of 25.3 dB (`signoff sim` with every bench and `--schematic`). Before the core's six LO tracks were given equal capacitance, the extraction delayed quad b's drives by about 3 ps and the worst sample fell to 22.1 dB (doc/notes/layout-lo-balance.md).
 
 ## Limits
 
-The loading factors assume ideal switches and IF nodes that hold their charge, and use one R_on for the three quads. The path gains are taken with the LO held, so the gain of each path during switching is taken as its held gain times the LO coefficient. When the core is extracted, its switches are renamed and the gds lines of the bench must follow.
+The loading factors assume ideal switches and IF nodes that hold their charge, and use one R_on for the three quads. The path gains are taken with the LO held, so the gain of each path during switching is taken as its held gain times the LO coefficient. The extraction renumbers the switches, so the bench finds them by their gate nets (measure/probes.py) on the schematic and the extraction alike.
