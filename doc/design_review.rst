@@ -293,6 +293,6 @@ Review of the revised plan
      - moderate
      - Open in part. The chain's window is 0.8 us. An extracted chain was timed before the
        window changed: 26.5 minutes of one thread at tt with the 1.05 us window, and 16 to 17
-       minutes after. The whole CI run takes 37 minutes, over the 30 minutes aimed at, because
-       the chain, noise and s11 benches hold 205 of its 266 CPU minutes.
+       minutes after. The whole CI run takes 35 minutes, over the 30 minutes aimed at, because
+       the chain, noise and s11 benches hold 194 of its 252 CPU minutes.
      - The CI log's bench and total times, recorded in the README.

@@ -141,25 +141,25 @@ as command benches (measure/command.py) that find those devices by their connect
 | core_paths | the core alone (signoff/core.toml) on the TIA and bias, three held LO states | gain_spread_pct |
 
 Run times from the same CI run, in seconds of wall time of one ngspice thread with eight runs side
-by side on eight cores, with the extracted core. The whole `.ci/run` took 37 minutes: 36 minutes
-for the main sign-off (266 CPU minutes over 198 runs, the faults' reruns included, 254 s of it for
+by side on eight cores, with the extracted core. The whole `.ci/run` took 35 minutes: 34 minutes
+for the main sign-off (252 CPU minutes over 198 runs, the faults' reruns included, 236 s of it for
 the faults) and under a minute for the core's configuration. That is over the plan's 30 minutes.
 The extracted chain took 26.5 minutes of one thread at tt with the former 1.05 us window, before
 the window was cut to 0.8 us.
 
 | bench | per run | plan's budget |
 |---|---|---|
-| chain | 942 to 1016 s | 10 min |
-| noise | 716 to 744 s | 6 min |
-| s11, per frequency | 429 to 484 s | 2.5 min |
-| mismatch, per sample | 23 to 44 s | 30 s |
-| startup, per run (four corners and 30 samples at ss_cold) | 23 to 45 s | |
-| headroom | 30 to 38 s | |
-| core_paths | 18 to 38 s | |
-| tia_loop, subcarriers, lo_drive, offset per sample | 2 to 10 s | |
+| chain | 935 to 1011 s | 10 min |
+| noise | 680 to 735 s | 6 min |
+| s11, per frequency | 391 to 424 s | 2.5 min |
+| mismatch, per sample | 22 to 43 s | 30 s |
+| startup, per run (four corners and 30 samples at ss_cold) | 22 to 44 s | |
+| headroom | 32 to 42 s | |
+| core_paths | 13 to 30 s | |
+| tia_loop, subcarriers, lo_drive, offset per sample | 1 to 9 s | |
 
-The chain, noise and s11 benches set the time. Each LO period of the whole circuit takes about 60
-time steps, and the s11 bench runs three frequencies at every corner.
+The chain, noise and s11 benches hold 194 of the 252 CPU minutes. Each LO period of the whole
+circuit takes about 60 time steps, and the s11 bench runs three frequencies at every corner.
 
 ## Files
 
