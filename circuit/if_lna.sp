@@ -18,8 +18,8 @@ XMG_P mid vdd gn_p vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.
 XMG_N mid vdd gn_n vss sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * differential dc servo from the tia outputs, crossed for negative feedback
-* nmos triode segments like the mid path, so that their ratio, and the loop gain near 4.5, holds
-* over corners. its own pole at s puts the crossover near 20 khz, below the lowest subcarrier
+* nmos triode segments like the mid path, so that their ratio, and the loop gain near 4, holds
+* over corners. its own pole at s puts the crossover at 7 to 18 khz, below the lowest subcarrier
 XMF1_P fb_p vdd f1_p vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMF2_P f1_p vdd f2_p vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMF3_P f2_p vdd s_p vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -48,7 +48,8 @@ XMPD vbp vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=2 as=10.88p ad=5.44p ps=65.36u
 
 * reference and trim legs, unit 2.2u/1u, 5 units fixed plus 1, 2 and 4 switched
 * code 4 gives 2.75x the reference. a step moves the current 11%, because only the pmos current of
-* one path moves and v_x takes back part of it, which leaves about 2.5% of chain gain.
+* one path moves and v_x takes back part of it. with the 1:8 mirror that leaves 2.8 to 3.4% of
+* chain gain over the corners (headroom bench), above the 2.5% aimed at.
 XMR iref iref vss vss sg13_lv_nmos w=7.2u l=1u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XMB vbp vdd db vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBL db iref vss vss sg13_lv_nmos w=11u l=1u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u
