@@ -5,7 +5,7 @@ STAMP := build/.setup
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers offset mismatch headroom-record signoff loading noise-map crossed pending clean
+.PHONY: layout layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers offset mismatch headroom-record signoff loading noise-map noise-check crossed pending clean
 
 setup: $(STAMP)
 
@@ -31,6 +31,9 @@ headroom-record: $(STAMP) layout
 
 loading: $(STAMP) layout
 	$(PYTHON) -m sweeps.loading 6 tt,ss_hot
+
+noise-check: $(STAMP) layout
+	$(PYTHON) -m sweeps.noise_check 8 tt,ss_hot
 
 crossed: $(STAMP) layout
 	$(PYTHON) -m sweeps.crossed 4

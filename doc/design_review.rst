@@ -195,8 +195,9 @@ against a transient with seeded noise sources.
        to keep their time constant. The switches are sized at ss_hot (1 um). The row still
        misses at ss_hot and ff_hot and stays pending with its analysis (doc/noise_budget.md).
      - ``noise`` prints each device group's share at every corner. The attempts are in
-       doc/noise_budget.md and ``make noise-map``. The transient check is not built yet
-       (pending).
+       doc/noise_budget.md and ``make noise-map``. ``make noise-check`` checks the estimate's
+       source and switch terms against a transient with seeded 4kTR sources at tt and ss_hot,
+       eight draws on the schematic (doc/noise_check.md).
    * - F2
      - The LO buffers take 1.94 mW of 3.80 mW, mostly the 125 um routes estimated between the
        final drivers and their quads.

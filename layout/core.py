@@ -590,7 +590,8 @@ def core():
     for kind, tap, supply, mirrored in (("n", "ptap1", "vss", False), ("p", "ntap1", "vdd", True)):
         _, w, _, ng = SIZES[f"amp_{kind}"]
         half = mos(f"amp_{kind}", {"g": "down"}, width=w / AMP_SPLIT, fingers=ng // AMP_SPLIT)
-        spare = (mos(f"amp_{kind}", width=w / AMP_SPLIT, fingers=ng // AMP_SPLIT), {"d": supply, "g": supply, "s": supply}, mirrored)
+        # one dummy finger at each end of the row gives the end fingers their neighbourhood
+        spare = (mos(f"amp_{kind}", width=w / ng, fingers=1), {"d": supply, "g": supply, "s": supply}, mirrored)
         tied = (tie(tap), {"t": supply}, mirrored)
         entries = [tied, spare, tied]
         for position, path in enumerate(order):

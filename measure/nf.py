@@ -5,7 +5,7 @@ from .run import main, netlists, report
 
 LO = 1932e6
 WANTED = 5798e6
-START, STOP = 0.1e-6, 0.62e-6
+START, STOP = 0.1e-6, 0.6e-6
 
 
 def measure(folder):

@@ -1,6 +1,6 @@
 import numpy as np
 
-from . import MeasureError, _scalar
+from . import MeasureError, _scalar, _time_axis
 
 BOLTZMANN = 1.380649e-23
 FOLDED_LIMIT = np.pi ** 2 / 8 - 1
@@ -49,3 +49,48 @@ def nf_dsb_db(out_noise, gain, r_source=450.0, folded=None, t0=290.0):
 
     source = 2 * gain ** 2 * 4 * BOLTZMANN * t0 * r_source
     return float(10 * np.log10(1 + folded + out_noise / source))
+
+
+def hold_weight(freq, hold):
+    """Power of a random source held for hold seconds at freq, per unit of its density near DC.
+
+    trrandom holds each value for hold, so its density falls as sinc^2(pi f hold).
+    """
+    freq = float(_scalar(freq, "freq"))
+    hold = float(_scalar(hold, "hold"))
+    if hold <= 0:
+        raise MeasureError(f"hold {hold:g} s is not positive")
+    return float(np.sinc(freq * hold) ** 2)
+
+
+def density_at(t, y, freq, start, length, count):
+    """One-sided density (unit^2/Hz) of y at freq: the mean over count Hann-windowed segments of
+    the given length, each half a length after the last, from start on.
+
+    Each segment's transform is integrated over the simulator's own time points (trapezoids),
+    not over a resampled grid, so that the LO's harmonics cannot alias onto freq.
+    """
+    t, y = _time_axis(t, y)
+    freq, start, length = (float(_scalar(value, name)) for value, name in
+                           ((freq, "freq"), (start, "start"), (length, "length")))
+    count = int(count)
+    if freq <= 0 or length <= 0 or count < 1:
+        raise MeasureError("the frequency, the segment length and the count must be positive")
+    if freq * length < 2:
+        raise MeasureError(f"a segment of {length:g} s is too short to resolve {freq:g} Hz")
+    stop = start + length * (count + 1) / 2
+    if start < t[0] or stop > t[-1] * (1 + 1e-9):
+        raise MeasureError(f"segments {start:g}..{stop:g} s are not inside the data {t[0]:g}..{t[-1]:g} s")
+    found = []
+    for index in range(count):
+        begin = start + index * length / 2
+        inside = (t >= begin) & (t <= begin + length)
+        if np.count_nonzero(inside) < 100:
+            raise MeasureError(f"the segment at {begin:g} s holds too few points")
+        ts, ys = t[inside], y[inside]
+        window = 0.5 - 0.5 * np.cos(2 * np.pi * (ts - begin) / length)
+        value = window * (ys - np.mean(ys)) * np.exp(-2j * np.pi * freq * ts)
+        transform = np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(ts))
+        # a Hann window holds 3/8 of the segment's length in its square
+        found.append(2 * abs(transform) ** 2 / (0.375 * length))
+    return float(np.mean(found))

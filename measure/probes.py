@@ -39,7 +39,7 @@ def flatten(text, block="core"):
 
 def find(devices, role):
     """The instance path, inside the core, of one device of a role such as lna_p_a or switch_b."""
-    match = re.fullmatch(r"(lna_p|lna_n|mirror|leg|switch|switch_lop)_([abc])", role)
+    match = re.fullmatch(r"(lna_p|lna_n|mirror|leg|switch|switch_lop|switch_lon)_([abc])", role)
     if not match:
         raise MeasureError(f"no role {role}")
     kind, path = match.groups()
@@ -55,8 +55,8 @@ def find(devices, role):
             return channel == "n" and gate == f"iref_{path}" and f"xl{path}_db" in ends
         if kind == "leg":
             return channel == "n" and gate == f"iref_{path}" and f"xl{path}_d2" in ends
-        if kind == "switch_lop":
-            return channel == "n" and gate == f"lop_{path}"
+        if kind in ("switch_lop", "switch_lon"):
+            return channel == "n" and gate == f"{kind[-3:]}_{path}"
         return channel == "n" and gate in (f"lop_{path}", f"lon_{path}")
 
     found = sorted((device[0] for device in devices if wanted(device)), key=natural)

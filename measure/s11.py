@@ -3,7 +3,11 @@ import os
 from . import MeasureError, sparam, tones, wrdata
 from .run import main, netlists, report
 
-START = 0.05e-6
+# the port settles within a few nanoseconds. The 0.1 us window holds 0.4 beats of the tone and
+# its image, which the fit separates: on the schematic at tt the 0.1 us window and a full beat
+# (0.25 us) read within 0.01 dB of each other at all three frequencies (doc/notes/ci-time.md)
+START, STOP = 0.02e-6, 0.12e-6
+BEATS = 0.4
 IMAGE_OFFSET = 4e6
 
 
@@ -19,8 +23,8 @@ def measure(folder):
     t = data["time"]
     # the image 4 mhz below carries the mixer's own reflection, so it is fitted apart
     lines = [rf, rf - IMAGE_OFFSET]
-    volts = tones.fit(t, data["vport"], lines, START, t[-1])
-    amps = tones.fit(t, data["iport"], lines, START, t[-1])
+    volts = tones.fit(t, data["vport"], lines, START, STOP, beats=BEATS)
+    amps = tones.fit(t, data["iport"], lines, START, STOP, beats=BEATS)
     report("s11_db", sparam.s11_db(volts[rf], amps[rf]))
     print(f"source: transient reflection at the 50 ohm port, {netlists(folder)}")
 

@@ -8,8 +8,12 @@ MOST_GRID_POINTS = 1_000_000
 WORST_CONDITION = 10.0
 
 
-def fit(t, y, freqs, start, stop, step=None):
+def fit(t, y, freqs, start, stop, step=None, beats=1.0):
     """Fit y = c0 + sum Re(A_k exp(j 2 pi f_k t)) over start..stop (s).
+
+    The window must hold at least beats periods of the difference between the two closest
+    tones (DC counting as a tone). One period separates them with no help from the fit; a
+    caller that gives fewer relies on the least-squares fit, whose condition is checked.
 
     Returns {f_k: A_k}, the complex peak amplitude with its phase referred
     to t = 0. By default the fit uses the data's own time points, each
@@ -34,10 +38,13 @@ def fit(t, y, freqs, start, stop, step=None):
     # resolution, the constant term counting as a tone at 0 Hz
     ladder = np.sort(np.concatenate(([0.0], freqs)))
     closest = np.min(np.diff(ladder))
-    if closest * span < 1.0:
+    beats = float(_scalar(beats, "beats"))
+    if not 0 < beats <= 1:
+        raise MeasureError(f"beats of {beats:g} is not in (0, 1]")
+    if closest * span < beats * (1 - 1e-9):
         raise MeasureError(
             f"tones {closest:g} Hz apart (or from DC) cannot be told apart in {span:g} s, "
-            f"{1 / span:g} Hz is the least")
+            f"{beats / span:g} Hz is the least")
 
     highest = float(np.max(freqs))
     inside = (t >= start) & (t <= stop)

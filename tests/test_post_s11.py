@@ -3,9 +3,7 @@ import pytest
 from spicefiles import spoil, time_axis, write_wrdata
 
 from measure import MeasureError
-from measure.s11 import IMAGE_OFFSET, START, measure
-
-STOP = 0.32e-6
+from measure.s11 import IMAGE_OFFSET, START, STOP, measure
 EMF = 20e-3
 # port impedances at the tone and at its image, the latter matched badly on purpose
 IMPEDANCE = 31 + 12j
@@ -58,8 +56,8 @@ def test_frequency_garbled(tmp_path, monkeypatch, setting):
 
 def test_record_too_short(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_RF_MHZ", "5800")
-    write_port(tmp_path, 5800e6, stop=START + 0.2e-6)
-    with pytest.raises(MeasureError, match="apart"):
+    write_port(tmp_path, 5800e6, stop=STOP - 0.02e-6)
+    with pytest.raises(MeasureError, match="not inside the data"):
         measure(tmp_path)
 
 

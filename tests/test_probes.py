@@ -84,3 +84,14 @@ def test_bench_without_signoff(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "nowhere.spice"))
     with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
         command.bench("headroom", tmp_path)
+
+
+def test_switch_by_its_drive():
+    text = (".subckt core rf_p rf_n lop_a lon_a if_ap if_an vss\n"
+            "X1 rf_p lop_a if_ap vss sg13_lv_nmos w=1u l=0.13u\n"
+            "X2 rf_p lon_a if_an vss sg13_lv_nmos w=1u l=0.13u\n.ends core\n")
+    found = probes.flatten(text)
+    assert probes.find(found, "switch_lop_a") == ["x1"]
+    assert probes.find(found, "switch_lon_a") == ["x2"]
+    with pytest.raises(MeasureError):
+        probes.find(found, "switch_lon_b")

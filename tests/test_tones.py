@@ -99,3 +99,20 @@ def test_fast_tone_on_coarse_simulator_steps():
     assert abs(amplitudes[5.8e9]) == pytest.approx(0.3, rel=1e-4)
     assert np.angle(amplitudes[5.8e9]) == pytest.approx(0.4, abs=1e-4)
     assert abs(amplitudes[5.794e9]) == pytest.approx(0.01, rel=1e-3)
+
+
+def test_fewer_beats_when_asked():
+    # tones 1 and 1.5 mhz from their neighbours in 0.5 us: half a beat, which the fit separates
+    t, y = record(ripple=0.0)
+    with pytest.raises(MeasureError, match="apart"):
+        fit(t, y, list(TONES), START, START + 0.5e-6)
+    amplitudes = fit(t, y, list(TONES), START, START + 0.5e-6, beats=0.4)
+    for f, a in TONES.items():
+        assert abs(amplitudes[f] - a) < 1e-3 * abs(a), f
+
+
+@pytest.mark.parametrize("beats", [0.0, -0.5, 1.5, np.nan])
+def test_beats_refused(beats):
+    t, y = record()
+    with pytest.raises(MeasureError):
+        fit(t, y, list(TONES), START, STOP, beats=beats)

@@ -32,7 +32,7 @@ Every interdigitated row is symmetric about its centre. The letters are the path
 | coupling capacitors (both rows) | A_p B_p C_p C_n B_n A_n |
 | amplifier rows | T D T A_p A_n T B_p B_n T C_p C_n T C_n C_p T B_n B_p T A_n A_p T D T |
 
-In the switch row each quad is split in two halves. The first half holds the devices from rf_p (lop to if_p, lon to if_n), the second those from rf_n (lon to if_p, lop to if_n). Each amplifier is drawn as two halves of half its fingers, and LVS merges the two. The bias, servo and trim devices of a path are one cell placed three times, so the three paths carry identical devices and identical local wiring. Inside it, the servo segments and the gate feed stand two to a row, the self-bias, NMOS gate-bias and trim devices share a row, the PMOS gate-bias devices and the mirror stand in an n-well row, and the servo pole capacitor sits on top.
+In the switch row each quad is split in two halves. The first half holds the devices from rf_p (lop to if_p, lon to if_n), the second those from rf_n (lon to if_p, lop to if_n). Each amplifier is drawn as two halves of half its fingers, and LVS merges the two. The dummy at each end of an amplifier row is a single finger, enough to give the end fingers their neighbourhood (it was half an amplifier before, 16 more devices for the simulator; doc/notes/ci-time.md). The bias, servo and trim devices of a path are one cell placed three times, so the three paths carry identical devices and identical local wiring. Inside it, the servo segments and the gate feed stand two to a row, the self-bias, NMOS gate-bias and trim devices share a row, the PMOS gate-bias devices and the mirror stand in an n-well row, and the servo pole capacitor sits on top.
 
 ## LO channel
 
@@ -73,6 +73,7 @@ The run below drew the netlist in circuit/core.sp, circuit/switch_quad.sp and ci
 | switches | 1/0.13, 1 | one device each |
 | amplifier NMOS | 24/0.5, 4 | two halves of 12/0.5, 2 fingers |
 | amplifier PMOS | 256/0.5, 16 | two halves of 128/0.5, 8 fingers |
+| amplifier row dummies | | one finger at each row end, 16/0.5 PMOS and 6/0.5 NMOS |
 | servo segments | 0.15/40 | NMOS, five per side |
 | gate feed, self-bias | 0.15/30, 0.15/20 | NMOS |
 | PMOS gate bias | 0.15/9 (PMOS), 0.15/12 (NMOS) | |
@@ -91,7 +92,7 @@ All figures come from `signoff run signoff/core.toml` on the extracted layout, w
 | size | 520.7 by 440.4 um (the script's outline), core.area_um2 = 227,455 um2 |
 | DRC, the kit's KLayout deck on one thread | no violation (density and antenna rules not run) |
 | LVS, Magic and netgen | 125 devices and 26 ports match |
-| wiring capacitance (core.wiring_fF) | 6346 fF |
+| wiring capacitance (core.wiring_fF) | 6351 fF |
 | planted fault layout_open_gate | caught by LVS |
 
 | corner | spread of path gains (limit 1%) | mean path gain (V/V) | a | b | c |
