@@ -6,7 +6,10 @@ from .run import main, netlists, report
 
 LO = 1932e6
 WANTED, FLAT, FUNDAMENTAL = 5798e6, 5800.5e6, 1935.25e6
-START, STOP = 0.05e-6, 0.85e-6
+# the window starts after the IF nodes' first settling, which read the droop up to 0.09 dB low
+# from 0.05 us; 0.5 us holds 0.62 beats of the tones 1.25 MHz apart (doc/notes/ci-time.md)
+START, STOP = 0.15e-6, 0.65e-6
+BEATS = 0.6
 
 
 def intermediate(rf):
@@ -56,10 +59,10 @@ def measure(folder):
     # the pins also carry the lo harmonics and the images of the wanted tones, so fit them too
     rf_lines = inputs + [LO, 2 * LO, 3 * LO, 3 * LO - 2e6, 3 * LO - 4.5e6]
     if_lines = [intermediate(rf) for rf in inputs]
-    pin = tones.fit(t, data["vpin"], rf_lines, START, STOP)
-    emf = tones.fit(t, data["vemf"], inputs, START, STOP)
-    out = tones.fit(t, data["vif"], if_lines, START, STOP)
-    node = tones.fit(t, data["vifnode"], if_lines, START, STOP)
+    pin = tones.fit(t, data["vpin"], rf_lines, START, STOP, beats=BEATS)
+    emf = tones.fit(t, data["vemf"], inputs, START, STOP, beats=BEATS)
+    out = tones.fit(t, data["vif"], if_lines, START, STOP, beats=BEATS)
+    node = tones.fit(t, data["vifnode"], if_lines, START, STOP, beats=BEATS)
 
     wanted, flat, fundamental = (out[intermediate(rf)] for rf in inputs)
     cg = tones.ratio_db(wanted, pin[WANTED])

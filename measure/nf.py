@@ -5,7 +5,10 @@ from .run import main, netlists, report
 
 LO = 1932e6
 WANTED = 5798e6
-START, STOP = 0.1e-6, 0.6e-6
+# half a period of the 2 MHz IF, which the fit separates from DC; from 0.15 us the gain reads
+# within 0.005 dB of a 0.5 us window at every corner (doc/notes/ci-time.md)
+START, STOP = 0.15e-6, 0.4e-6
+BEATS = 0.5
 
 
 def measure(folder):
@@ -16,8 +19,8 @@ def measure(folder):
     density = float(spectrum["onoise_spectrum"][at][0]) ** 2
 
     data = wrdata.read(folder / "gain.dat", ["vif", "vemf"])
-    out = tones.fit(data["time"], data["vif"], [WANTED - 3 * LO], START, STOP)
-    emf = tones.fit(data["time"], data["vemf"], [WANTED], START, STOP)
+    out = tones.fit(data["time"], data["vif"], [WANTED - 3 * LO], START, STOP, beats=BEATS)
+    emf = tones.fit(data["time"], data["vemf"], [WANTED], START, STOP, beats=BEATS)
     gain = abs(out[WANTED - 3 * LO]) / abs(emf[WANTED])
 
     report("nf_db", noise.nf_dsb_db(density, gain))

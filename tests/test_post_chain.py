@@ -73,8 +73,8 @@ def test_known_gains(tmp_path, printed):
     assert figures["ifnode_over_pin"] == pytest.approx(NODE_OVER_PIN, rel=0.03)
     assert figures["power_mw"] == pytest.approx(2.88, rel=1e-6)
     assert figures["lo_power_mw"] == pytest.approx(1.08, rel=1e-6)
-    # 120 pc over 0.8 us at 1932 mhz is 1545.6 periods
-    assert figures["lo_charge_fc"] == pytest.approx(120e3 / 1545.6, rel=1e-4)
+    # 120 pc over 0.5 us at 1932 mhz is 966 periods
+    assert figures["lo_charge_fc"] == pytest.approx(120e3 / 966, rel=1e-4)
 
 
 def test_power_needs_the_log_and_the_supply(tmp_path, monkeypatch):
@@ -123,6 +123,6 @@ def test_missing_vector(tmp_path):
 
 
 def test_record_too_short(tmp_path):
-    small_file(tmp_path, 0.8e-6)
+    small_file(tmp_path, STOP - 0.05e-6)
     with pytest.raises(MeasureError, match="window"):
         measure(tmp_path)

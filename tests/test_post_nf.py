@@ -83,7 +83,7 @@ def test_zero_noise(tmp_path):
 
 def test_gain_run_too_short(tmp_path):
     write_noise(tmp_path)
-    write_gain(tmp_path, stop=0.5e-6)
+    write_gain(tmp_path, stop=STOP - 0.05e-6)
     with pytest.raises(MeasureError, match="window"):
         measure(tmp_path)
 
