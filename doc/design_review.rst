@@ -96,7 +96,9 @@ Second review
        the end of the same transient.
      - serious
      - The start-up bench takes its reference from the conducting operating point at the
-       same corner, and fails the run when the ramped circuit ends more than 2% away.
+       same corner. A run whose start-up errors read settled while the circuit ends more than
+       2% away from that reference fails, since it never reaches it; a core that never starts
+       reads 100% off and fails the rows on its own figures (doc/notes/ci-time.md).
      - ``startup.bias_error_pct`` and ``startup.lna_error_pct`` against ``.op``. The planted
        start-up fault (not built yet) must start from a held-off state at tt or ss_cold,
        because a ramp alone starts a bias core with no start-up device at some corners.

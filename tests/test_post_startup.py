@@ -20,6 +20,8 @@ LNA = [
     (-90.0, -15.0, 1.7, 0.05),
     (-90.0, -35.0, -0.6, 0.4),
 ]
+# the same with every lna within the 2% limit 100 us after the ramp
+SETTLED_LNA = [errors[:2] + (max(-1.0, min(1.0, errors[2])),) + errors[3:] for errors in LNA]
 LOG = "Circuit: start-up\nNote: Dynamic gmin stepping completed\niref_op_ua 10.07\n"
 
 
@@ -70,9 +72,9 @@ def test_worst_ramp(tmp_path, printed, late):
 
 @pytest.mark.parametrize("end, fails", [(1.9, False), (-2.5, True), (2.5, True)])
 def test_settled_at_the_end(tmp_path, printed, end, fails):
-    lna = list(LNA)
+    lna = list(SETTLED_LNA)
     lna[4] = lna[4][:3] + (end,)
-    write_run(tmp_path, slow={"lna": lna})
+    write_run(tmp_path, slow={"lna": lna}, fast={"lna": SETTLED_LNA})
     if fails:
         with pytest.raises(MeasureError, match="2.5%"):
             measure(tmp_path)
@@ -82,16 +84,22 @@ def test_settled_at_the_end(tmp_path, printed, end, fails):
 
 
 def test_stuck_core(tmp_path, printed, run_main):
-    # the bias core never starts on the slow ramp
+    # the bias core never starts on the slow ramp: the rows fail on their own figures
     stuck = {"bias": (-100.0,) * 3 + (-99.99,), "lna": [(-100.0, -100.0, -100.0, -99.99)] * len(DEVICES)}
     write_run(tmp_path, slow=stuck)
-    with pytest.raises(MeasureError, match="conducting operating point"):
-        measure(tmp_path)
+    measure(tmp_path)
     figures = printed()
-    assert figures["bias_error_100u_pct"] == pytest.approx(100.0, rel=1e-5)
+    assert figures["bias_error_pct"] == pytest.approx(100.0, rel=1e-5)
+    assert figures["lna_error_pct"] == pytest.approx(100.0, rel=1e-5)
     assert figures["end_error_pct"] == pytest.approx(99.99, rel=1e-5)
-    code, message = run_main(measure, tmp_path)
-    assert code == 1 and "away from its conducting operating point" in message
+
+
+def test_reference_never_reached(tmp_path, printed):
+    # errors that read settled at their times, and a record that ends away from the reference
+    bias = (-60.0, -1.2, 0.6, 30.0)
+    write_run(tmp_path, slow={"bias": bias, "lna": SETTLED_LNA}, fast={"lna": SETTLED_LNA})
+    with pytest.raises(MeasureError, match="30% away from its conducting operating point"):
+        measure(tmp_path)
 
 
 @pytest.mark.parametrize("marker", ["Note: Transient op started", "Warning: source stepping failed"])

@@ -31,7 +31,12 @@ Fix:
   ill-conditioned fit. One s11 run on the extracted core now takes about 185 s, against 391 to
   424 s.
 - startup: each ramp's transient stops 101 us after the ramp ends, the last time that the
-  measurement reads (301 us for both ramps before).
+  measurement reads (301 us for both ramps before). The first CI run with it lost the planted
+  fault bias_startup_pullup: with the start-up device off, the core had reached its operating
+  point by 301 us but not by 102 us, so the check that a run ends at its reference stopped the
+  run with an error in place of a failing figure. That check now stops only a run whose start-up
+  errors read settled (a pass it could not found); a run that misses the rows reports its figures
+  (99.9% at ss_cold with the fault).
 - noise: the gain transient ends at 0.6 us; on a noise run of the extracted core at tt (the one
   with the tanh LO sources above), the window from 0.1 to 0.6 us read the same gain as the one to
   0.62 us to 0.001 dB, while one from 0.05 to 0.55 us read 0.05 dB low, so the start stays.
