@@ -57,9 +57,9 @@ let pc_op = @n.xdut.xcore.{core:lna_p_c}.nsg13_lv_pmos[ids]
 foreach ramp 1u 100u
   alterparam tramp=$ramp
   reset
-  * to 101 us after the ramp's end, the last time that the post step reads
-  let t_stop = $ramp + 101u
-  tran 10n $&t_stop 0 200n uic
+  * 301 us for both ramps: a record that ends 1 us after the last time read reads it wrongly
+  * (doc/notes/ci-time.md)
+  tran 10n 301u 0 200n uic
   let ones = time * 0 + 1
   let vr = v(xdut.xbias.vr)
   let vr_ref = ones * op1.vr_op

@@ -20,6 +20,16 @@ Tried and dropped:
   points and only 9% fewer iterations. The pulse sources stay.
 - The LNA PMOS in 32 um fingers, half the devices: the kit's model does not scale to such fingers
   (doc/notes/pmos-finger-width.md).
+- The start-up transients stopped 101 us after each ramp's end, the last time that the
+  measurement reads, in place of 301 us for both: the bench's CPU time fell by 1% only (the
+  ramps, not the settled tail, take the steps), and the LNA error read 1 us before the record's
+  end came out wrong, 0.36% at ss_hot against 0.0004% from the 301 us record at the same time.
+  The records are 301 us again. The first CI run with the short records also lost the planted
+  fault bias_startup_pullup: with the start-up device off, the core reached its operating point
+  by 301 us but not by 102 us, and the check that a run ends at its reference stopped the run
+  with an error in place of a failing figure. That check now stops only a run whose start-up
+  errors read settled, a pass that it could not found; a run that misses the rows reports its
+  figures (99.9% at ss_cold with the fault).
 
 Fix:
 - s11: the reflection is fitted jointly with the mixer's image, 4 MHz away, over 0.1 us (0.4 beats
@@ -30,16 +40,23 @@ Fix:
   the least number of beats as an argument, 1 unless a bench asks for fewer, and still refuses an
   ill-conditioned fit. One s11 run on the extracted core now takes about 185 s, against 391 to
   424 s.
-- startup: each ramp's transient stops 101 us after the ramp ends, the last time that the
-  measurement reads (301 us for both ramps before). The first CI run with it lost the planted
-  fault bias_startup_pullup: with the start-up device off, the core had reached its operating
-  point by 301 us but not by 102 us, so the check that a run ends at its reference stopped the
-  run with an error in place of a failing figure. That check now stops only a run whose start-up
-  errors read settled (a pass it could not found); a run that misses the rows reports its figures
-  (99.9% at ss_cold with the fault).
-- noise: the gain transient ends at 0.6 us; on a noise run of the extracted core at tt (the one
-  with the tanh LO sources above), the window from 0.1 to 0.6 us read the same gain as the one to
-  0.62 us to 0.001 dB, while one from 0.05 to 0.55 us read 0.05 dB low, so the start stays.
+- chain: the fit runs from 0.15 to 0.65 us (0.05 to 0.85 us before). The IF nodes settle over
+  the first 0.15 us, and windows that begin at 0.05 us read the droop up to 0.09 dB low (1.08
+  against 1.17 dB at ss_cold); from 0.15 us a 0.5 us window, 0.62 beats of the tones 1.25 MHz
+  apart, reads the figures of a 0.5 us window from 0.35 us within 0.02 dB (rejection within
+  0.2 dB) at all four corners of the extracted core (the chain data of the first CI run below).
+- noise: the gain from the EMF is fitted from 0.15 to 0.4 us, half a period of the 2 MHz IF, in
+  a 0.4 us transient (0.1 to 0.62 us before). On the same run's data it reads within 0.005 dB of
+  the 0.1 to 0.6 us window at every corner; a window from 0.1 us that short reads up to 0.02 dB
+  low.
 - layout: each amplifier row's two dummies are one finger each, not half an amplifier; the
   extracted core has 231 MOS devices in place of 247, and its figures are unchanged (path gains
   to four digits).
+
+Result: the CI run on a clean clone at the commit with the s11, start-up and dummy changes took
+35.4 minutes (255 CPU minutes) on this machine, on which the chain bench, changed only by the 16
+dummy fingers, ran 1.4 times slower than in the CI run of the last landing (1333 to 1407 s
+against 935 to 1011 s a corner).
+With the chain and noise windows as above, the next clean run took 28.1 minutes (200 CPU
+minutes), the main sign-off 1628 s of it; that run still had the short start-up records, whose
+return to 301 us adds about 0.2 CPU minutes.
