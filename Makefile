@@ -33,7 +33,7 @@ loading: $(STAMP) layout
 	$(PYTHON) -m sweeps.loading 6 tt,ss_hot
 
 noise-check: $(STAMP) layout
-	$(PYTHON) -m sweeps.noise_check 8 tt,ss_hot
+	$(PYTHON) -m sweeps.noise_check 4 tt,ss_hot
 
 crossed: $(STAMP) layout
 	$(PYTHON) -m sweeps.crossed 4

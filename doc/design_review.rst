@@ -199,7 +199,7 @@ against a transient with seeded noise sources.
      - ``noise`` prints each device group's share at every corner. The attempts are in
        doc/noise_budget.md and ``make noise-map``. ``make noise-check`` checks the estimate's
        source and switch terms against a transient with seeded 4kTR sources at tt and ss_hot,
-       eight draws on the schematic (doc/noise_check.md).
+       four draws a corner on the schematic (doc/noise_check.md).
    * - F2
      - The LO buffers take 1.94 mW of 3.80 mW, mostly the 125 um routes estimated between the
        final drivers and their quads.
@@ -246,9 +246,12 @@ against a transient with seeded noise sources.
      - CI time after extraction, with the chain bench alone at 17 to 20 minutes a corner.
      - moderate
      - The chain's fundamental tone moved to a 3.25 MHz IF, so that every IF tone lies
-       1.25 MHz from the others and a 0.8 us window separates them (1.05 us before), with
-       0.05 us of settling. Faults aim at short benches.
-     - The CI log prints each bench's time and the whole sign-off time.
+       1.25 MHz from the others. The chain is fitted from 0.15 to 0.65 us (0.62 beats of the
+       closest tones, least squares, after the IF nodes' first settling), the noise bench's gain
+       from 0.15 to 0.4 us, and s11 with the mixer's image over 0.1 us; each amplifier row's
+       dummies are one finger (doc/notes/ci-time.md). Faults aim at short benches.
+     - The CI log prints each bench's time and the whole sign-off time; the README records
+       them.
 
 Review of the revised plan
 --------------------------
@@ -294,8 +297,9 @@ Review of the revised plan
    * - G5
      - CI passes 30 minutes once the core is extracted.
      - moderate
-     - Open in part. The chain's window is 0.8 us. An extracted chain was timed before the
-       window changed: 26.5 minutes of one thread at tt with the 1.05 us window, and 16 to 17
-       minutes after. The whole CI run takes 35 minutes, over the 30 minutes aimed at, because
-       the chain, noise and s11 benches hold 194 of its 252 CPU minutes.
+     - Open in part. The fixes of F7: the chain, noise and s11 benches held 194 of 252 CPU
+       minutes in the previous landing's CI run (35 minutes), and 149 of 224 now. On a clean
+       clone here the whole run took 31.7 minutes, on a machine that ran the chain 1.4 times
+       slower than the previous landing's; scaled, about 23 minutes there, an estimate that the
+       next CI run on that machine settles (doc/notes/ci-time.md).
      - The CI log's bench and total times, recorded in the README.

@@ -12,6 +12,7 @@ import math
 import re
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from measure import noise
@@ -125,15 +126,21 @@ def main():
     corners = sys.argv[2].split(",") if len(sys.argv) > 2 else ["tt", "ss_hot"]
     estimates = run_all([(corner, {}, "noise", corner) for corner in corners], len(corners))
     checks = {}
-    for corner in corners:
+
+    def check(corner):
         work = copy({"signoff/polka_triplet.toml": [(ANCHOR, bench(draws))]})
         try:
-            checks[corner] = simulate(work, "noise_check", corner)
+            return corner, simulate(work, "noise_check", corner)
         finally:
             shutil.rmtree(work, ignore_errors=True)
-        print(f"done: noise_check {corner} {checks[corner]}", file=sys.stderr, flush=True)
-        # written after every corner, so that a run cut short keeps what it measured
-        write(estimates, checks, draws, corners, "from its own run")
+
+    # the corners side by side, each with its draws side by side: draws times corners ngspice runs
+    with ThreadPoolExecutor(len(corners)) as pool:
+        for corner, figures in pool.map(check, corners):
+            checks[corner] = figures
+            print(f"done: noise_check {corner} {figures}", file=sys.stderr, flush=True)
+            # written after every corner, so that a run cut short keeps what it measured
+            write(estimates, checks, draws, corners, "from its own run")
 
 
 if __name__ == "__main__":

@@ -43,11 +43,11 @@ ff_hot (1.32 V, 85 C).
 
 | row | limit | schematic, worst | extracted core, worst | status |
 |---|---|---|---|---|
-| conversion gain at tt, whole chain (function row) | at least 20 dB | 26.1 dB | 25.9 dB | met |
-| third harmonic over fundamental, nominal devices (function row) | at least 20 dB | 57.6 dB, ss_hot | 38.4 dB, ss_hot | met |
+| conversion gain at tt, whole chain (function row) | at least 20 dB | 26.1 dB | 26.0 dB | met |
+| third harmonic over fundamental, nominal devices (function row) | at least 20 dB | 57.6 dB, ss_hot | 39.0 dB, ss_hot | met |
 | conversion gain, RF pins to IF output, 2 MHz IF | at least 20 dB | 24.1 dB, ss_cold | 23.3 dB, ss_cold | met |
-| IF response, gain at 2 MHz minus gain at 4.5 MHz | within 3 dB | 1.12 dB, ss_hot | 1.12 dB, ss_hot | met |
-| rejection before trim, worst of 30 samples at tt, model with block parameters | at least 20 dB | 25.3 dB | 25.0 dB | met |
+| IF response, gain at 2 MHz minus gain at 4.5 MHz | within 3 dB | 1.12 dB, ss_hot | 1.20 dB, ss_hot | met |
+| rejection before trim, worst of 30 samples at tt, model with block parameters | at least 20 dB | 25.3 dB | 21.6 dB (sample 24) | met |
 | DSB noise figure from 450 ohm, estimate from .noise with folded terms | at most 18 dB | 18.26 to 19.96 dB (ss_hot) | 18.78 to 20.71 dB (ss_hot) | missed, pending |
 | TIA differential loop phase margin | at least 55 deg | 94.0 deg, ss_cold | 92.8 deg, ss_cold | met |
 | TIA common-mode loop phase margin | at least 55 deg | 82.3 deg, ff_hot | 82.4 deg, ff_hot | met |
@@ -61,12 +61,18 @@ ff_hot (1.32 V, 85 C).
 | lo_edge: slowest LO edge at the switch gates (project row) | at most 35 ps | 47.9 ps, ss_hot | 47.9 ps, ss_hot | missed, pending |
 | lo_skew, lo_duty: crossing skew and duty error (project rows) | at most 3 ps, 1.5% | 2.14 ps, 0.65% | 2.14 ps, 0.65% | met |
 | subcarrier_flatness: gain spread over the 13 subcarriers, LO held (project row) | at most 3 dB | 1.23 dB, ss_hot | 1.16 dB, ss_hot | met |
-| output offset, 30 samples, LO held (project row) | sigma at most 60 mV | 8.2 mV, tt | 10.5 mV, tt | met |
+| output offset, 30 samples, LO held (project row) | sigma at most 60 mV | 8.2 mV, tt | 8.7 mV, tt | met |
 | headroom: least V_DS - V_DSsat of the current sources (project row) | at least 50 mV | 78 mV, ss_cold | 78 mV, ss_cold | met |
 | bias_reference: bias core current at the operating point (project row) | 5 to 20 uA | 6.9 uA, ss_cold | 6.9 uA, ss_cold | met |
-| LNA self-bias error over 30 samples at ss_cold (project row) | at most 2% | 0.029% | 0.027% | met |
+| LNA self-bias error over 30 samples at ss_cold (project row) | at most 2% | 0.029% | 0.028% | met |
 | core_path_spread: spread of the three path gains, core alone (signoff/core.toml) | at most 1% | 0% | 0.40%, ff_hot | met |
 
+The extracted column is from the last CI run of this change (commit fdb1e74), with the chain
+fitted from 0.15 to 0.65 us and the noise bench's gain from 0.15 to 0.4 us. The schematic column
+is from a run before those windows moved; from 0.05 us the chain read the droop up to 0.09 dB low
+(doc/notes/ci-time.md). The amplifier rows' dummy fingers went from 20 to 4 in the same change,
+which moves every later device's mismatch draw: the 30 samples of the rejection and offset rows
+are a new set of draws, with the worst rejection sample at 21.6 dB (25.0 dB in the set before).
 The LO buffer, TIA and bias are schematic in both columns, so the LO rows (lo_edge, lo_skew, lo_duty,
 from the lo_drive bench) read the same. The planted faults (a start-up pull-up with its gate on vdd,
 a 250 fF route typo on LO phase b, and a layout slip that leaves the switch and amplifier gates
@@ -114,7 +120,7 @@ runs `signoff run` on every configuration in `signoff/`, prints each bench's run
 | `make signoff` | the whole sign-off, every bench at every corner, and the core's configuration |
 | `make loading` | the chain in three loadings at tt and ss_hot against the N-path formula, with the edge factor (doc/loading.md) |
 | `make noise-map` | the noise figure at tt and ss_hot against the switch width and the LNA's gate geometry (doc/noise_map.md) |
-| `make noise-check` | the transient check of the noise estimate at tt and ss_hot: seeded 4kTR sources at the source and every switch, eight draws on the schematic, against the estimate's source and switch terms (doc/noise_check.md) |
+| `make noise-check` | the transient check of the noise estimate at tt and ss_hot: seeded 4kTR sources at the source and every switch, four draws a corner on the schematic, both corners side by side on eight cores, against the estimate's source and switch terms (doc/noise_check.md) |
 | `make crossed` | the short benches at the crossed corners outside the locked ones (doc/crossed.md) |
 | `make test` | the measurement code's tests |
 
@@ -141,26 +147,32 @@ as command benches (measure/command.py) that find those devices by their connect
 | mismatch | command, per sample: an LO transient of the buffer on the core for each drive's phase, held-LO .ac for each path's gain, combined band by band in the SystemVerilog model (model/, Icarus) | rejection_db |
 | core_paths | the core alone (signoff/core.toml) on the TIA and bias, three held LO states | gain_spread_pct |
 
-Run times from the same CI run, in seconds of wall time of one ngspice thread with eight runs side
-by side on eight cores, with the extracted core. The whole `.ci/run` took 35 minutes: 34 minutes
-for the main sign-off (252 CPU minutes over 198 runs, the faults' reruns included, 236 s of it for
-the faults) and under a minute for the core's configuration. That is over the plan's 30 minutes.
-The extracted chain took 26.5 minutes of one thread at tt with the former 1.05 us window, before
-the window was cut to 0.8 us.
+Run times from the same CI run (commit fdb1e74, `.ci/run` on a clean clone with an empty HOME),
+in seconds of wall time of one ngspice thread with eight runs side by side on eight cores, with
+the extracted core. The whole run took 31.7 minutes: 30.8 for the main sign-off (224 CPU minutes
+over 198 runs, the faults' reruns included) and 39 s for the core's configuration. This machine
+ran the chain bench 1.4 times slower than the machine of the previous landing's CI run (1333 to
+1407 s a corner for a chain changed only by 16 dummy fingers, against 935 to 1011 s). The run
+before it, with 301 us start-up records cut to 101 us after each ramp (since undone, because the
+error read 1 us before a record's end came out wrong), took 28.1 minutes and 200 CPU minutes.
+Scaled by the chain's 1.4, this run would take about 23 minutes on the previous landing's machine;
+that is an estimate, not a run (doc/notes/ci-time.md).
 
 | bench | per run | plan's budget |
 |---|---|---|
-| chain | 935 to 1011 s | 10 min |
-| noise | 680 to 735 s | 6 min |
-| s11, per frequency | 391 to 424 s | 2.5 min |
-| mismatch, per sample | 22 to 43 s | 30 s |
-| startup, per run (four corners and 30 samples at ss_cold) | 22 to 44 s | |
-| headroom | 32 to 42 s | |
-| core_paths | 13 to 30 s | |
-| tia_loop, subcarriers, lo_drive, offset per sample | 1 to 9 s | |
+| chain | 957 to 1008 s | 10 min |
+| noise | 592 to 657 s | 6 min |
+| s11, per frequency | 176 to 222 s | 2.5 min |
+| mismatch, per sample (30, and 30 again for the LO phase fault) | 29 to 57 s | 30 s |
+| startup, per run (four corners, 30 samples at ss_cold, and the start-up fault's four) | 26 to 55 s | |
+| headroom | 42 to 53 s | |
+| core_paths | 12 to 30 s | |
+| tia_loop, subcarriers, lo_drive, offset per sample | 2 to 15 s | |
 
-The chain, noise and s11 benches hold 194 of the 252 CPU minutes. Each LO period of the whole
-circuit takes about 60 time steps, and the s11 bench runs three frequencies at every corner.
+The chain, noise and s11 benches hold 149 of the 224 CPU minutes, the mismatch bench 39 and the
+start-up bench 28. Each LO period of the whole circuit takes about 60 time steps, set by the
+breakpoints of the three pulse LO sources; smoother sources took fewer steps but lost accuracy
+(doc/notes/ci-time.md).
 
 ## Files
 

@@ -68,18 +68,20 @@ The rejection is about the square root of 3 times the rms of the combined error 
 
 ## Result at tt
 
-Model with block parameters from the extracted core and the schematic LO buffer, TIA and bias, from the sign-off run of `.ci/run` on a clean clone (30 fixed-seed samples at tt, the `make mismatch` run).
+Model with block parameters from the extracted core and the schematic LO buffer, TIA and bias, from the sign-off run of `.ci/run` on a clean clone at commit fdb1e74 (30 fixed-seed samples at tt, the same samples as `make mismatch`).
 
 | figure | worst | range over 30 samples | median | sigma |
 |---|---|---|---|---|
-| rejection_db | 25.0 dB (sample 5) | 25.0 to 52.1 dB | 31.7 dB | 6.5 dB |
-| gain_error_pct | | 0.16 to 1.18% | 0.64% | 0.29% |
-| phase_error_deg | | 0.08 to 1.04 deg | 0.49 deg | 0.25 deg |
-| pin_over_emf_1 | | 0.648 to 0.655 | | |
-| pin_over_emf_3 | | 0.535 to 0.542 | | |
-| ron_ohm | | 689 to 711 ohm | | |
+| rejection_db | 21.6 dB (sample 24) | 21.6 to 42.5 dB | 30.4 dB | 4.9 dB |
+| gain_error_pct | | 0.15 to 1.67% | 0.75% | 0.37% |
+| phase_error_deg | | 0.09 to 1.02 deg | 0.50 deg | 0.25 deg |
+| pin_over_emf_1 | | 0.646 to 0.656 | | |
+| pin_over_emf_3 | | 0.532 to 0.544 | | |
+| ron_ohm | | 683 to 715 ohm | | |
 
-The row is met with 5.0 dB of margin. Over the 30 samples the rms gain error is 0.73% and the rms phase error 0.61 degree (1.07% in radians), so the LO phase term dominates: it is the larger of the two in 20 samples, and in the worst (0.92 degree against 0.63% of gain). The phase term comes from the LO buffer, whose phase mismatch of about 0.7 degree sigma per drive misses its 0.5 degree budget (doc/notes/lo-buffer-floorplan.md). The same run on the schematic core gave a worst sample of 25.3 dB (`signoff sim` with every bench and `--schematic`). Before the core's six LO tracks were given equal capacitance, the extraction delayed quad b's drives by about 3 ps and the worst sample fell to 22.1 dB (doc/notes/layout-lo-balance.md).
+The row is met with 1.6 dB of margin. Over the 30 samples the rms gain error is 0.85% and the rms phase error 0.62 degree (1.08% in radians), so the LO phase term dominates: it is the larger of the two in 21 samples, and in the worst sample both are large (1.02 degree, 1.79% in radians, against 1.67% of gain). The phase term comes from the LO buffer, whose phase mismatch of about 0.7 degree sigma per drive misses its 0.5 degree budget (doc/notes/lo-buffer-floorplan.md).
+
+These 30 samples are a new set of draws: the same 30 seeds gave other samples after the amplifier rows' dummies went from 20 fingers to 4 in the drawn core (doc/notes/ci-time.md), which left the extracted netlist 16 devices shorter, so the per-device draws fall differently. The set before gave a worst sample of 25.0 dB (sample 5), a median of 31.7 dB, an rms gain error of 0.73% and an rms phase error of 0.61 degree; the same run on the schematic core gave 25.3 dB (`signoff sim` with every bench and `--schematic`). The rms errors of the two sets are close, while the worst of 30 moved by 3.4 dB. Before the core's six LO tracks were given equal capacitance, the extraction delayed quad b's drives by about 3 ps and the worst sample fell to 22.1 dB (doc/notes/layout-lo-balance.md).
 
 ## Limits
 

@@ -21,10 +21,11 @@ Tried and dropped:
 - The LNA PMOS in 32 um fingers, half the devices: the kit's model does not scale to such fingers
   (doc/notes/pmos-finger-width.md).
 - The start-up transients stopped 101 us after each ramp's end, the last time that the
-  measurement reads, in place of 301 us for both: the bench's CPU time fell by 1% only (the
-  ramps, not the settled tail, take the steps), and the LNA error read 1 us before the record's
-  end came out wrong, 0.36% at ss_hot against 0.0004% from the 301 us record at the same time.
-  The records are 301 us again. The first CI run with the short records also lost the planted
+  measurement reads, in place of 301 us for both. That took the bench from 28 to 18 CPU minutes
+  in CI (its 38 runs with the fault's), but the LNA error read 1 us before the record's end came
+  out wrong: 0.36% at ss_hot against 0.0004% from the 301 us record at the same time, on the
+  same extraction. The records are 301 us again; a record that ends some way after the last time
+  read may keep most of the saving, and was not tried. The first CI run with the short records also lost the planted
   fault bias_startup_pullup: with the start-up device off, the core reached its operating point
   by 301 us but not by 102 us, and the check that a run ends at its reference stopped the run
   with an error in place of a failing figure. That check now stops only a run whose start-up
@@ -53,10 +54,11 @@ Fix:
   extracted core has 231 MOS devices in place of 247, and its figures are unchanged (path gains
   to four digits).
 
-Result: the CI run on a clean clone at the commit with the s11, start-up and dummy changes took
-35.4 minutes (255 CPU minutes) on this machine, on which the chain bench, changed only by the 16
-dummy fingers, ran 1.4 times slower than in the CI run of the last landing (1333 to 1407 s
-against 935 to 1011 s a corner).
-With the chain and noise windows as above, the next clean run took 28.1 minutes (200 CPU
-minutes), the main sign-off 1628 s of it; that run still had the short start-up records, whose
-return to 301 us adds about 0.2 CPU minutes.
+Result, on this machine, where the chain bench (changed only by the 16 dummy fingers) ran 1.4
+times slower than in the CI run of the last landing (1333 to 1407 s against 935 to 1011 s a
+corner): the CI run on a clean clone with the s11 window, the short start-up records and the
+dummies took 35.4 minutes (255 CPU minutes); with the chain and noise windows as above as well,
+28.1 minutes (200 CPU minutes); with the start-up records back at 301 us, the last run took
+31.7 minutes (224 CPU minutes, the start-up bench 28 of them, and every bench 5 to 10% slower
+than in the run before, the machine's own spread). Scaled by the chain's 1.4, the last run would
+take about 23 minutes on the machine of the last landing's CI; that is an estimate, not a run.
