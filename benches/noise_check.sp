@@ -2,7 +2,7 @@ polka-triplet transient check of the noise estimate: seeded 4kTR sources, schema
 .include ../circuit/polka_triplet.sp
 
 * the random sources' hold and sizes are set ahead of the header by measure/noise_check.py, which
-* also puts a source in series with every switch channel; nothing else differs from the chain
+* also puts a source in series with every switch channel; the LO, trim pins and loads are the chain's
 .param vdd=1.2
 .param flo=1932e6 tlo={1/flo} tedge=30p
 

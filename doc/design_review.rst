@@ -199,7 +199,8 @@ against a transient with seeded noise sources.
      - ``noise`` prints each device group's share at every corner. The attempts are in
        doc/noise_budget.md and ``make noise-map``. ``make noise-check`` checks the estimate's
        source and switch terms against a transient with seeded 4kTR sources at tt and ss_hot,
-       four draws a corner on the schematic (doc/noise_check.md).
+       four draws a corner on the schematic (doc/noise_check.md); its first run has not
+       finished yet (pending).
    * - F2
      - The LO buffers take 1.94 mW of 3.80 mW, mostly the 125 um routes estimated between the
        final drivers and their quads.

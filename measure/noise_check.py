@@ -13,12 +13,12 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError, noise, wrdata
+from .noise import BOLTZMANN
 from .command import ROOT, render, run_folder_from_env, signoff_files, simulate
 from .run import report
 
 LO = 1932e6
 IF = 2e6
-BOLTZMANN = 1.380649e-23
 # the source's noise at the standard temperature of the noise figure, as in the estimate
 T0 = 290.0
 # each random value is held this long: its density is 0.75 of 4kTR at the third harmonic

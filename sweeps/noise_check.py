@@ -20,7 +20,6 @@ from measure.noise_check import HOLD, LO, SEGMENT, SEGMENTS, SETTLE, STOP
 
 from .variant import ROOT, copy, run_all, simulate
 
-BOLTZMANN = 1.380649e-23
 T0, SOURCE = 290.0, 450.0
 # harmonics summed for the held sources' weights; beyond these the terms are below 0.1%
 HIGHEST = 99
@@ -89,7 +88,7 @@ def write(estimates, checks, draws, corners, source):
         estimate, check = estimates[corner], checks[corner]
         gain = 10 ** (estimate["gain_emf_db"] / 20)
         total = (1e-9 * estimate["out_noise_nv"]) ** 2
-        source = 2 * gain ** 2 * 4 * BOLTZMANN * T0 * SOURCE * (1 + noise.folded_share())
+        source = 2 * gain ** 2 * 4 * noise.BOLTZMANN * T0 * SOURCE * (1 + noise.folded_share())
         switch = total * estimate["share_switch_pct"] / 100
         weighted = source * w_source + switch * w_switch
         transient = (1e-9 * check["density_nv"]) ** 2
