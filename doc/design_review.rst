@@ -199,8 +199,9 @@ against a transient with seeded noise sources.
      - ``noise`` prints each device group's share at every corner. The attempts are in
        doc/noise_budget.md and ``make noise-map``. ``make noise-check`` checks the estimate's
        source and switch terms against a transient with seeded 4kTR sources at tt and ss_hot,
-       four draws a corner on the schematic (doc/noise_check.md); its first run has not
-       finished yet (pending).
+       four draws a corner on the schematic (doc/noise_check.md): the transient reads 1.5 dB
+       (tt) and 0.7 dB (ss_hot) under the hold-weighted estimate, with standard errors of
+       1.0 dB, so the LO-held estimate does not flatter the noise figure.
    * - F2
      - The LO buffers take 1.94 mW of 3.80 mW, mostly the 125 um routes estimated between the
        final drivers and their quads.

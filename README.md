@@ -84,6 +84,10 @@ period, most of it into the 25 fF routes that carry the phases to the buffers. T
 misses 18 dB at every corner: the switches sit near the floor that three charge-holding quads set
 (about 16 dB at 290 K, 17 dB at 85 C) and the LNA side would have to fall by half, which the power
 limit does not allow beside the LO buffer (doc/noise_budget.md, with the three recorded attempts).
+The estimate itself was checked against a transient with seeded 4kTR sources at the source and
+every switch (`make noise-check`, four draws a corner on the schematic): the source and switch
+terms came out 1.5 dB (tt) and 0.7 dB (ss_hot) under the estimate's, weighted for the sources'
+50 ps hold, with standard errors of 1.0 dB (doc/noise_check.md).
 The LO buffer takes 0.81 mW in the chain on the schematic (0.79 mW in its own bench) and 0.88 mW
 with the extracted core's LO tracks, against its 0.8 mW budget. Its edges at the slow corners are 45 to 48 ps against 35 ps,
 because every sizing tried needed about 1.5 mW for 35 ps at ss_hot. The sign-off ends
