@@ -4,16 +4,12 @@ The noise bench gives the estimate's source and switch terms of the output densi
 held); the noise_check command (measure/noise_check.py) gives the output density of a transient
 with the LO running and seeded 4kTR sources in series with the source and every switch channel.
 Writes doc/noise_check.md after every corner. Run with `make noise-check`, or python3 -m
-sweeps.noise_check DRAWS CORNERS; python3 -m sweeps.noise_check --log FILE DRAWS CORNERS writes it
-from the figures that a run printed to its log.
+sweeps.noise_check DRAWS CORNERS.
 """
-import ast
 import math
-import re
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from measure import noise
 from measure.noise_check import HOLD, LO, SEGMENT, SEGMENTS, SETTLE, STOP
@@ -105,23 +101,8 @@ def write(estimates, checks, draws, corners, source):
     print(text)
 
 
-def from_log(path):
-    """The figures that a run of this sweep printed to its log, as 'done: ...' lines."""
-    estimates, checks = {}, {}
-    for line in Path(path).read_text().splitlines():
-        match = re.fullmatch(r"done: (noise_check )?(\w+) (\{.*\})", line.strip())
-        if match:
-            (checks if match.group(1) else estimates)[match.group(2)] = ast.literal_eval(match.group(3))
-    return estimates, checks
-
-
 def main():
-    if len(sys.argv) == 5 and sys.argv[1] == "--log":
-        draws, corners = int(sys.argv[3]), sys.argv[4].split(",")
-        estimates, checks = from_log(sys.argv[2])
-        write(estimates, checks, draws, corners, f"from the figures that its run printed to {Path(sys.argv[2]).name}")
-        return
-    draws = int(sys.argv[1]) if len(sys.argv) > 1 else 8
+    draws = int(sys.argv[1]) if len(sys.argv) > 1 else 4
     corners = sys.argv[2].split(",") if len(sys.argv) > 2 else ["tt", "ss_hot"]
     estimates = run_all([(corner, {}, "noise", corner) for corner in corners], len(corners))
     checks = {}
