@@ -6,9 +6,8 @@ polka-triplet chain: three tones from a 450 ohm source, schematic
 .param frf=5798e6 fflat=5800.5e6 ffund=1935.25e6
 .param arf=1m aflat=1m afund=10m
 * the fundamental's if of 3.25 mhz keeps every if tone 1.25 mhz from the others. The fit starts
-* at 0.15 us, after the if nodes' first settling, and its 0.5 us window holds 0.62 beats of the
+* at 0.05 us and takes in the if nodes' settling, and its 0.5 us window holds 0.62 beats of the
 * closest tones, which the least-squares fit separates (doc/notes/ci-time.md)
-.param tsettle=0.15u twin=0.5u
 
 * supplies, measured separately
 VDD vdd 0 {vdd}
@@ -55,15 +54,15 @@ XDUT rf_p rf_n lo_a lo_b lo_c trim_a2 trim_a1 trim_a0 trim_b2 trim_b1 trim_b0
 .control
 save if_p if_n rf_p rf_n sp sn xdut.xcore.if_ap xdut.xcore.if_an i(VDD) i(VDDLO) i(VLOA) i(VLOB) i(VLOC)
 * from the control section alone, so that batch mode does not run the transient twice
-tran 2p 0.65u 0 20p
+tran 2p 0.55u 0 20p
 * in the control section, because a netlist .meas prints its result twice there
-meas tran i_core avg i(VDD) from=0.15u to=0.65u
-meas tran i_lo avg i(VDDLO) from=0.15u to=0.65u
+meas tran i_core avg i(VDD) from=0.05u to=0.55u
+meas tran i_lo avg i(VDDLO) from=0.05u to=0.55u
 * charge that each lo phase source delivers, the long route and the input inverter
 foreach phase a b c
   let delivered = -i(vlo{$phase})
   let delivered = delivered * (delivered gt 0)
-  meas tran q_lo_{$phase} integ delivered from=0.15u to=0.65u
+  meas tran q_lo_{$phase} integ delivered from=0.05u to=0.55u
 end
 let vif = v(if_p) - v(if_n)
 let vpin = v(rf_p) - v(rf_n)

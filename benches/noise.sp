@@ -51,7 +51,7 @@ noise v(if_p,if_n) VRFP lin 1 2e6 2e6 1
 setplot noise3
 print all > noise_groups.txt
 save if_p if_n sp sn
-tran 2p 0.4u 0 20p
+tran 2p 0.3u 0 20p
 let vif = v(if_p) - v(if_n)
 let vemf = v(sp) - v(sn)
 wrdata gain.dat vif vemf

@@ -61,7 +61,7 @@ set wr_singlescale
 set wr_vecnames
 save pp i(VAMM)
 * from the control section alone, so that batch mode does not run the transient twice
-tran 2p 0.12u 0 15p
+tran 2p 0.065u 0 15p
 let vport = v(pp)
 let iport = i(VAMM)
 wrdata s11.dat vport iport

@@ -248,10 +248,12 @@ against a transient with seeded noise sources.
      - CI time after extraction, with the chain bench alone at 17 to 20 minutes a corner.
      - moderate
      - The chain's fundamental tone moved to a 3.25 MHz IF, so that every IF tone lies
-       1.25 MHz from the others. The chain is fitted from 0.15 to 0.65 us (0.62 beats of the
-       closest tones, least squares, after the IF nodes' first settling), the noise bench's gain
-       from 0.15 to 0.4 us, and s11 with the mixer's image over 0.1 us; each amplifier row's
-       dummies are one finger (doc/notes/ci-time.md). Faults aim at short benches.
+       1.25 MHz from the others. The tone fits take in the IF nodes' settling as one decaying
+       term, so the chain is fitted from 0.05 to 0.55 us (0.62 beats of the closest tones, least
+       squares) and the noise bench's gain from 0.05 to 0.3 us; s11 is fitted with the mixer's
+       image over 0.05 us. The mismatch bench starts its operating points from one solved first,
+       the start-up transients take a 2 us largest step, and each amplifier row's dummies are one
+       finger (doc/notes/ci-time.md). Faults aim at short benches.
      - The CI log prints each bench's time and the whole sign-off time; the README records
        them.
 

@@ -6,9 +6,9 @@ from .run import main, netlists, report
 
 LO = 1932e6
 WANTED, FLAT, FUNDAMENTAL = 5798e6, 5800.5e6, 1935.25e6
-# the window starts after the IF nodes' first settling, which read the droop up to 0.09 dB low
-# from 0.05 us; 0.5 us holds 0.62 beats of the tones 1.25 MHz apart (doc/notes/ci-time.md)
-START, STOP = 0.15e-6, 0.65e-6
+# the IF nodes settle with one time constant of 15 to 22 ns, which the IF fits take in, so the
+# window can start at 0.05 us; 0.5 us holds 0.62 beats of the tones 1.25 MHz apart (doc/notes/ci-time.md)
+START, STOP = 0.05e-6, 0.55e-6
 BEATS = 0.6
 
 
@@ -61,8 +61,10 @@ def measure(folder):
     if_lines = [intermediate(rf) for rf in inputs]
     pin = tones.fit(t, data["vpin"], rf_lines, START, STOP, beats=BEATS)
     emf = tones.fit(t, data["vemf"], inputs, START, STOP, beats=BEATS)
-    out = tones.fit(t, data["vif"], if_lines, START, STOP, beats=BEATS)
-    node = tones.fit(t, data["vifnode"], if_lines, START, STOP, beats=BEATS)
+    # the IF node's LO ripple hides its settling from the search, so it takes the output's
+    settling = tones.settling(t, data["vif"], if_lines, START, STOP, beats=BEATS)
+    out = tones.fit(t, data["vif"], if_lines, START, STOP, beats=BEATS, decay=settling)
+    node = tones.fit(t, data["vifnode"], if_lines, START, STOP, beats=BEATS, decay=settling)
 
     wanted, flat, fundamental = (out[intermediate(rf)] for rf in inputs)
     cg = tones.ratio_db(wanted, pin[WANTED])

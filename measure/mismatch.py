@@ -15,7 +15,9 @@ MODEL = [ROOT / "model" / "front_end.sv", ROOT / "model" / "mismatch_top.sv"]
 
 LO = 1932e6
 PERIOD = 1 / LO
-SETTLE, PERIODS = 2, 4
+# one period from the operating point settles the buffer: the next three read the phases within
+# 2e-4 degree of four read after two
+SETTLE, PERIODS = 1, 3
 STEP = 5e-12
 PATHS = "abc"
 SOURCE_OHM = 450.0
@@ -29,7 +31,8 @@ LOADING = {1: 5 / 3, 3: 8 / 3}
 # the schematic and the extraction, so measure.probes finds them by their gate nets
 SWITCHES = [f"switch_{path}{device}" for path in PATHS for device in (1, 2, 3, 4)]
 
-FILES = ("drives.txt", "switches.txt", "paths_2mhz.txt", "paths_3mhz.txt", "model_params.txt", "model.log")
+FILES = ("operating_point.txt", "drives.txt", "switches.txt", "paths_2mhz.txt", "paths_3mhz.txt", "model_params.txt",
+         "model.log")
 
 BENCH = """\
 VDD vdd 0 {vdd}
@@ -55,6 +58,23 @@ XDUT rf_p rf_n lo_a lo_b lo_c trim_a2 trim_a1 trim_a0 trim_b2 trim_b1 trim_b0
 + trim_c2 trim_c1 trim_c0 if_p if_n vdd_lo vdd 0 polka_triplet
 """
 
+# the operating point from scratch needs dynamic gmin stepping, about 400 iterations; the 19
+# operating points of the other decks start from this one through .nodeset and take about 10
+OP_DECK = """\
+VLOA lo_as 0 {vdd}
+VLOB lo_bs 0 0
+VLOC lo_cs 0 {vdd}
+RSP rf_p 0 225
+RSN rf_n 0 225
+
+.control
+op
+set wr_singlescale
+set wr_vecnames
+wrdata operating_point.txt all
+.endc
+"""
+
 LO_DECK = """\
 .param edge=30p
 VLOA lo_as 0 pulse(0 {vdd} 0 {edge} {edge} {0.5/flo-edge} {1/flo})
@@ -62,6 +82,7 @@ VLOB lo_bs 0 pulse(0 {vdd} {1/(3*flo)} {edge} {edge} {0.5/flo-edge} {1/flo})
 VLOC lo_cs 0 pulse(0 {vdd} {2/(3*flo)} {edge} {edge} {0.5/flo-edge} {1/flo})
 RSP rf_p 0 225
 RSN rf_n 0 225
+@nodesets
 
 .control
 save v(xdut.lop_a) v(xdut.lon_a) v(xdut.lop_b) v(xdut.lon_b) v(xdut.lop_c) v(xdut.lon_c)
@@ -75,8 +96,6 @@ wrdata drives.txt drive_a drive_b drive_c
 .endc
 """
 
-# The held states are set with alter, not alterparam and reset, so that each operating point
-# starts from the last one. That halves the run time and leaves the gains unchanged.
 PATHS_DECK = """\
 VLOA lo_as 0 {vdd}
 VLOB lo_bs 0 0
@@ -84,6 +103,7 @@ VLOC lo_cs 0 {vdd}
 VRF sp 0 dc 0 ac 1
 RSP sp rf_p 225
 RSN 0 rf_n 225
+@nodesets
 
 .control
 op
@@ -134,6 +154,30 @@ def held_steps():
 def deck(title, header, netlist, body):
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', top_level(), f".param flo={LO:.6g}",
                       BENCH, body, ".end", ""])
+
+
+def nodesets(path):
+    """.nodeset lines for every circuit node of an operating point that wrdata wrote."""
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing")
+    rows = [row.split() for row in path.read_text().splitlines() if row.strip()]
+    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
+        raise MeasureError(f"{path.name} does not hold one row of names and one of values")
+    lines = []
+    for name, value in zip(*rows):
+        # device-internal nodes and branch currents carry a '#'
+        if name == "time" or "#" in name:
+            continue
+        try:
+            volts = float(value)
+        except ValueError:
+            raise MeasureError(f"{path.name} gives {name} as {value!r}") from None
+        if not np.isfinite(volts):
+            raise MeasureError(f"{path.name} gives {name} as {value!r}")
+        lines.append(f".nodeset v({name})={volts:.10g}")
+    if not lines:
+        raise MeasureError(f"{path.name} holds no node voltage")
+    return "\n".join(lines)
 
 
 def switch_lines(netlist):
@@ -302,9 +346,13 @@ def bench(folder):
         (folder / name).unlink(missing_ok=True)
 
     header, netlist = given["SIGNOFF_HEADER"], given["SIGNOFF_NETLIST"]
-    lo = fill(LO_DECK, step=f"{STEP:.3g}", stop=f"{(SETTLE + PERIODS) * PERIOD:.6g}", start=f"{SETTLE * PERIOD:.6g}")
+    simulate(folder, "operating_point.sp",
+             deck("polka-triplet operating point, written by measure/mismatch.py", header, netlist, OP_DECK))
+    start = nodesets(folder / "operating_point.txt")
+    lo = fill(LO_DECK, step=f"{STEP:.3g}", stop=f"{(SETTLE + PERIODS) * PERIOD:.6g}", start=f"{SETTLE * PERIOD:.6g}",
+              nodesets=start)
     simulate(folder, "lo_phase.sp", deck("polka-triplet lo drive phases, written by measure/mismatch.py", header, netlist, lo))
-    held = fill(PATHS_DECK, switches=switch_lines(netlist), steps=held_steps())
+    held = fill(PATHS_DECK, switches=switch_lines(netlist), steps=held_steps(), nodesets=start)
     simulate(folder, "paths.sp", deck("polka-triplet path gains with the lo held, written by measure/mismatch.py", header,
                                       netlist, held))
     measure(folder)

@@ -5,9 +5,10 @@ from .run import main, netlists, report
 
 LO = 1932e6
 WANTED = 5798e6
-# half a period of the 2 MHz IF, which the fit separates from DC; from 0.15 us the gain reads
-# within 0.005 dB of a 0.5 us window at every corner (doc/notes/ci-time.md)
-START, STOP = 0.15e-6, 0.4e-6
+# half a period of the 2 MHz IF, which the fit separates from DC and from the IF nodes' settling;
+# from 0.05 us the gain reads within 0.002 dB of a window from 0.15 to 0.4 us at every corner
+# (doc/notes/ci-time.md)
+START, STOP = 0.05e-6, 0.3e-6
 BEATS = 0.5
 
 
@@ -19,7 +20,7 @@ def measure(folder):
     density = float(spectrum["onoise_spectrum"][at][0]) ** 2
 
     data = wrdata.read(folder / "gain.dat", ["vif", "vemf"])
-    out = tones.fit(data["time"], data["vif"], [WANTED - 3 * LO], START, STOP, beats=BEATS)
+    out = tones.fit(data["time"], data["vif"], [WANTED - 3 * LO], START, STOP, beats=BEATS, decay=True)
     emf = tones.fit(data["time"], data["vemf"], [WANTED], START, STOP, beats=BEATS)
     gain = abs(out[WANTED - 3 * LO]) / abs(emf[WANTED])
 

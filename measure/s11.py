@@ -3,11 +3,11 @@ import os
 from . import MeasureError, sparam, tones, wrdata
 from .run import main, netlists, report
 
-# the port settles within a few nanoseconds. The 0.1 us window holds 0.4 beats of the tone and
-# its image, which the fit separates: on the schematic at tt the 0.1 us window and a full beat
-# (0.25 us) read within 0.01 dB of each other at all three frequencies (doc/notes/ci-time.md)
-START, STOP = 0.02e-6, 0.12e-6
-BEATS = 0.4
+# the port settles within a few nanoseconds. The 0.05 us window holds 0.2 beats of the tone and
+# its image, which the fit separates: on the extracted core it reads within 0.03 dB of the 0.1 us
+# window at all twelve points, and within 0.01 dB where the reflection is largest (doc/notes/ci-time.md)
+START, STOP = 0.015e-6, 0.065e-6
+BEATS = 0.2
 IMAGE_OFFSET = 4e6
 
 

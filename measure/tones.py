@@ -6,10 +6,21 @@ POINTS_PER_PERIOD = 20
 COARSEST_DATA_STEP = 1 / 8
 MOST_GRID_POINTS = 1_000_000
 WORST_CONDITION = 10.0
+# time constants tried for the settling term, up to a quarter of the window
+DECAY_SHORTEST = 2e-9
+DECAY_STEPS = 48
+# a settling term that takes less than this share of the residual is left out
+NO_SETTLING = 0.01
 
 
-def fit(t, y, freqs, start, stop, step=None, beats=1.0):
+def fit(t, y, freqs, start, stop, step=None, beats=1.0, decay=False):
     """Fit y = c0 + sum Re(A_k exp(j 2 pi f_k t)) over start..stop (s).
+
+    With decay, a settling term c exp(-(t - start) / tau) joins the fit. decay=True takes the tau
+    of least residual from a logarithmic set between 2 ns and a quarter of the window. A best tau
+    at the top of that set is settling slower than the window can tell from the tones, and is
+    refused, unless the term takes under 1% of the residual, when it is left out. A number is
+    the tau itself, and None leaves the term out.
 
     The window must hold at least beats periods of the difference between the two closest
     tones (DC counting as a tone). One period separates them with no help from the fit; a
@@ -20,6 +31,15 @@ def fit(t, y, freqs, start, stop, step=None, beats=1.0):
     weighted by the time it stands for. With a step, y is first interpolated
     onto a uniform grid of that step, at most 1/20 of the highest tone's period.
     """
+    return _fit(t, y, freqs, start, stop, step, beats, decay)[0]
+
+
+def settling(t, y, freqs, start, stop, step=None, beats=1.0):
+    """The time constant (s) of the settling term that fit(..., decay=True) takes, or None."""
+    return _fit(t, y, freqs, start, stop, step, beats, True)[1]
+
+
+def _fit(t, y, freqs, start, stop, step, beats, decay):
     t, y = _time_axis(t, y)
     freqs = _vector(freqs, "freqs", min_size=1)
     start = float(_scalar(start, "start"))
@@ -88,14 +108,42 @@ def fit(t, y, freqs, start, stop, step=None, beats=1.0):
     # normalised least squares
     phase = 2 * np.pi * np.outer(grid, freqs)
     design = np.column_stack([np.ones(count), np.cos(phase), np.sin(phase)]) * weights[:, None]
+    target = samples * weights
+    tau = None
+    if decay is True:
+        taus = np.geomspace(DECAY_SHORTEST, span / 4, DECAY_STEPS)
+        if taus[-1] <= DECAY_SHORTEST:
+            raise MeasureError(f"window of {span:g} s is too short for a settling term")
+
+        def residual(tau):
+            trial = np.column_stack([design, np.exp(-(grid - start) / tau) * weights])
+            coefficients = np.linalg.lstsq(trial, target, rcond=None)[0]
+            return np.sum((trial @ coefficients - target) ** 2)
+
+        residuals = [residual(tau) for tau in taus]
+        best = int(np.argmin(residuals))
+        plain = np.sum((design @ np.linalg.lstsq(design, target, rcond=None)[0] - target) ** 2)
+        if best < taus.size - 1:
+            # then finer between the neighbours of the best
+            finer = np.geomspace(taus[max(best - 1, 0)], taus[best + 1], DECAY_STEPS)
+            tau = float(finer[int(np.argmin([residual(tau) for tau in finer]))])
+        elif residuals[best] < (1 - NO_SETTLING) * plain:
+            raise MeasureError(f"the settling is slower than {taus[-1]:g} s, a quarter of the window")
+    elif decay is not False and decay is not None:
+        tau = float(_scalar(decay, "decay"))
+        if not tau > 0:
+            raise MeasureError(f"settling time constant of {tau:g} s is not positive")
+    if tau is not None:
+        design = np.column_stack([design, np.exp(-(grid - start) / tau) * weights])
+        unknowns += 1
     norms = np.linalg.norm(design, axis=0)
-    solution, _, rank, singular = np.linalg.lstsq(design / norms, samples * weights, rcond=None)
+    solution, _, rank, singular = np.linalg.lstsq(design / norms, target, rcond=None)
     if rank < unknowns or singular[0] > WORST_CONDITION * singular[-1]:
         raise MeasureError("tone fit is ill-conditioned")
     solution = solution / norms
     cosine = solution[1:1 + freqs.size]
-    sine = solution[1 + freqs.size:]
-    return {float(f): complex(a, -b) for f, a, b in zip(freqs, cosine, sine)}
+    sine = solution[1 + freqs.size:1 + 2 * freqs.size]
+    return {float(f): complex(a, -b) for f, a, b in zip(freqs, cosine, sine)}, tau
 
 
 def ratio_db(a, b):

@@ -3,7 +3,7 @@ import pytest
 
 from measure import MeasureError
 from measure.headroom import STATES
-from measure.mismatch import (LO, PERIOD, bench, crossings, drive_phase, gain_error, measure, on_resistance,
+from measure.mismatch import (LO, PERIOD, bench, crossings, drive_phase, gain_error, measure, nodesets, on_resistance,
                               phase_errors, pin_over_emf, simulate)
 from spicefiles import write_wrdata
 
@@ -282,3 +282,25 @@ def test_held_steps_set_state_and_code():
     # state 011 at code 6 (binary 110)
     assert "alter vloa dc = 0\nalter vlob dc = $rail\nalter vloc dc = $rail\n" in steps[16]
     assert "alter vta2 dc = $rail\nalter vta1 dc = $rail\nalter vta0 dc = 0\n" in steps[16]
+
+
+def test_nodesets_take_node_voltages_only(tmp_path):
+    path = tmp_path / "operating_point.txt"
+    path.write_text(" vdd  xdut.xcore.if_ap  vdd#branch  xdut.xcore.x27#dbody\n"
+                    " 1.2  0.5618438  -2.1e-03  0.25\n")
+    assert nodesets(path).splitlines() == [".nodeset v(vdd)=1.2", ".nodeset v(xdut.xcore.if_ap)=0.5618438"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    (" vdd  if_p\n 1.2\n", "one row of names"),
+    (" vdd  if_p\n 1.2  nan\n", "if_p"),
+    (" vdd  if_p\n 1.2  0.5x\n", "if_p"),
+    (" vdd#branch\n -2e-3\n", "no node voltage"),
+])
+def test_nodesets_garbled(tmp_path, text, message):
+    path = tmp_path / "operating_point.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        nodesets(path)

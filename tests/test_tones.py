@@ -3,6 +3,7 @@ import pytest
 
 from measure import MeasureError
 from measure.tones import fit, ratio_db
+from measure.tones import settling as settling_time
 
 TONES = {2.0e6: 0.3 * np.exp(0.7j), 3.0e6: 0.12 * np.exp(2.9j), 4.5e6: 0.05 * np.exp(-2.1j)}
 OFFSET = 0.6
@@ -116,3 +117,50 @@ def test_beats_refused(beats):
     t, y = record()
     with pytest.raises(MeasureError):
         fit(t, y, list(TONES), START, STOP, beats=beats)
+
+
+def settling(t, start, tau, size=0.2):
+    return size * np.exp(-(t - start) / tau) * (t >= start)
+
+
+def test_settling_term_found_and_removed():
+    t, y = record(ripple=0.0)
+    start, stop = 0.05e-6, 0.75e-6
+    y = y + settling(t, 0.0, 20e-9) * np.exp(start / 20e-9)
+    plain = fit(t, y, list(TONES), start, stop, beats=0.6)
+    assert abs(plain[2.0e6] - TONES[2.0e6]) > 1e-2 * abs(TONES[2.0e6])
+    amplitudes = fit(t, y, list(TONES), start, stop, beats=0.6, decay=True)
+    for f, a in TONES.items():
+        assert abs(amplitudes[f] - a) < 2e-3 * abs(a), f
+
+
+def test_settling_term_harmless_without_settling():
+    t, y = record(ripple=0.0)
+    amplitudes = fit(t, y, list(TONES), 0.05e-6, 0.75e-6, beats=0.6, decay=True)
+    for f, a in TONES.items():
+        assert abs(amplitudes[f] - a) < 1e-3 * abs(a), f
+
+
+def test_settling_slower_than_the_window():
+    t, y = record(ripple=0.0)
+    y = y + settling(t, 0.0, 2e-6, size=1.0)
+    with pytest.raises(MeasureError, match="settling is slower"):
+        fit(t, y, list(TONES), 0.05e-6, 0.75e-6, beats=0.6, decay=True)
+
+
+def test_settling_time_found_and_reused():
+    t, y = record(ripple=0.0)
+    start, stop = 0.05e-6, 0.75e-6
+    y = y + settling(t, start, 30e-9)
+    tau = settling_time(t, y, list(TONES), start, stop, beats=0.6)
+    assert tau == pytest.approx(30e-9, rel=0.02)
+    again = fit(t, y, list(TONES), start, stop, beats=0.6, decay=tau)
+    for f, a in TONES.items():
+        assert abs(again[f] - a) < 2e-3 * abs(a), f
+
+
+@pytest.mark.parametrize("tau", [0.0, -20e-9, np.nan])
+def test_settling_time_refused(tau):
+    t, y = record(ripple=0.0)
+    with pytest.raises(MeasureError):
+        fit(t, y, list(TONES), 0.05e-6, 0.75e-6, beats=0.6, decay=tau)

@@ -139,12 +139,12 @@ as command benches (measure/command.py) that find those devices by their connect
 
 | bench | what it runs | figures |
 |---|---|---|
-| chain | whole chain, three tones from the 450 ohm source (5798, 5800.5 and 1935.25 MHz at f_LO = 1932 MHz, so IFs of 2, 4.5 and 3.25 MHz), 0.05 us settling and a 0.8 us least-squares fit | cg_db, if_droop_db, rejection_db, power_mw, lo_power_mw, lo_charge_fc, pin_over_emf, ifnode_over_emf |
-| noise | .noise at 2 MHz with the LO held, by device group, then a 0.6 us transient for the gain from the source EMF | nf_db, an estimate with the folded source terms (0.23) added, and share_GROUP_pct |
+| chain | whole chain, three tones from the 450 ohm source (5798, 5800.5 and 1935.25 MHz at f_LO = 1932 MHz, so IFs of 2, 4.5 and 3.25 MHz), a 0.55 us transient, least-squares fit from 0.05 us with a term for the IF nodes' settling | cg_db, if_droop_db, rejection_db, power_mw, lo_power_mw, lo_charge_fc, pin_over_emf, ifnode_over_emf |
+| noise | .noise at 2 MHz with the LO held, by device group, then a 0.3 us transient for the gain from the source EMF, fitted from 0.05 us with the settling term | nf_db, an estimate with the folded source terms (0.23) added, and share_GROUP_pct |
 | tia_loop | .ac return ratios by double injection: the TIA's differential and common-mode loops, and the LNAs' DC servo | pm_deg, cm_pm_deg, servo_pm_deg |
 | startup | supplies ramped from 0 V in 1 us and in 100 us with the LO held, against the conducting operating point | bias_error_pct 5 us and lna_error_pct 100 us after the ramp, iref_ua |
 | subcarriers | .ac with the LO held at the 13 subcarrier IFs, 0.125 to 3.875 MHz | spread_db |
-| s11 | 50 ohm port through the 1:3 transformer (Q = 30) and bond wires, 0.12 us transient, reflection fitted apart from the image 4 MHz away over the last 0.1 us | s11_db |
+| s11 | 50 ohm port through the 1:3 transformer (Q = 30) and bond wires, 0.065 us transient, reflection fitted apart from the image 4 MHz away over the last 0.05 us | s11_db |
 | headroom | operating point, and .ac path gains in three held LO states at path a's codes 0 to 7 | sat_min_mv, vx_mv, trim_step_N_pct, ron_ohm |
 | lo_drive | the LO buffer on three switch quads, 4.2 ns transient | edge_ps, skew_ps, duty_error_pct, lo_power_mw |
 | offset | operating point with the LO held, one mismatch sample per run | offset_mv |

@@ -62,3 +62,50 @@ dummies took 35.4 minutes (255 CPU minutes); with the chain and noise windows as
 31.7 minutes (224 CPU minutes, the start-up bench 28 of them, and every bench 5 to 10% slower
 than in the run before, the machine's own spread). Scaled by the chain's 1.4, the last run would
 take about 23 minutes on the machine of the last landing's CI; that is an estimate, not a run.
+
+## Still over 30 minutes on the CI machine
+
+Symptom: with the changes above, the CI run of the landing took 2310 s (38.5 minutes), 1.21 times
+the 31.7 minutes of the same commit here. The estimate above had scaled the wrong way: the CI
+machine is not faster than this one, and its speed varies from run to run.
+
+Cause: the same 224 CPU minutes, and the faults stage, which signoff runs after every spec row,
+held the planted LO phase slip's 30 mismatch samples at 38 s each (5.4 minutes of wall time).
+Each mismatch sample solved 19 operating points from scratch, each through dynamic gmin stepping
+(about 400 Newton iterations, 1.2 s); the direct iteration does not converge from zero even with
+1000 iterations allowed.
+
+Tried and dropped:
+- The pulse LO sources in place of tanh-shaped ones again, now against references with a 1 ps
+  largest step and reltol 1e-4 over 0.03 us at tt (extracted core): the tanh sources need a
+  truncation tolerance of 2, or a 10 ps largest step, to drive the switch gates within 25 mV rms
+  of their reference, as the pulses do at trtol 20, and then take as long or longer (51 to 78 s
+  against 50 s). Both references drive the gates within 5 mV rms of each other, so the source
+  shape itself does not matter.
+- KLU in place of Sparse 1.3: the same 43 s, since 88% of the time is device evaluation.
+- A shorter chain window with the same tones: from 0.45 us down, the fit of the IF tones at DC,
+  2, 3.25 and 4.5 MHz has a condition number over 10 (23 at 0.4 us, 56 at 0.35 us).
+
+Fix:
+- Settling term in the tone fit: measure/tones.py can add c exp(-(t - start)/tau) to the fit, with
+  tau searched on a logarithmic grid. The IF output settles with one time constant of 15 to 22 ns
+  at the four corners (the IF nodes), so the fits can start at 0.05 us. On the extracted CI data
+  of the commit above, the chain fitted from 0.05 to 0.55 us with the term reads cg within 0.02 dB,
+  droop within 0.02 dB and rejection within 0.13 dB of the fit from 0.15 to 0.65 us without it
+  (without the term the window from 0.05 us reads the rejection up to 4.5 dB low); the noise
+  bench's gain fitted from 0.05 to 0.3 us reads within 0.002 dB of the window from 0.15 to 0.4 us.
+  The IF node's own LO ripple hides its settling from the search, so its fit takes the output's
+  tau. The chain transient is now 0.55 us (0.65 before) and the noise bench's 0.3 us (0.4).
+- s11: a window from 0.015 to 0.065 us (0.2 beats of the tone and its image) in a 0.065 us
+  transient reads within 0.03 dB of the 0.02 to 0.12 us window at all twelve points of the same
+  CI data, and within 0.01 dB at ff_hot, where the reflection is largest (-13.6 dB).
+- mismatch: one operating point is solved first and its node voltages go into the other two decks
+  as .nodeset lines; the 19 operating points then take about 10 iterations each, the path gains
+  agree to five digits (rejection 27.8379 against 27.8382 dB at sample 1), and the held-LO deck
+  takes 6 s in place of 25 s. The LO transient reads three periods after one in place of four
+  after two, within 2e-4 degree.
+- start-up: a 2 us largest step in place of 0.2 us. At the two worst mismatch samples at ss_cold,
+  at ss_hot and with the planted start-up fault, the errors agree within 1e-4 % (0.02837 against
+  0.02844 % at sample 7, 99.949 % with the fault) in about half the time.
+- .ci/run starts the two configurations side by side, so the core's 40 s no longer add to the
+  main run's.
