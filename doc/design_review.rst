@@ -301,9 +301,9 @@ Review of the revised plan
    * - G5
      - CI passes 30 minutes once the core is extracted.
      - moderate
-     - Open in part. The fixes of F7: the chain, noise and s11 benches held 194 of 252 CPU
-       minutes in the previous landing's CI run (35 minutes), and 149 of 224 now. On a clean
-       clone here the whole run took 31.7 minutes, on a machine that ran the chain 1.4 times
-       slower than the previous landing's; scaled, about 23 minutes there, an estimate that the
-       next CI run on that machine settles (doc/notes/ci-time.md).
+     - The fixes of F7. The whole run on a clean clone here took 21.6 minutes (160 CPU
+       minutes, commit 9a006ab), against 31.7 minutes (224 CPU minutes) for the commit whose
+       CI run at its landing took 38.5 minutes, 1.21 times longer than here. Scaled by that
+       factor the run would take about 26 minutes there; that is an estimate, which the CI run
+       of this change's landing settles (doc/notes/ci-time.md).
      - The CI log's bench and total times, recorded in the README.

@@ -43,15 +43,15 @@ ff_hot (1.32 V, 85 C).
 
 | row | limit | schematic, worst | extracted core, worst | status |
 |---|---|---|---|---|
-| conversion gain at tt, whole chain (function row) | at least 20 dB | 26.1 dB | 26.0 dB | met |
-| third harmonic over fundamental, nominal devices (function row) | at least 20 dB | 57.6 dB, ss_hot | 39.0 dB, ss_hot | met |
+| conversion gain at tt, whole chain (function row) | at least 20 dB | 26.1 dB | 25.9 dB | met |
+| third harmonic over fundamental, nominal devices (function row) | at least 20 dB | 57.6 dB, ss_hot | 39.1 dB, ss_hot | met |
 | conversion gain, RF pins to IF output, 2 MHz IF | at least 20 dB | 24.1 dB, ss_cold | 23.3 dB, ss_cold | met |
-| IF response, gain at 2 MHz minus gain at 4.5 MHz | within 3 dB | 1.12 dB, ss_hot | 1.20 dB, ss_hot | met |
+| IF response, gain at 2 MHz minus gain at 4.5 MHz | within 3 dB | 1.12 dB, ss_hot | 1.18 dB, ss_hot | met |
 | rejection before trim, worst of 30 samples at tt, model with block parameters | at least 20 dB | 25.3 dB | 21.6 dB (sample 24) | met |
 | DSB noise figure from 450 ohm, estimate from .noise with folded terms | at most 18 dB | 18.26 to 19.96 dB (ss_hot) | 18.78 to 20.71 dB (ss_hot) | missed, pending |
 | TIA differential loop phase margin | at least 55 deg | 94.0 deg, ss_cold | 92.8 deg, ss_cold | met |
 | TIA common-mode loop phase margin | at least 55 deg | 82.3 deg, ff_hot | 82.4 deg, ff_hot | met |
-| bias error 5 us after the ramp (1 us and 100 us ramps) | at most 2% | 1e-6 % | 1e-6 % | met |
+| bias error 5 us after the ramp (1 us and 100 us ramps) | at most 2% | 1e-6 % | 2e-5 %, ss_cold | met |
 | LNA self-bias error 100 us after the ramp (both ramps) | at most 2% | 5e-5 %, ss_hot | 7e-4 %, ss_hot | met |
 | total power with the LO running, tt | at most 4 mW | 3.36 mW | 3.44 mW | met |
 | LO buffer power, tt (reported) | | 0.81 mW | 0.88 mW | stretch |
@@ -67,12 +67,14 @@ ff_hot (1.32 V, 85 C).
 | LNA self-bias error over 30 samples at ss_cold (project row) | at most 2% | 0.029% | 0.028% | met |
 | core_path_spread: spread of the three path gains, core alone (signoff/core.toml) | at most 1% | 0% | 0.40%, ff_hot | met |
 
-The extracted column is from the last CI run of this change (commit fdb1e74), with the chain
-fitted from 0.15 to 0.65 us and the noise bench's gain from 0.15 to 0.4 us. The schematic column
-is from a run before those windows moved; from 0.05 us the chain read the droop up to 0.09 dB low
-(doc/notes/ci-time.md). The amplifier rows' dummy fingers went from 20 to 4 in the same change,
-which moves every later device's mismatch draw: the 30 samples of the rejection and offset rows
-are a new set of draws, with the worst rejection sample at 21.6 dB (25.0 dB in the set before).
+The extracted column is from the last CI run of this change (commit 9a006ab), with the chain
+fitted from 0.05 to 0.55 us and the noise bench's gain from 0.05 to 0.3 us, each fit taking in the
+IF nodes' settling, and the start-up transients with a 2 us largest step. The schematic column is
+from a run before the windows moved; on the extracted data the new windows read cg and droop
+within 0.02 dB of the old ones (doc/notes/ci-time.md). The amplifier rows' dummy fingers went from
+20 to 4 in an earlier change, which moved every later device's mismatch draw: the 30 samples of
+the rejection and offset rows are a new set of draws, with the worst rejection sample at 21.6 dB
+(25.0 dB in the set before), and the schematic column's 25.3 dB belongs to the set before.
 The LO buffer, TIA and bias are schematic in both columns, so the LO rows (lo_edge, lo_skew, lo_duty,
 from the lo_drive bench) read the same. The planted faults (a start-up pull-up with its gate on vdd,
 a 250 fF route typo on LO phase b, and a layout slip that leaves the switch and amplifier gates
@@ -151,31 +153,28 @@ as command benches (measure/command.py) that find those devices by their connect
 | mismatch | command, per sample: an LO transient of the buffer on the core for each drive's phase, held-LO .ac for each path's gain, combined band by band in the SystemVerilog model (model/, Icarus) | rejection_db |
 | core_paths | the core alone (signoff/core.toml) on the TIA and bias, three held LO states | gain_spread_pct |
 
-Run times from the same CI run (commit fdb1e74, `.ci/run` on a clean clone with an empty HOME),
+Run times from the same CI run (commit 9a006ab, `.ci/run` on a clean clone with an empty HOME),
 in seconds of wall time of one ngspice thread with eight runs side by side on eight cores, with
-the extracted core. The whole run took 31.7 minutes: 30.8 for the main sign-off (224 CPU minutes
-over 198 runs, the faults' reruns included) and 39 s for the core's configuration. This machine
-ran the chain bench 1.4 times slower than the machine of the previous landing's CI run (1333 to
-1407 s a corner for a chain changed only by 16 dummy fingers, against 935 to 1011 s). The run
-before it, with 301 us start-up records cut to 101 us after each ramp (since undone, because the
-error read 1 us before a record's end came out wrong), took 28.1 minutes and 200 CPU minutes.
-Scaled by the chain's 1.4, this run would take about 23 minutes on the previous landing's machine;
-that is an estimate, not a run (doc/notes/ci-time.md).
+the extracted core. The whole run took 21.6 minutes: 21.2 for the main sign-off (160 CPU minutes
+over 198 runs, of which 18.5 minutes for the spec rows and 2.7 for the planted faults' reruns),
+with the core's configuration (73 s) running beside it. The same checks took 31.7 minutes here
+(224 CPU minutes) before this change, and 38.5 minutes in the CI run of the last landing, on a
+machine that ran them 1.21 times slower than this one (doc/notes/ci-time.md).
 
 | bench | per run | plan's budget |
 |---|---|---|
-| chain | 957 to 1008 s | 10 min |
-| noise | 592 to 657 s | 6 min |
-| s11, per frequency | 176 to 222 s | 2.5 min |
-| mismatch, per sample (30, and 30 again for the LO phase fault) | 29 to 57 s | 30 s |
-| startup, per run (four corners, 30 samples at ss_cold, and the start-up fault's four) | 26 to 55 s | |
-| headroom | 42 to 53 s | |
-| core_paths | 12 to 30 s | |
-| tia_loop, subcarriers, lo_drive, offset per sample | 2 to 15 s | |
+| chain | 887 to 944 s | 10 min |
+| noise | 501 to 527 s | 6 min |
+| s11, per frequency | 90 to 124 s | 2.5 min |
+| mismatch, per sample (30, and 30 again for the LO phase fault) | 11 to 28 s | 30 s |
+| startup, per run (four corners, 30 samples at ss_cold, and the start-up fault's four) | 12 to 36 s | |
+| headroom | 35 to 48 s | |
+| core_paths | 25 to 59 s | |
+| tia_loop, subcarriers, lo_drive, offset per sample | 2 to 13 s | |
 
-The chain, noise and s11 benches hold 149 of the 224 CPU minutes, the mismatch bench 39 and the
-start-up bench 28. Each LO period of the whole circuit takes about 60 time steps, set by the
-breakpoints of the three pulse LO sources; smoother sources took fewer steps but lost accuracy
+The chain, noise and s11 benches hold 115 of the 160 CPU minutes. Each LO period of the whole
+circuit takes about 60 time steps, set by the breakpoints of the three pulse LO sources; smoother
+sources took fewer steps but lost accuracy, or took as long at the same accuracy
 (doc/notes/ci-time.md).
 
 ## Files

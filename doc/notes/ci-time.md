@@ -109,3 +109,11 @@ Fix:
   0.02844 % at sample 7, 99.949 % with the fault) in about half the time.
 - .ci/run starts the two configurations side by side, so the core's 40 s no longer add to the
   main run's.
+
+Result: on a clean clone here the whole `.ci/run` took 21.6 minutes (commit 9a006ab, exit 0,
+SIGNOFF OPEN for the main configuration with the same pending rows, SIGNOFF PASS for the core, the
+three planted faults caught), with 160 CPU minutes against 224: the chain 61, the noise bench 34,
+s11 21, the mismatch bench 18 with the fault's reruns, the start-up bench 17. The planted faults'
+stage took 160 s of wall time in place of 321 s. The figures moved by at most 0.02 dB in gain and
+droop and 0.13 dB in rejection at the four corners, and the noise figures by under 0.003 dB. At
+the 1.21 of the last landing's CI machine the run would take about 26 minutes there, an estimate.
