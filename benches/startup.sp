@@ -58,7 +58,7 @@ foreach ramp 1u 100u
   alterparam tramp=$ramp
   reset
   * 301 us for both ramps: a record that ends 1 us after the last time read reads it wrongly.
-  * a 2 us largest step reads the errors within 1e-4 % of a 0.2 us one, in half the time
+  * a 2 us largest step reads the errors within 1e-4 % of a 0.2 us one, in 40% less time
   * (doc/notes/ci-time.md)
   tran 10n 301u 0 2u uic
   let ones = time * 0 + 1

@@ -58,8 +58,8 @@ XDUT rf_p rf_n lo_a lo_b lo_c trim_a2 trim_a1 trim_a0 trim_b2 trim_b1 trim_b0
 + trim_c2 trim_c1 trim_c0 if_p if_n vdd_lo vdd 0 polka_triplet
 """
 
-# the operating point from scratch needs dynamic gmin stepping, about 400 iterations; the 19
-# operating points of the other decks start from this one through .nodeset and take about 10
+# the operating point from scratch needs dynamic gmin stepping, about 400 iterations; the other
+# decks' 20 operating points start from this one through .nodeset and take about 10 each
 OP_DECK = """\
 VLOA lo_as 0 {vdd}
 VLOB lo_bs 0 0

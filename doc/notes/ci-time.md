@@ -71,7 +71,7 @@ machine is not faster than this one, and its speed varies from run to run.
 
 Cause: the same 224 CPU minutes, and the faults stage, which signoff runs after every spec row,
 held the planted LO phase slip's 30 mismatch samples at 38 s each (5.4 minutes of wall time).
-Each mismatch sample solved 19 operating points from scratch, each through dynamic gmin stepping
+Each mismatch sample solved 20 operating points from scratch, each through dynamic gmin stepping
 (about 400 Newton iterations, 1.2 s); the direct iteration does not converge from zero even with
 1000 iterations allowed.
 
@@ -100,13 +100,13 @@ Fix:
   transient reads within 0.03 dB of the 0.02 to 0.12 us window at all twelve points of the same
   CI data, and within 0.01 dB at ff_hot, where the reflection is largest (-13.6 dB).
 - mismatch: one operating point is solved first and its node voltages go into the other two decks
-  as .nodeset lines; the 19 operating points then take about 10 iterations each, the path gains
+  as .nodeset lines; their 20 operating points then take about 10 iterations each, the path gains
   agree to five digits (rejection 27.8379 against 27.8382 dB at sample 1), and the held-LO deck
   takes 6 s in place of 25 s. The LO transient reads three periods after one in place of four
   after two, within 2e-4 degree.
 - start-up: a 2 us largest step in place of 0.2 us. At the two worst mismatch samples at ss_cold,
   at ss_hot and with the planted start-up fault, the errors agree within 1e-4 % (0.02837 against
-  0.02844 % at sample 7, 99.949 % with the fault) in about half the time.
+  0.02844 % at sample 7, 99.949 % with the fault), and the bench took 40% less CPU time in CI.
 - .ci/run starts the two configurations side by side, so the core's 40 s no longer add to the
   main run's.
 
