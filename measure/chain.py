@@ -62,8 +62,7 @@ def measure(folder):
     pin = tones.fit(t, data["vpin"], rf_lines, START, STOP, beats=BEATS)
     emf = tones.fit(t, data["vemf"], inputs, START, STOP, beats=BEATS)
     # the IF node's LO ripple hides its settling from the search, so it takes the output's
-    settling = tones.settling(t, data["vif"], if_lines, START, STOP, beats=BEATS)
-    out = tones.fit(t, data["vif"], if_lines, START, STOP, beats=BEATS, decay=settling)
+    out, settling = tones.fit_settling(t, data["vif"], if_lines, START, STOP, beats=BEATS)
     node = tones.fit(t, data["vifnode"], if_lines, START, STOP, beats=BEATS, decay=settling)
 
     wanted, flat, fundamental = (out[intermediate(rf)] for rf in inputs)

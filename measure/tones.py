@@ -34,9 +34,9 @@ def fit(t, y, freqs, start, stop, step=None, beats=1.0, decay=False):
     return _fit(t, y, freqs, start, stop, step, beats, decay)[0]
 
 
-def settling(t, y, freqs, start, stop, step=None, beats=1.0):
-    """The time constant (s) of the settling term that fit(..., decay=True) takes, or None."""
-    return _fit(t, y, freqs, start, stop, step, beats, True)[1]
+def fit_settling(t, y, freqs, start, stop, step=None, beats=1.0):
+    """fit(..., decay=True), with the time constant (s) of its settling term, or None."""
+    return _fit(t, y, freqs, start, stop, step, beats, True)
 
 
 def _fit(t, y, freqs, start, stop, step, beats, decay):
@@ -122,13 +122,14 @@ def _fit(t, y, freqs, start, stop, step, beats, decay):
 
         residuals = [residual(tau) for tau in taus]
         best = int(np.argmin(residuals))
-        plain = np.sum((design @ np.linalg.lstsq(design, target, rcond=None)[0] - target) ** 2)
         if best < taus.size - 1:
             # then finer between the neighbours of the best
             finer = np.geomspace(taus[max(best - 1, 0)], taus[best + 1], DECAY_STEPS)
             tau = float(finer[int(np.argmin([residual(tau) for tau in finer]))])
-        elif residuals[best] < (1 - NO_SETTLING) * plain:
-            raise MeasureError(f"the settling is slower than {taus[-1]:g} s, a quarter of the window")
+        else:
+            plain = np.sum((design @ np.linalg.lstsq(design, target, rcond=None)[0] - target) ** 2)
+            if residuals[best] < (1 - NO_SETTLING) * plain:
+                raise MeasureError(f"the settling is slower than {taus[-1]:g} s, a quarter of the window")
     elif decay is not False and decay is not None:
         tau = float(_scalar(decay, "decay"))
         if not tau > 0:

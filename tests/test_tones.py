@@ -3,7 +3,7 @@ import pytest
 
 from measure import MeasureError
 from measure.tones import fit, ratio_db
-from measure.tones import settling as settling_time
+from measure.tones import fit_settling
 
 TONES = {2.0e6: 0.3 * np.exp(0.7j), 3.0e6: 0.12 * np.exp(2.9j), 4.5e6: 0.05 * np.exp(-2.1j)}
 OFFSET = 0.6
@@ -152,11 +152,12 @@ def test_settling_time_found_and_reused():
     t, y = record(ripple=0.0)
     start, stop = 0.05e-6, 0.75e-6
     y = y + settling(t, start, 30e-9)
-    tau = settling_time(t, y, list(TONES), start, stop, beats=0.6)
+    amplitudes, tau = fit_settling(t, y, list(TONES), start, stop, beats=0.6)
     assert tau == pytest.approx(30e-9, rel=0.02)
     again = fit(t, y, list(TONES), start, stop, beats=0.6, decay=tau)
     for f, a in TONES.items():
-        assert abs(again[f] - a) < 2e-3 * abs(a), f
+        assert abs(amplitudes[f] - a) < 2e-3 * abs(a), f
+        assert again[f] == amplitudes[f], f
 
 
 @pytest.mark.parametrize("tau", [0.0, -20e-9, np.nan])
