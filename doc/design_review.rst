@@ -301,9 +301,10 @@ Review of the revised plan
    * - G5
      - CI passes 30 minutes once the core is extracted.
      - moderate
-     - The fixes of F7. The whole run on a clean clone here took 21.6 minutes (160 CPU
-       minutes, commit 9a006ab), against 31.7 minutes (224 CPU minutes) for the commit whose
-       CI run at its landing took 38.5 minutes, 1.21 times longer than here. Scaled by that
-       factor the run would take about 26 minutes there; that is an estimate, which the CI run
-       of this change's landing settles (doc/notes/ci-time.md).
+     - The fixes of F7. The whole run on a clean clone here took 21.6 and 23.4 minutes (160 and
+       177 CPU minutes, commits 9a006ab and 1f65f89, the same figures), against 31.7 minutes
+       (224 CPU minutes) for the commit whose CI run at its landing took 38.5 minutes, 1.21
+       times longer than here. Scaled by that factor the runs would take 26 and 28 minutes
+       there; that is an estimate, which the CI run of this change's landing settles
+       (doc/notes/ci-time.md).
      - The CI log's bench and total times, recorded in the README.

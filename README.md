@@ -157,9 +157,12 @@ Run times from the same CI run (commit 9a006ab, `.ci/run` on a clean clone with 
 in seconds of wall time of one ngspice thread with eight runs side by side on eight cores, with
 the extracted core. The whole run took 21.6 minutes: 21.2 for the main sign-off (160 CPU minutes
 over 198 runs, of which 18.5 minutes for the spec rows and 2.7 for the planted faults' reruns),
-with the core's configuration (73 s) running beside it. The same checks took 31.7 minutes here
-(224 CPU minutes) before this change, and 38.5 minutes in the CI run of the last landing, on a
-machine that ran them 1.21 times slower than this one (doc/notes/ci-time.md).
+with the core's configuration (73 s) running beside it. A second run here (commit 1f65f89, every
+figure identical) took 23.4 minutes and 177 CPU minutes, the chain runs 1025 to 1096 s: this
+machine's own spread. The same checks took 31.7 minutes here (224 CPU minutes) before this change,
+and 38.5 minutes in the CI run of the last landing, on a machine that ran them 1.21 times slower
+than this one; scaled by that factor, the two runs would take 26 and 28 minutes there, an estimate
+(doc/notes/ci-time.md).
 
 | bench | per run | plan's budget |
 |---|---|---|

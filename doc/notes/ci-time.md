@@ -115,5 +115,9 @@ SIGNOFF OPEN for the main configuration with the same pending rows, SIGNOFF PASS
 three planted faults caught), with 160 CPU minutes against 224: the chain 61, the noise bench 34,
 s11 21, the mismatch bench 18 with the fault's reruns, the start-up bench 17. The planted faults'
 stage took 160 s of wall time in place of 321 s. The figures moved by at most 0.02 dB in gain and
-droop and 0.13 dB in rejection at the four corners, and the noise figures by under 0.003 dB. At
-the 1.21 of the last landing's CI machine the run would take about 26 minutes there, an estimate.
+droop and 0.13 dB in rejection at the four corners, and the noise figures by under 0.003 dB. A
+second run on a clean clone (commit 1f65f89, where the chain's output fit returns its settling
+time in one pass) gave every figure identical and took 23.4 minutes and 177 CPU minutes, the chain
+runs 1025 to 1096 s against 887 to 944 s: the spread of this machine from run to run. At the 1.21
+of the last landing's CI machine the two runs would take about 26 and 28 minutes there, an
+estimate that leaves little margin if that machine is slower again.
