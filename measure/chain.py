@@ -77,11 +77,19 @@ def measure(folder):
     report("ifnode_over_emf", abs(node[intermediate(WANTED)]) / abs(emf[WANTED]))
     report("ifnode_over_pin", abs(node[intermediate(WANTED)]) / abs(pin[WANTED]))
 
-    # the sources' currents flow into their + node, so a supply that delivers power reads negative
-    report("power_mw", -1e3 * vdd * (core + lo))
-    report("lo_power_mw", -1e3 * vdd * lo)
-    periods = (STOP - START) * LO
-    report("lo_charge_fc", 1e15 * sum(found[f"q_lo_{phase}"] for phase in "abc") / periods)
+    # the sources' currents flow into their + node, so a supply that delivers power reads negative.
+    # whatever drives the lo inputs pays vdd for every coulomb it delivers, so the lo tree is the
+    # buffer supply and the inputs' charge at vdd and f_LO together
+    charge = sum(found[f"q_lo_{phase}"] for phase in "abc") / ((STOP - START) * LO)
+    lo_buffer = -vdd * lo
+    lo_input = charge * vdd * LO
+    power = -vdd * core + lo_buffer + lo_input
+    report("power_mw", 1e3 * power)
+    report("lo_power_mw", 1e3 * (lo_buffer + lo_input))
+    report("lo_buffer_mw", 1e3 * lo_buffer)
+    report("lo_input_mw", 1e3 * lo_input)
+    report("lo_share_pct", 100 * (lo_buffer + lo_input) / power)
+    report("lo_charge_fc", 1e15 * charge)
     print(f"source: {netlists(folder)}, nominal devices")
 
 

@@ -141,7 +141,10 @@ def measure(folder):
     report("skew_ps", 1e12 * settle.worst(skews))
     report("duty_error_pct", 100 * settle.worst(duties))
     report("phase_error_deg", settle.worst(np.abs(phase_errors(phases))))
-    report("lo_power_mw", 1e3 * vdd * current)
+    # whatever drives the inputs pays vdd for their charge, so it counts in the lo tree
+    report("lo_buffer_mw", 1e3 * vdd * current)
+    report("lo_input_mw", 1e3 * vdd * charge / PERIOD)
+    report("lo_power_mw", 1e3 * vdd * (current + charge / PERIOD))
     report("lo_charge_fc", 1e15 * charge)
     print(f"source: {netlists(folder)}, nominal devices")
 

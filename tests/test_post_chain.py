@@ -71,10 +71,21 @@ def test_known_gains(tmp_path, printed):
     assert figures["ifnode_over_emf"] == pytest.approx(
         NODE_OVER_PIN * PIN_OVER_EMF[WANTED], rel=0.03)
     assert figures["ifnode_over_pin"] == pytest.approx(NODE_OVER_PIN, rel=0.03)
-    assert figures["power_mw"] == pytest.approx(2.88, rel=1e-6)
-    assert figures["lo_power_mw"] == pytest.approx(1.08, rel=1e-6)
-    # 120 pc over 0.5 us at 1932 mhz is 966 periods
+    # 120 pc over 0.5 us at 1932 mhz is 966 periods; at 1.2 v that charge costs 0.288 mw
     assert figures["lo_charge_fc"] == pytest.approx(120e3 / 966, rel=1e-4)
+    assert figures["lo_buffer_mw"] == pytest.approx(1.08, rel=1e-6)
+    assert figures["lo_input_mw"] == pytest.approx(0.288, rel=1e-6)
+    assert figures["lo_power_mw"] == pytest.approx(1.368, rel=1e-6)
+    assert figures["power_mw"] == pytest.approx(3.168, rel=1e-6)
+    assert figures["lo_share_pct"] == pytest.approx(100 * 1.368 / 3.168, rel=1e-6)
+
+
+def test_input_power_follows_the_supply(tmp_path, printed, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    measure(write_chain(tmp_path).parent)
+    figures = printed()
+    assert figures["lo_input_mw"] == pytest.approx(120e-12 * 1.08 / 0.5e-6 * 1e3, rel=1e-6)
+    assert figures["lo_buffer_mw"] == pytest.approx(0.9e-3 * 1.08 * 1e3, rel=1e-6)
 
 
 def test_power_needs_the_log_and_the_supply(tmp_path, monkeypatch):

@@ -76,8 +76,11 @@ def test_known_drive(tmp_path, printed):
     assert figures["skew_ps"] == pytest.approx(1.5, abs=0.02)
     assert figures["duty_error_pct"] == pytest.approx(0.5, abs=0.01)
     assert figures["phase_error_deg"] == pytest.approx(centre_error(TRUE, SKEW), rel=0.01)
-    assert figures["lo_power_mw"] == pytest.approx(1e3 * VDD * I_LO, rel=1e-6)
+    assert figures["lo_buffer_mw"] == pytest.approx(1e3 * VDD * I_LO, rel=1e-6)
     assert figures["lo_charge_fc"] == pytest.approx(3 * INPUT_CHARGE * 1e15, rel=0.02)
+    input_mw = 1e3 * VDD * 3 * INPUT_CHARGE / PERIOD
+    assert figures["lo_input_mw"] == pytest.approx(input_mw, rel=0.02)
+    assert figures["lo_power_mw"] == pytest.approx(1e3 * VDD * I_LO + input_mw, rel=0.01)
 
 
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)], ids=["forward", "reversed"])
@@ -112,7 +115,7 @@ def test_phase_slip_and_double_power(tmp_path, printed):
     degrees = 360 / PERIOD * 1e-12
     # b sits 2 ps and c -0.1 ps from their places, so b is off by 2 - 1.9/3 ps from the common offset
     assert figures["phase_error_deg"] == pytest.approx((2.0 - 1.9 / 3) * degrees, rel=0.02)
-    assert figures["lo_power_mw"] == pytest.approx(2e3 * VDD * I_LO, rel=1e-6)
+    assert figures["lo_buffer_mw"] == pytest.approx(2e3 * VDD * I_LO, rel=1e-6)
 
 
 def test_inverted_complement_fails(tmp_path):
