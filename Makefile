@@ -5,7 +5,7 @@ STAMP := build/.setup
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers offset mismatch headroom-record signoff loading noise-map noise-check crossed pending clean
+.PHONY: layout layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers offset mismatch headroom-record signoff loading noise-map noise-check crossed floating-source pending clean
 
 setup: $(STAMP)
 
@@ -37,6 +37,9 @@ noise-check: $(STAMP) layout
 
 crossed: $(STAMP) layout
 	$(PYTHON) -m sweeps.crossed 4
+
+floating-source: $(STAMP) layout
+	$(PYTHON) -m sweeps.floating_source 4
 
 noise-map: $(STAMP) layout
 	$(PYTHON) -m sweeps.noise_map 4

@@ -16,7 +16,7 @@ def copy(edits):
     work = Path(tempfile.mkdtemp(prefix="polka-variant-"))
     for folder in ("circuit", "benches", "measure", "signoff", "model", "tests", "layout"):
         shutil.copytree(ROOT / folder, work / folder)
-    # the main configuration names the drawn core, although the variants simulate schematics
+    # the main configuration names the drawn core
     (work / "build" / "layout").mkdir(parents=True)
     shutil.copy(ROOT / "build" / "layout" / "core.gds", work / "build" / "layout" / "core.gds")
     for path, changes in edits.items():
@@ -29,11 +29,11 @@ def copy(edits):
     return work
 
 
-def simulate(work, bench, corner="tt"):
+def simulate(work, bench, corner="tt", schematic=True):
     """The figures that one bench prints at one corner, from signoff sim in the copy."""
-    # a variant edits the schematics, so they are simulated in place of the drawn core
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--schematic"],
-                          cwd=work, capture_output=True, text=True)
+    # a variant that edits the schematics simulates them in place of the drawn core
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1"] + (["--schematic"] if schematic else [])
+    done = subprocess.run(command, cwd=work, capture_output=True, text=True)
     # signoff sim exits non-zero when a row is missed, which is a result here, not a failure
     line = next((line for line in done.stdout.splitlines() if line.startswith(f"{bench} {corner}:")), "")
     figures = {name: float(value) for name, value in FIGURE.findall(line)}
@@ -42,7 +42,7 @@ def simulate(work, bench, corner="tt"):
     return figures
 
 
-def run_all(jobs, workers):
+def run_all(jobs, workers, schematic=True):
     """Run (name, edits, bench, corner) jobs side by side; returns {name: figures}.
 
     Each result is printed as it comes. A job that fails is reported with its reason, and the
@@ -52,7 +52,7 @@ def run_all(jobs, workers):
         name, edits, bench, corner = job
         work = copy(edits)
         try:
-            return name, simulate(work, bench, corner)
+            return name, simulate(work, bench, corner, schematic)
         finally:
             shutil.rmtree(work, ignore_errors=True)
 
