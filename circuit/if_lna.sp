@@ -5,9 +5,9 @@
 * so the 1.2 pf of pmos gate costs little there (doc/noise_budget.md). the nmos stays at 12 um2,
 * because its gate leakage through the triode bias pulls v_x down (doc/notes/gate-leakage-vx.md)
 XMN_P out_p gn_p vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
-XMP_P out_p gp_p vdd vdd sg13_lv_pmos w=256u l=0.5u ng=16 as=48.96p ad=43.52p ps=294.1u pd=261.4u
+XMP_P out_p gp_p vdd vdd sg13_lv_pmos w=256.08u l=0.5u ng=24 as=47.16p ad=43.53p ps=286.3u pd=264.2u
 XMN_N out_n gn_n vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
-XMP_N out_n gp_n vdd vdd sg13_lv_pmos w=256u l=0.5u ng=16 as=48.96p ad=43.52p ps=294.1u pd=261.4u
+XMP_N out_n gp_n vdd vdd sg13_lv_pmos w=256.08u l=0.5u ng=24 as=47.16p ad=43.53p ps=286.3u pd=264.2u
 
 * common-mode self-bias of the nmos gates
 * the outputs meet at mid, so the gates see only the common mode and each inverter stays out of diode connection
@@ -44,7 +44,7 @@ XMH_N vbp vss gp_n vdd sg13_lv_pmos w=0.15u l=9u ng=1 as=0.051p ad=0.051p ps=0.9
 XMHN_N vbp vdd gp_n vss sg13_lv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * mirror, 1:8 to each amplifying pmos
-XMPD vbp vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=2 as=10.88p ad=5.44p ps=65.36u pd=32.68u
+XMPD vbp vbp vdd vdd sg13_lv_pmos w=32.01u l=0.5u ng=3 as=7.256p ad=7.256p ps=44.04u pd=44.04u
 
 * reference and trim legs, unit 2.2u/1u, 5 units fixed plus 1, 2 and 4 switched
 * code 4 gives 2.75x the reference. a step moves the current 11%, because only the pmos current of
@@ -52,11 +52,11 @@ XMPD vbp vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=2 as=10.88p ad=5.44p ps=65.36u
 * chain gain over the corners (headroom bench), above the 2.5% aimed at.
 XMR iref iref vss vss sg13_lv_nmos w=7.2u l=1u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XMB vbp vdd db vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBL db iref vss vss sg13_lv_nmos w=11u l=1u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u
+XMBL db iref vss vss sg13_lv_nmos w=12.2u l=1u ng=2 as=4.148p ad=2.318p ps=25.76u pd=12.96u
 XMS0 vbp trim0 d0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XML0 d0 iref vss vss sg13_lv_nmos w=2.2u l=1u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XML0 d0 iref vss vss sg13_lv_nmos w=1.9u l=1u ng=1 as=0.646p ad=0.646p ps=4.48u pd=4.48u
 XMS1 vbp trim1 d1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XML1 d1 iref vss vss sg13_lv_nmos w=4.4u l=1u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
+XML1 d1 iref vss vss sg13_lv_nmos w=3.8u l=1u ng=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u
 XMS2 vbp trim2 d2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XML2 d2 iref vss vss sg13_lv_nmos w=8.8u l=1u ng=2 as=2.992p ad=1.672p ps=19.36u pd=9.48u
+XML2 d2 iref vss vss sg13_lv_nmos w=7.6u l=1u ng=2 as=2.584p ad=1.444p ps=16.56u pd=8.36u
 .ends if_lna

@@ -13,23 +13,23 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 SIZES = {
     "switch": ("nmos", 1.0, 0.13, 1),
     "amp_n": ("nmos", 24.0, 0.5, 4),
-    "amp_p": ("pmos", 256.0, 0.5, 16),
+    "amp_p": ("pmos", 256.08, 0.5, 24),
     "self_bias": ("nmos", 0.15, 20.0, 1),
     "gate_feed": ("nmos", 0.15, 30.0, 1),
     "servo": ("nmos", 0.15, 40.0, 1),
     "servo_pole": ("cmim", 70.0, 70.0, 1),
     "bias_p": ("pmos", 0.15, 9.0, 1),
     "bias_n": ("nmos", 0.15, 12.0, 1),
-    "mirror": ("pmos", 32.0, 0.5, 2),
+    "mirror": ("pmos", 32.01, 0.5, 3),
     "reference": ("nmos", 7.2, 1.0, 1),
     "cascode": ("nmos", 4.0, 0.13, 1),
-    "base_leg": ("nmos", 11.0, 1.0, 2),
+    "base_leg": ("nmos", 12.2, 1.0, 2),
     "trim_switch0": ("nmos", 1.0, 0.13, 1),
-    "trim_leg0": ("nmos", 2.2, 1.0, 1),
+    "trim_leg0": ("nmos", 1.9, 1.0, 1),
     "trim_switch1": ("nmos", 2.0, 0.13, 1),
-    "trim_leg1": ("nmos", 4.4, 1.0, 1),
+    "trim_leg1": ("nmos", 3.8, 1.0, 1),
     "trim_switch2": ("nmos", 4.0, 0.13, 1),
-    "trim_leg2": ("nmos", 8.8, 1.0, 2),
+    "trim_leg2": ("nmos", 7.6, 1.0, 2),
     "coupling": ("cmim", 80.0, 80.0, 1),
     "rf_bias": ("rppd", 0.5, 37.0, 1),
 }
@@ -47,6 +47,7 @@ GAP = 1.2  # between items in a row
 TIE_SPACING = 14.0
 MIM_AREA = 5625.0
 MIM_GAP = 2.0
+SHIELD_WIDTH = 1.64  # least topmetal1 width
 LO_SPACE = 1.5  # lo track to its shields, centre to centre
 LO_LEVELS = 6
 LO_FLOOR = 2 * MARGIN + 2 * LO_LEVELS * LO_SPACE
@@ -228,6 +229,26 @@ def capacitor(key="coupling"):
     return finish(cell, {"top": (top_x, top_y), "bottom": (bottom_x, bottom_y)}, {"top": "down", "bottom": "up"})
 
 
+def plate_shield():
+    """A vss wall on metal5 and topmetal1 as high as the capacitors, placed between two of them."""
+    if "plate_shield" in made:
+        return made["plate_shield"]
+    cell = layout.create_cell("plate_shield")
+    width = SHIELD_WIDTH
+    bottom, top = -2.15, 84.0
+    rect(cell, M5, 0, bottom, width, top)
+    rect(cell, TM1, 0, bottom, width, top)
+    for y in (10.0, 41.0, 72.0):
+        square(cell, TV1, width / 2, y, 0.21)
+
+    # fed from below like a capacitor's top plate
+    cut(cell, V4, width / 2, -1.5)
+    cut(cell, V3, width / 2, -1.5)
+    rect(cell, M4, width / 2 - 0.145, -1.8, width / 2 + 0.145, -1.2)
+    square(cell, M3, width / 2, -1.5, 0.145)
+    return finish(cell, {"t": (width / 2, -1.5)}, {"t": "down"})
+
+
 def resistor():
     if "rf_bias" in made:
         return made["rf_bias"]
@@ -249,12 +270,15 @@ def resistor():
 class Stack:
     """Rows of items with a channel of metal4 tracks between each pair, and metal3 risers at the left."""
 
-    def __init__(self, cell, exports=(), matched=(), quiet=(), apart=(), floor=0.0):
+    def __init__(self, cell, exports=(), matched=(), quiet=(), apart=(), floor=0.0, paths=None, shield="vss"):
         """Pins of the nets in apart that reach the lowest channel are left in self.loose for the caller, who
-        draws that channel in the floor height below the first row."""
+        draws that channel in the floor height below the first row. Nets named in paths ({net: path}) are kept
+        in groups by path, with a shield track of the shield net between groups and around every path's group,
+        in each channel and in the riser margin."""
         self.cell, self.rows, self.exports, self.matched = cell, [], list(exports), [list(group) for group in matched]
         self.quiet = set(quiet)
         self.apart, self.floor, self.loose = set(apart), floor, []
+        self.paths, self.shield = dict(paths or {}), shield
 
     def row(self, entries, tie=None):
         """entries: (item, {terminal: net}, mirrored). A tie is put at both ends and wherever the latch-up rule
@@ -297,19 +321,26 @@ class Stack:
             for net in nets:
                 counts[net] = counts.get(net, 0) + 1
         risers = sorted(net for net, count in counts.items() if count > 1) + sorted(set(self.exports) - {n for n, c in counts.items() if c > 1})
-        self.riser_x, x = {}, 0.5
-        for net in risers:
+        if self.paths:
+            risers.sort(key=lambda net: (self.rank(net), net != self.shield, net))
+        self.riser_x, self.margin_shields, x = {}, [], 0.5
+        for net in self.shielded(risers):
+            if net is None:
+                self.margin_shields.append(x)
+                x += PITCH
+                continue
             x += PITCH * (net in self.quiet)
             self.riser_x[net] = x
             x += PITCH * (1 + (net in self.quiet))
         left = x + 2.0
 
         # tracks: exported and riser nets first, so that they reach the margin over short tracks
-        track_y, y = {}, 0.0
+        track_y, y, shields = {}, 0.0, []
         layout_rows = []
         for index in range(len(channels)):
             # nets from the row below lowest and those from the row above highest, so that their stubs never cross
-            nets = sorted(channel_nets[index], key=lambda net: ((False in sides[index, net]) + (True not in sides[index, net]),
+            nets = sorted(channel_nets[index], key=lambda net: (self.rank(net),
+                                                                 (False in sides[index, net]) + (True not in sides[index, net]),
                                                                  self.order(net), net))
             if index == 0 and self.floor:
                 if nets:
@@ -317,7 +348,11 @@ class Stack:
                 y = self.floor
             else:
                 y += MARGIN
-                for net in nets:
+                for net in self.shielded(nets):
+                    if net is None:
+                        shields.append((index, y))
+                        y += PITCH
+                        continue
                     y += PITCH * (net in self.quiet)
                     track_y[index, net] = y
                     y += PITCH * (1 + (net in self.quiet))
@@ -363,8 +398,12 @@ class Stack:
                      for net, _, x, y, ty in stubs if ty is not None]
 
         # risers join a net's tracks, exports run on to the top edge
+        if shields and self.shield not in self.riser_x:
+            raise RuntimeError(f"shield tracks but no {self.shield} riser to feed them")
         for net, rx in self.riser_x.items():
             ys = [ty for (channel, name), ty in track_y.items() if name == net]
+            if net == self.shield:
+                ys += [sy for _, sy in shields]
             if net in self.exports:
                 ys.append(self.height + 0.3)
             rect(self.cell, M3, rx - 0.1, min(ys), rx + 0.1, max(ys))
@@ -375,6 +414,16 @@ class Stack:
                     cut(self.cell, V3, rx, ty)
                     square(self.cell, M3, rx, ty, 0.145)
                     square(self.cell, M4, rx, ty, 0.145)
+        # margin shields, fed from every shield track that they cross
+        if self.margin_shields:
+            low, high = min(sy for _, sy in shields), max(sy for _, sy in shields)
+            for sx in self.margin_shields:
+                rect(self.cell, M3, sx - 0.1, low, sx + 0.1, high)
+                verticals.append((self.shield, sx, low, high, None))
+                for _, sy in shields:
+                    cut(self.cell, V3, sx, sy)
+                    square(self.cell, M3, sx, sy, 0.145)
+                    square(self.cell, M4, sx, sy, 0.145)
         if self.clash(verticals) is not None:
             raise RuntimeError("a riser meets a stub")
 
@@ -399,7 +448,7 @@ class Stack:
                     extra[net] = longest - totals[net]
         self.lengths = {net: totals[net] + extra.get(net, 0.0) for net in totals}
         # the added length goes on the net's tracks up to the right edge of the rows, and past it only if it must
-        self.track_x = {}
+        self.track_x, ends = {}, {}
         edge = left + content + max(offsets)
         ordered = sorted(lengths.items())
         for position, ((channel, net), (x0, x1, _)) in enumerate(ordered):
@@ -410,11 +459,39 @@ class Stack:
             x1 += added
             rect(self.cell, M4, x0 - 0.145, ty - 0.1, max(x1, x0 + 0.5) + 0.145, ty + 0.1)
             self.track_x[channel, net] = x0
+            ends[channel] = max(ends.get(channel, x0), x1)
             self.width = max(self.width, x1 + 2.0)
         self.track_y = track_y
 
+        # shield tracks from the shield riser past the channel's longest track
+        for channel, sy in shields:
+            sx = self.riser_x[self.shield]
+            rect(self.cell, M4, sx - 0.145, sy - 0.1, ends.get(channel, sx) + PITCH + 0.145, sy + 0.1)
+            cut(self.cell, V3, sx, sy)
+            square(self.cell, M3, sx, sy, 0.145)
+            square(self.cell, M4, sx, sy, 0.145)
+        self.shields = shields
+
         pins = [(net, self.riser_x[net], self.height + 0.3, "up") for net in self.exports]
         return Item(self.cell, pins, db.DBox(0, -0.3, self.width, self.height + 0.3))
+
+    def rank(self, net):
+        """Common nets first, then the paths in their order."""
+        groups = sorted(set(self.paths.values()))
+        return 1 + groups.index(self.paths[net]) if net in self.paths else 0
+
+    def shielded(self, nets):
+        """nets, sorted by rank, with None where a shield goes: between two groups and around a path's group."""
+        sequence, previous = [], None
+        for net in nets:
+            group = self.paths.get(net)
+            if group != previous:
+                sequence.append(None)
+            sequence.append(net)
+            previous = group
+        if previous is not None:
+            sequence.append(None)
+        return sequence
 
     def order(self, net):
         if net in self.riser_x:
@@ -558,11 +635,13 @@ def core():
     paths = "abc"
     order = "abccba"
     lo = [f"lo{sign}_{path}" for path in paths for sign in "pn"]
-    ifs = [f"if_{path}{side}" for path in paths for side in "pn"]
     gates = [f"g{kind}_{path}{side}" for kind in "np" for path in paths for side in "pn"]
 
-    # the lna gates are high-impedance nodes: spaced from their neighbours, and never lengthened
-    plan = Stack(top, matched=[ifs], quiet=gates, apart=lo + ["vss"], floor=LO_FLOOR)
+    # each path's nets run between vss shields; the high-impedance lna gates are also spaced from their
+    # neighbours, and lengthened so that every path's gates carry the same wire
+    owner = {net: path for path in paths for net in [f"if_{path}p", f"if_{path}n", f"iref_{path}"] +
+             [f"g{kind}_{path}{side}" for kind in "np" for side in "pn"] + [f"trim_{path}{bit}" for bit in range(3)]}
+    plan = Stack(top, matched=[gates[:6], gates[6:]], quiet=gates, apart=lo + ["vss"], floor=LO_FLOOR, paths=owner)
 
     # switch row: each quad in two halves, one lop and one lon device in each
     switch = mos("switch", {"g": "down"})
@@ -582,9 +661,20 @@ def core():
     plan.row([(resistor(), {"a": "rf_p", "b": "vss"}, False), fed, (dummy, shorted, False), *switches[:6], ground,
               *switches[6:], (dummy, shorted, False), fed, (resistor(), {"a": "rf_n", "b": "vss"}, False)])
 
-    # nmos coupling capacitors, top plates down to the switches and bottom plates up to the nmos gates
+    # nmos coupling capacitors, top plates down to the switches and bottom plates up to the nmos gates, with a
+    # vss wall between every two of them, so that the plates of neighbouring paths do not couple
     cap = capacitor()
-    plan.row([(cap, {"top": f"if_{path}{side}", "bottom": f"gn_{path}{side}"}, False) for path, side in zip(order, "pppnnn")])
+    wall = (plate_shield(), {"t": "vss"}, False)
+
+    def capacitors(kind, mirrored):
+        entries = []
+        for path, side in zip(order, "pppnnn"):
+            if entries:
+                entries.append((wall[0], wall[1], mirrored))
+            entries.append((cap, {"top": f"if_{path}{side}", "bottom": f"g{kind}_{path}{side}"}, mirrored))
+        return entries
+
+    plan.row(capacitors("n", False))
 
     # amplifying inverters in halves, gates toward their capacitors
     for kind, tap, supply, mirrored in (("n", "ptap1", "vss", False), ("p", "ntap1", "vdd", True)):
@@ -601,7 +691,7 @@ def core():
         plan.row(entries + [spare, tied])
 
     # pmos coupling capacitors, mirrored
-    plan.row([(cap, {"top": f"if_{path}{side}", "bottom": f"gp_{path}{side}"}, True) for path, side in zip(order, "pppnnn")])
+    plan.row(capacitors("p", True))
 
     # bias blocks, one cell for all three paths
     block = path_block()
