@@ -44,12 +44,13 @@ XMH_N vbp vss gp_n vdd sg13_lv_pmos w=0.15u l=9u ng=1 as=0.051p ad=0.051p ps=0.9
 XMHN_N vbp vdd gp_n vss sg13_lv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * mirror, 1:8 to each amplifying pmos
+* both in 10.67u fingers, because the kit's pmos model at l = 0.5u gives less current per um above 12u
 XMPD vbp vbp vdd vdd sg13_lv_pmos w=32.01u l=0.5u ng=3 as=7.256p ad=7.256p ps=44.04u pd=44.04u
 
-* reference and trim legs, unit 2.2u/1u, 5 units fixed plus 1, 2 and 4 switched
-* code 4 gives 2.75x the reference. a step moves the current 11%, because only the pmos current of
-* one path moves and v_x takes back part of it. with the 1:8 mirror that leaves 2.8 to 3.4% of
-* chain gain over the corners (headroom bench), above the 2.5% aimed at.
+* reference and trim legs, unit 1.9u/1u, 12.2u fixed plus 1, 2 and 4 units switched
+* code 4 gives 2.75x the reference. a step moves the current 9.6%, but only the pmos current of one
+* path moves and v_x takes back part of it, so the chain sees 2.6% a step at mid-code at tt and 2.3 to
+* 2.9% over the corners (headroom bench)
 XMR iref iref vss vss sg13_lv_nmos w=7.2u l=1u ng=1 as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XMB vbp vdd db vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBL db iref vss vss sg13_lv_nmos w=12.2u l=1u ng=2 as=4.148p ad=2.318p ps=25.76u pd=12.96u

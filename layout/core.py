@@ -470,7 +470,6 @@ class Stack:
             cut(self.cell, V3, sx, sy)
             square(self.cell, M3, sx, sy, 0.145)
             square(self.cell, M4, sx, sy, 0.145)
-        self.shields = shields
 
         pins = [(net, self.riser_x[net], self.height + 0.3, "up") for net in self.exports]
         return Item(self.cell, pins, db.DBox(0, -0.3, self.width, self.height + 0.3))
@@ -664,13 +663,13 @@ def core():
     # nmos coupling capacitors, top plates down to the switches and bottom plates up to the nmos gates, with a
     # vss wall between every two of them, so that the plates of neighbouring paths do not couple
     cap = capacitor()
-    wall = (plate_shield(), {"t": "vss"}, False)
+    wall = plate_shield()
 
     def capacitors(kind, mirrored):
         entries = []
         for path, side in zip(order, "pppnnn"):
             if entries:
-                entries.append((wall[0], wall[1], mirrored))
+                entries.append((wall, {"t": "vss"}, mirrored))
             entries.append((cap, {"top": f"if_{path}{side}", "bottom": f"g{kind}_{path}{side}"}, mirrored))
         return entries
 

@@ -16,3 +16,10 @@ Fix: the fingers stay at 16 um, where amplifier and mirror fingers are alike, so
 holds whatever the model does there. Only the dummies changed (doc/notes/ci-time.md). The
 current density at 16 um is 8% under the narrow-finger trend; fingers of 12 um or less would keep
 every device inside the range where the model scales, at the cost of a third more devices.
+
+Later the amplifier PMOS went to 24 fingers of 10.67 um (256.08 um) and the mirror to 3 fingers
+of the same width (32.01 um), so both stay in the range where the model scales and the 1:8 ratio
+still comes from alike fingers. Because the mirror sets the current, the amplifier PMOS of path a
+carries 247.5 uA at tt against 247.2 uA with 16 um fingers (operating point of the headroom
+bench's circuit on the schematic, both with the later trim legs). The extracted core holds 311
+devices in place of 260, which lengthens every bench that simulates it.
