@@ -5,7 +5,7 @@ STAMP := build/.setup
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers offset mismatch headroom-record signoff loading noise-map noise-check crossed floating-source pending clean
+.PHONY: layout netlist layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers offset mismatch headroom-record signoff loading noise-map noise-check crossed floating-source pending clean
 
 setup: $(STAMP)
 
@@ -17,39 +17,45 @@ $(STAMP):
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-chain noise tia_loop startup s11 headroom lo_drive subcarriers: $(STAMP) layout
+chain noise tia_loop startup s11 headroom lo_drive subcarriers: $(STAMP) netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-offset: $(STAMP) layout
+offset: $(STAMP) netlist
 	$(PYTHON) -m sweeps.record offset tt,ss_cold
 
-mismatch: $(STAMP) layout
+mismatch: $(STAMP) netlist
 	signoff sim $(CONFIG) mismatch --corner tt --samples 30
 
-headroom-record: $(STAMP) layout
+headroom-record: $(STAMP) netlist
 	$(PYTHON) -m sweeps.record headroom tt,ss_cold,ss_hot,ff_hot
 
-loading: $(STAMP) layout
+loading: $(STAMP) netlist
 	$(PYTHON) -m sweeps.loading 6 tt,ss_hot
 
-noise-check: $(STAMP) layout
+noise-check: $(STAMP) netlist
 	$(PYTHON) -m sweeps.noise_check 4 tt,ss_hot
 
-crossed: $(STAMP) layout
+crossed: $(STAMP) netlist
 	$(PYTHON) -m sweeps.crossed 4
 
-floating-source: $(STAMP) layout
+floating-source: $(STAMP) netlist
 	$(PYTHON) -m sweeps.floating_source 4
 
-noise-map: $(STAMP) layout
+noise-map: $(STAMP) netlist
 	$(PYTHON) -m sweeps.noise_map 4
 
-signoff: $(STAMP) layout
+signoff: $(STAMP) netlist
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(LAYOUT_PYTHON) layout/core.py build/layout/core.gds
+
+# magic extracts every finger as a device of its own; the benches simulate the fingers merged
+netlist: layout
+	rm -f build/extracted/core.spice build/extracted/core_merged.spice
+	signoff extract -D merged= signoff/core.toml core
+	$(PYTHON) layout/fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
 layout-picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py build/layout/core.gds doc/core_layout.png

@@ -22,8 +22,12 @@ def netlists(folder):
     cells = Path(folder) / "cells.spice"
     if not cells.is_file():
         return "netlists not recorded in the run folder"
-    if "extracted by magic" in cells.read_text(errors="replace").lower():
+    text = cells.read_text(errors="replace").lower()
+    if "extracted by magic" in text:
         return "the core extracted, the other blocks schematic"
+    # the project's extraction is magic's with its fingers merged (layout/fingers.py)
+    if "extracted by the project" in text:
+        return "the core extracted with its fingers merged, the other blocks schematic"
     return "schematic netlists"
 
 

@@ -17,8 +17,9 @@ def copy(edits):
     for folder in ("circuit", "benches", "measure", "signoff", "model", "tests", "layout"):
         shutil.copytree(ROOT / folder, work / folder)
     # the main configuration names the drawn core
-    (work / "build" / "layout").mkdir(parents=True)
-    shutil.copy(ROOT / "build" / "layout" / "core.gds", work / "build" / "layout" / "core.gds")
+    for built in ("layout/core.gds", "extracted/core_merged.spice"):
+        (work / "build" / built).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / "build" / built, work / "build" / built)
     for path, changes in edits.items():
         text = (work / path).read_text()
         for old, new in changes:

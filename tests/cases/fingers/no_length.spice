@@ -1,0 +1,3 @@
+.subckt amp out in vss
+X0 out in vss vss sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=4u
+.ends amp
