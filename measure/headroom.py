@@ -17,11 +17,7 @@ def read_table(path, columns):
 
 
 def path_gains(rows):
-    """Each path's gain at each code of path a, from the three held states.
-
-    In a held state every quad passes the pins to its LNA straight or crossed, so the output is
-    the signed sum of the three path gains, and three states give the three gains.
-    """
+    """Each path's gain at each code of path a, from the three held states."""
     seen = {}
     for row in rows:
         state, code, real, imag = row
@@ -35,14 +31,23 @@ def path_gains(rows):
         if (state, code) in seen:
             raise MeasureError(f"paths.txt holds state {state} at code {code} twice")
         seen[state, code] = gain
-    signs = np.array([STATES[state] for state in STATES], dtype=float)
     gains = {}
     for code in CODES:
         missing = [state for state in STATES if (state, code) not in seen]
         if missing:
             raise MeasureError(f"code {code} lacks the held states {', '.join(missing)}")
-        gains[code] = np.linalg.solve(signs, [seen[state, code] for state in STATES])
+        gains[code] = solve_states({state: seen[state, code] for state in STATES})
     return gains
+
+
+def solve_states(outputs):
+    """The three path gains from the outputs {state: gain} of the three held states.
+
+    In a held state every quad passes the pins to its LNA straight or crossed, so the output is
+    the signed sum of the three path gains.
+    """
+    signs = np.array([STATES[state] for state in STATES], dtype=float)
+    return np.linalg.solve(signs, [outputs[state] for state in STATES])
 
 
 def trim_steps(gains):

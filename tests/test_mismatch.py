@@ -2,14 +2,19 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
+from measure.blocks import LO, PERIOD, held_steps, nodesets
+from measure.conversion import pin_over_emf
 from measure.headroom import STATES
-from measure.mismatch import (LO, PERIOD, bench, crossings, drive_phase, gain_error, measure, nodesets, on_resistance,
-                              phase_errors, pin_over_emf, simulate)
+from measure.mismatch import (bench, crossings, drive_phase, gain_error, measure, on_resistance, phase_errors,
+                              simulate)
 from spicefiles import write_wrdata
 
-CODES = (0, 1, 4, 5, 6, 7)
 IDEAL = (0.0, PERIOD / 3, 2 * PERIOD / 3)
 BASE = 21.8 - 12.5j
+# a switch that turns on over about 40 mV about mid-rail, so that the pair's conductance sums to a
+# constant and the balance crosses zero where the drive does
+GATE = np.arange(-0.3, 1.6005, 1e-3)
+CONDUCTANCE = 1.4e-3 * (1 + np.tanh((GATE - 0.6) / 0.01)) / 2
 
 
 def solver_steps(start, stop, seed=7):
@@ -25,9 +30,13 @@ def drive(t, delay, duty=0.5):
     return 1.2 * np.tanh(6 * (np.sin(2 * np.pi * LO * (t - delay) - tilt) + np.sin(tilt)))
 
 
-def write_drives(folder, delays=IDEAL, duties=(0.5, 0.5, 0.5), periods=4):
-    t = solver_steps(2 * PERIOD, (2 + periods) * PERIOD)
-    vectors = {f"drive_{path}": drive(t, delay, duty) for path, delay, duty in zip("abc", delays, duties)}
+def write_drives(folder, delays=IDEAL, duties=(0.5, 0.5, 0.5), periods=4, t=None, shapes=None):
+    t = solver_steps(2 * PERIOD, (2 + periods) * PERIOD) if t is None else t
+    shapes = shapes or [drive(t, delay, duty) for delay, duty in zip(delays, duties)]
+    vectors = {}
+    for path, shape in zip("abc", shapes):
+        vectors[f"lop_{path}"] = 0.6 + shape / 2
+        vectors[f"lon_{path}"] = 0.6 - shape / 2
     return write_wrdata(folder / "drives.txt", ("time", t), **vectors)
 
 
@@ -44,22 +53,21 @@ def write_switches(folder, ron, order=1):
     return path
 
 
-def write_paths(folder, name, gains):
+def write_paths(folder, gains):
     lines = []
     for state, signs in STATES.items():
-        for code in CODES:
-            output = np.dot(signs, gains)
-            lines.append(f"{state} {code} {output.real:.9G} {output.imag:.9G}\n")
-    path = folder / name
+        output = np.dot(signs, gains)
+        lines.append(f"{state} mid 4 {output.real:.9G} {output.imag:.9G}\n")
+    path = folder / "paths.txt"
     path.write_text("".join(lines))
     return path
 
 
-def write_sample(folder, delays=IDEAL, gains_1=(1, 1, 1), gains_3=(1, 1, 1), ron=1080.0):
+def write_sample(folder, delays=IDEAL, gains=(1, 1, 1), ron=1080.0):
     write_drives(folder, delays)
     write_switches(folder, ron)
-    write_paths(folder, "paths_3mhz.txt", BASE * np.array(gains_1))
-    write_paths(folder, "paths_2mhz.txt", BASE * np.array(gains_3))
+    write_wrdata(folder / "switch_g.txt", ("v-sweep", GATE), g=CONDUCTANCE)
+    write_paths(folder, BASE * np.array(gains))
 
 
 def expected_db(fundamental_sum, third_sum, ron=1080.0):
@@ -98,14 +106,6 @@ def test_phase_errors_known_and_wrapped():
     assert phase_errors([0.0, 114.0, 246.0]) == pytest.approx([0.0, -6.0, 6.0])
 
 
-def test_pin_over_emf_formula():
-    # the third harmonic's mode at 1080 ohm, 0.644 on transistors
-    assert pin_over_emf(3, 1080.0) == pytest.approx(1 / (1 + (8 / 3) * 450 / 2160), rel=1e-12)
-    assert pin_over_emf(3, 1080.0) == pytest.approx(0.644, abs=0.002)
-    assert pin_over_emf(1, 1080.0) == pytest.approx(0.74227, abs=1e-5)
-    assert pin_over_emf(1, 500.0) > pin_over_emf(3, 500.0)
-
-
 def test_gain_error_rms():
     assert gain_error([1.03, 1.0, 0.97]) == pytest.approx(np.sqrt(2 / 3) * 0.03, rel=1e-9)
     assert gain_error(BASE * np.array([1, 1 + 0.02j, 1])) == pytest.approx(np.sqrt(2) / 3 * 0.02, rel=1e-3)
@@ -136,31 +136,23 @@ def test_switches_garbled(tmp_path, change, message):
 
 
 def test_one_path_gain_high(tmp_path, printed):
-    write_sample(tmp_path, gains_1=(1.02, 1, 1), gains_3=(1.02, 1, 1))
+    write_sample(tmp_path, gains=(1.02, 1, 1))
     measure(tmp_path)
     figures = printed()
     assert figures["rejection_db"] == pytest.approx(expected_db(0.02, 3.02), abs=0.01)
     assert figures["gain_error_pct"] == pytest.approx(100 * np.sqrt(2) / 3 * 0.02 / 1.00667, rel=1e-4)
     assert figures["phase_error_deg"] == pytest.approx(0, abs=0.01)
+    assert figures["coefficient_3"] == pytest.approx(2 / (3 * np.pi), rel=1e-3)
     assert figures["pin_over_emf_3"] == pytest.approx(0.6429, abs=1e-4)
     assert figures["pin_over_emf_1"] == pytest.approx(0.7423, abs=1e-4)
     assert figures["ron_ohm"] == pytest.approx(1080, rel=1e-5)
-
-
-def test_each_band_takes_its_own_if_gains(tmp_path, printed):
-    write_sample(tmp_path, gains_1=(1.02, 1, 1), gains_3=(1, 1.05, 1))
-    measure(tmp_path)
-    figures = printed()
-    assert figures["rejection_db"] == pytest.approx(expected_db(0.02, 3.05), abs=0.01)
-    assert figures["gain_error_pct"] == pytest.approx(100 * np.sqrt(2) / 3 * 0.02 / 1.00667, rel=1e-4)
 
 
 def test_duty_scales_each_harmonic(tmp_path, printed):
     # path a high for 47% from the same rising edge: its centre moves 5.4 degrees early
     write_sample(tmp_path)
     t = solver_steps(2 * PERIOD, 6 * PERIOD)
-    write_wrdata(tmp_path / "drives.txt", ("time", t), drive_a=drive(t, IDEAL[0], 0.47),
-                 drive_b=drive(t, IDEAL[1]), drive_c=drive(t, IDEAL[2]))
+    write_drives(tmp_path, t=t, shapes=[drive(t, IDEAL[0], 0.47), drive(t, IDEAL[1]), drive(t, IDEAL[2])])
     measure(tmp_path)
     shift = np.radians(-0.03 * 180)
     fundamental = abs(np.sin(0.47 * np.pi) * np.exp(1j * shift) - 1)
@@ -186,10 +178,11 @@ def test_lo_phase_against_gain_phase(tmp_path, printed, lag, expected):
     delays = list(IDEAL)
     delays[0] += lag * 2 / 360 * PERIOD
     turn = np.exp(-1j * np.radians(1))
-    write_sample(tmp_path, delays=delays, gains_1=(turn, 1, 1), gains_3=(turn, 1, 1))
+    write_sample(tmp_path, delays=delays, gains=(turn, 1, 1))
     measure(tmp_path)
     third = abs(np.exp(1j * np.radians(3 * 2 * lag - 1)) + 2)
-    assert printed()["rejection_db"] == pytest.approx(expected_db(expected, third), abs=0.02)
+    # a residual of 0.017 reads 0.002 degree of interpolation error as 0.02 dB
+    assert printed()["rejection_db"] == pytest.approx(expected_db(expected, third), abs=0.03)
 
 
 @pytest.mark.parametrize("late", [1, 2], ids=["b_late", "c_late"])
@@ -197,7 +190,7 @@ def test_gain_and_phase_stay_with_their_path(tmp_path, printed, late):
     # path b 3% high, and path b or path c 3 degrees late
     delays = list(IDEAL)
     delays[late] += 3 / 360 * PERIOD
-    write_sample(tmp_path, delays=delays, gains_1=(1, 1.03, 1), gains_3=(1, 1.03, 1))
+    write_sample(tmp_path, delays=delays, gains=(1, 1.03, 1))
     measure(tmp_path)
     turns = np.radians([0, 120, 240]) + np.radians(3) * (np.arange(3) == late)
     gains = np.array([1, 1.03, 1])
@@ -206,19 +199,19 @@ def test_gain_and_phase_stay_with_their_path(tmp_path, printed, late):
     assert printed()["rejection_db"] == pytest.approx(expected_db(fundamental, third), abs=0.01)
 
 
-@pytest.mark.parametrize("missing", ["drives.txt", "switches.txt", "paths_2mhz.txt", "paths_3mhz.txt"])
+@pytest.mark.parametrize("missing", ["drives.txt", "switches.txt", "switch_g.txt", "paths.txt"])
 def test_missing_file(tmp_path, run_main, missing):
-    write_sample(tmp_path, gains_1=(1.02, 1, 1))
+    write_sample(tmp_path, gains=(1.02, 1, 1))
     (tmp_path / missing).unlink()
     code, message = run_main(measure, tmp_path)
     assert code == 1 and missing in message
 
 
 def test_drive_that_stops(tmp_path):
-    write_sample(tmp_path, gains_1=(1.02, 1, 1))
+    write_sample(tmp_path, gains=(1.02, 1, 1))
     t = solver_steps(2 * PERIOD, 6 * PERIOD)
     held = np.where(t < 3.6 * PERIOD, drive(t, 0.0), 1.2)
-    write_wrdata(tmp_path / "drives.txt", ("time", t), drive_a=held, drive_b=drive(t, IDEAL[1]), drive_c=drive(t, IDEAL[2]))
+    write_drives(tmp_path, t=t, shapes=[held, drive(t, IDEAL[1]), drive(t, IDEAL[2])])
     with pytest.raises(MeasureError, match="drive a has 1 high halves"):
         measure(tmp_path)
 
@@ -230,7 +223,7 @@ def test_drive_at_the_wrong_frequency(tmp_path):
 
 
 def test_short_transient(tmp_path):
-    write_sample(tmp_path, gains_1=(1.02, 1, 1))
+    write_sample(tmp_path, gains=(1.02, 1, 1))
     write_drives(tmp_path, periods=2)
     with pytest.raises(MeasureError, match="LO periods are needed"):
         measure(tmp_path)
@@ -239,20 +232,20 @@ def test_short_transient(tmp_path):
 def test_garbled_drive_and_path(tmp_path):
     from spicefiles import spoil
 
-    write_sample(tmp_path, gains_1=(1.02, 1, 1))
+    write_sample(tmp_path, gains=(1.02, 1, 1))
     spoil(tmp_path / "drives.txt", 40, "1.0e-9 0.5 nan 0.2")
     with pytest.raises(MeasureError, match="drives.txt"):
         measure(tmp_path)
 
-    write_sample(tmp_path, gains_1=(1.02, 1, 1))
-    path = tmp_path / "paths_2mhz.txt"
-    path.write_text(path.read_text().replace("110 4 ", "110 4x "))
+    write_sample(tmp_path, gains=(1.02, 1, 1))
+    path = tmp_path / "paths.txt"
+    path.write_text(path.read_text().replace("110 mid 4 ", "110 mid 4x "))
     with pytest.raises(MeasureError, match="unreadable row"):
         measure(tmp_path)
 
 
 def test_model_missing(tmp_path, monkeypatch):
-    write_sample(tmp_path, gains_1=(1.02, 1, 1))
+    write_sample(tmp_path, gains=(1.02, 1, 1))
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(MeasureError, match="iverilog is not installed"):
         measure(tmp_path)
@@ -271,17 +264,20 @@ def test_failed_simulation(tmp_path):
 
 
 def test_held_steps_set_state_and_code():
-    from measure.mismatch import held_steps
-
     steps = held_steps().split("ac lin 3 2e+06 3e+06\n")
-    assert len(steps) == 19
-    # the fourth step: state 101, path a at code 5 (binary 101), its rows written after its analysis
+    # each path at its eight codes, the mid-code once, in three states
+    assert len(steps) == 3 * 22 + 1
+    # the fourth step: state 101, path a at code 3 (binary 011), its row written after its analysis
     assert "alter vloa dc = $rail\nalter vlob dc = 0\nalter vloc dc = $rail\n" in steps[3]
-    assert "alter vta2 dc = $rail\nalter vta1 dc = 0\nalter vta0 dc = $rail\n" in steps[3]
-    assert '"101 5 $&low_re $&low_im" >> paths_2mhz.txt' in steps[4]
-    # state 011 at code 6 (binary 110)
-    assert "alter vloa dc = 0\nalter vlob dc = $rail\nalter vloc dc = $rail\n" in steps[16]
-    assert "alter vta2 dc = $rail\nalter vta1 dc = $rail\nalter vta0 dc = 0\n" in steps[16]
+    assert "alter vta2 dc = 0\nalter vta1 dc = $rail\nalter vta0 dc = $rail\n" in steps[3]
+    assert "alter vtb2 dc = $rail\nalter vtb1 dc = 0\nalter vtb0 dc = 0\n" in steps[3]
+    assert '"101 a 3 $&g_re $&g_im" >> paths.txt' in steps[4]
+    # the last: state 011, path c at code 7
+    assert "alter vloa dc = 0\nalter vlob dc = $rail\nalter vloc dc = $rail\n" in steps[-2]
+    assert "alter vtc2 dc = $rail\nalter vtc1 dc = $rail\nalter vtc0 dc = $rail\n" in steps[-2]
+    assert '"011 c 7 $&g_re $&g_im"' in steps[-1]
+    mid = held_steps(()).split("ac lin 3 2e+06 3e+06\n")
+    assert len(mid) == 4 and '"110 mid 4 $&g_re $&g_im"' in mid[2]
 
 
 def test_nodesets_take_node_voltages_only(tmp_path):

@@ -13,7 +13,8 @@ SOURCES = [ROOT / "model" / "front_end.sv", ROOT / "model" / "mismatch_top.sv"]
 @pytest.fixture(scope="module")
 def model(tmp_path_factory):
     compiled = tmp_path_factory.mktemp("model") / "model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *map(str, SOURCES)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(compiled), *map(str, SOURCES)],
+                   check=True)
     return compiled
 
 
@@ -41,10 +42,10 @@ def test_loading_scales_each_band(model, tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("duty_b 0.5\n", ""), "parameter duty_b is missing"),
-    (lambda text: text + "duty_b 0.5\n", "duty_b given twice"),
-    (lambda text: text.replace("duty_c 0.5", "duty_c 0.5x"), "unreadable line"),
-    (lambda text: text + "duty_d 0.5\n", "unknown parameter duty_d"),
+    (lambda text: text.replace("gain_b_im 0\n", ""), "parameter gain_b_im is missing"),
+    (lambda text: text + "gain_b_im 0\n", "gain_b_im given twice"),
+    (lambda text: text.replace("gain_c_re 1", "gain_c_re 1x"), "unreadable line"),
+    (lambda text: text + "gain_d_re 1\n", "unknown parameter gain_d_re"),
 ])
 def test_bad_parameters_stop_the_model(model, tmp_path, change, message):
     code, printed, output = run(model, change(CASE.read_text()), tmp_path)
