@@ -182,7 +182,7 @@ set wr_vecnames
 wrdata code_step.txt vif vpin
 .endc
 """
-STEP_AT, STEP_STOP, STEP_MAX = 1e-6, 25e-6, 10e-9
+STEP_AT, STEP_STOP, STEP_MAX = 1e-6, 40e-6, 10e-9
 
 # the wanted tone alone through the whole chain, as the chain bench drives it
 CHAIN_DECK = """\
