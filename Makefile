@@ -5,7 +5,7 @@ STAMP := build/.setup
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers offset mismatch headroom-record signoff loading noise-map noise-check crossed pending clean
+.PHONY: layout layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers model offset mismatch headroom-record signoff loading noise-map noise-check crossed pending clean
 
 setup: $(STAMP)
 
@@ -17,7 +17,7 @@ $(STAMP):
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-chain noise tia_loop startup s11 headroom lo_drive subcarriers: $(STAMP) layout
+chain noise tia_loop startup s11 headroom lo_drive subcarriers model: $(STAMP) layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 offset: $(STAMP) layout

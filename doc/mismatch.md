@@ -1,21 +1,23 @@
 # Rejection before trim
 
-The rejection row compares the output for an input at the LO fundamental (1935 MHz, 3 MHz IF) with the output for the same EMF at the third harmonic (5798 MHz, 2 MHz IF), before any trim. It is judged on the worst of 30 fixed-seed mismatch samples at tt, and must be at least 20 dB. A whole-chain transient per sample would take about 20 minutes, so each sample is built from two short transistor runs whose results are combined in the real-number SystemVerilog model.
+The rejection row compares the output for an input at the LO fundamental with the output for the same EMF at the third harmonic (5798 MHz), both at a 2 MHz IF, before any trim. It is judged on the worst of 30 fixed-seed mismatch samples at tt, and must be at least 20 dB. A whole-chain transient per sample would take about 20 minutes, so each sample is built from short block runs whose results are combined in the real-number SystemVerilog model (Real-number model). Both bands are taken at the same IF, so the IF response drops out and its droop does not read as rejection.
 
 ## Bench
 
-The `mismatch` bench is a command bench (`python3 -m measure.mismatch`) that lists lo_buffer, core, tia and bias as cells. signoff runs it once per corner and sample. It writes two ngspice decks into the run folder. Both include the sample's header and netlist from signoff, so the corner and the mismatch draw are those of the sample, and both place the top level with its estimated wire loads. The RF pins see the 450 ohm source (225 ohm a side), the trim pins sit at mid-code 4 and the IF outputs carry 1 pF a side.
+The `mismatch` bench is a command bench (`python3 -m measure.mismatch`) that lists lo_buffer, core, tia and bias as cells. signoff runs it once per corner and sample. It writes four ngspice decks into the run folder, with the deck texts that the `model` bench shares (measure/blocks.py). They include the sample's header from signoff, so the corner and the mismatch draw are those of the sample, and all but the switch sweep place the top level with its estimated wire loads. The RF pins see the 450 ohm source (225 ohm a side), the trim pins sit at mid-code 4 and the IF outputs carry 1 pF a side.
 
 | deck | what it runs | what it gives |
 |---|---|---|
-| lo_phase.sp | LO phases from 100 ohm sources with 30 ps edges at 1932 MHz, two periods to settle and four to measure, at most 5 ps a step | the crossings of lop_x - lon_x for each quad |
-| paths.sp | operating point in the held state 101, then .ac at 2, 2.5 and 3 MHz in the held states 101, 110 and 011 at path a's codes 0, 1, 4, 5, 6 and 7, the states set by `alter` | every switch's gds, and each path's complex gain from the pins at 2 and 3 MHz |
+| operating_point.sp | operating point in the held state 101 | node voltages that start the other decks' operating points |
+| lo_phase.sp | LO phases from 100 ohm sources with 30 ps edges at 1932 MHz, one period to settle and three to measure, at most 5 ps a step | the gate drives lop_k and lon_k of each quad |
+| switch.sp | one switch of quad a placed alone, source and drain at 0 V, its gate swept from -0.3 to 1.6 V | the switch conductance g(V_GS) from its gds |
+| paths.sp | operating point in the held state 101, then .ac at 2 MHz in the held states 101, 110 and 011 at mid-code, the states set by `alter` | every switch's gds, and each path's complex gain from the pins at 2 MHz |
 
-Each crossing is the zero of a cubic through the four time points around it. The phase of a drive is the middle of its high half, averaged over the measured periods, and its duty is the high time over the period. A step of 5 ps puts the phases within 0.01 degree (0.015 ps) of a run at 0.5 ps. The phase errors are the differences from 0, 120 and 240 degrees with their mean removed, because a common delay does not change the rejection.
+Each quad's conversion coefficient for bands 1 and 3 comes from its two drives through the switch conductance (Real-number model, Conversion coefficient), so the drives' timing, duty and edges all enter through it. The drives are read between the simulator's points by the cubic through the four points around each instant, which keeps a crossing within 0.002 ps of its place. The phase error printed is taken separately from the crossings of lop_k - lon_k, each the zero of a cubic through the four time points around it: the phase of a drive is the middle of its high half, averaged over the measured periods, and the phase errors are the differences from 0, 120 and 240 degrees with their mean removed.
 
-The path gains are solved from the three held states as in the headroom bench, and the model uses those at code 4. The six codes are run because the shared solver expects all of them. R_on is the mean of 1/gds over the six conducting switches. These switches are the only inner devices that the bench names.
+The path gains are solved from the three held states as in the headroom bench. R_on is the mean of 1/gds over the six conducting switches. These switches are the only inner devices that the bench names. The switch of the sweep is its own instance, so in a sample it carries a mismatch draw of its own, and the coefficients of the three quads differ only through their drives.
 
-A sample takes about 16 s of one ngspice thread, about a third of it for the transient. The held states are set with `alter` rather than `alterparam` and `reset`, so that each operating point starts from the last one. This halves the time of the held-state deck and gives the same gains to the printed digit.
+A nominal sample takes about 13 s of one ngspice thread at tt, about a third of it for the LO transient. The held states are set with `alter` rather than `alterparam` and `reset`, so that each operating point starts from the last one.
 
 ## Source loading of the two modes
 
@@ -35,36 +37,26 @@ The model applies p_n = 1/(1 + k_n a) to band n, with k_3 = 8/3 and k_1 = 5/3, a
 
 ## Model
 
-The model in model/front_end.sv is baseband-equivalent. The output for a unit EMF tone in band n is
+The output for a unit EMF tone in band n is
 
-    Y_n = p_n * sum_k g_k(f_IF,n) * (2/(n pi)) sin(n pi d_k) * exp(+j n phi_k)
+    Y_n = p_n * sum_k g_k * conj(c_k,n)
 
-where g_k is the path gain from the pins at the band's IF, d_k the duty and phi_k the phase of drive k (a lag is positive). Both tones lie above their LO harmonic, so they are converted by the conjugate LO coefficient, and a late drive turns the IF phasor forward. The rejection is 20 log10(|Y_3|/|Y_1|).
+where g_k is the path gain from the pins at 2 MHz and c_k,n the conversion coefficient of quad k. The rejection is 20 log10(|Y_3|/|Y_1|).
 
-`mixer_path` turns one path's pin phasor into its output phasor, and `harmonic_band` applies the band's loading and sums the three paths. Its ports are reals:
-
-| port | direction | meaning |
-|---|---|---|
-| emf_re, emf_im | in | tone EMF as an IF phasor |
-| pin_over_emf | in | loading factor p_n of the band |
-| gain_a_re ... gain_c_im | in | path gains from the pins at the band's IF |
-| phase_a, phase_b, phase_c | in | drive phases at f_LO in radians, a lag positive |
-| duty_a, duty_b, duty_c | in | drive duty cycles |
-| out_re, out_im | out | output phasor |
-
-The harmonic is the parameter HARMONIC. `mismatch_top` (model/mismatch_top.sv) reads a file of name and value pairs given by `+params=FILE`, places one band for n = 1 and one for n = 3, and prints fundamental_out, third_out and rejection_db. It stops with an error on an unknown, repeated, missing or unreadable parameter. The bench writes model_params.txt, runs it in Icarus (`iverilog -g2012`, `vvp`) and reports its rejection.
+`mixer_path` turns one path's pin phasor into its output phasor, and `harmonic_band` applies the band's loading and sums the three paths (Real-number model, Modules). `mismatch_top` (model/mismatch_top.sv) reads the parameter file given by `+params=FILE`: the three mid-code gains (gain_K_re, gain_K_im), the coefficients of bands 1 and 3 (coefficient_N_K_re, coefficient_N_K_im) and the two loading factors (pin_over_emf_1, pin_over_emf_3). It places one band for n = 1 and one for n = 3, and prints fundamental_out, third_out and rejection_db. It stops with an error on an unknown, repeated, missing or unreadable parameter. The bench writes mismatch_top_params.txt, runs it in Icarus (`iverilog -g2012`, `vvp`) and reports its rejection.
 
 ## Figures
 
 | figure | meaning |
 |---|---|
-| rejection_db | third-harmonic output over fundamental output for equal EMF, from the model |
-| gain_error_pct | rms of the three complex path gains at 3 MHz about their mean, relative to the mean |
+| rejection_db | third-harmonic output over fundamental output for equal EMF, both at a 2 MHz IF, from the model |
+| gain_error_pct | rms of the three complex path gains at 2 MHz about their mean, relative to the mean |
 | phase_error_deg | rms of the three drive phase errors |
+| coefficient_3 | mean magnitude of the three quads' third-harmonic coefficients |
 | pin_over_emf_1, pin_over_emf_3 | loading factors of the fundamental and the third-harmonic mode |
 | ron_ohm | mean R_on of the conducting switches |
 
-The rejection is about the square root of 3 times the rms of the combined error (gain error plus phase error in radians), scaled by p_1/p_3.
+The rejection is about the square root of 3 times the rms of the combined error (gain error plus phase error in radians), scaled by p_1/p_3 and by the ratio of the two coefficients, |c_1|/(3 |c_3|).
 
 ## Result at tt
 
@@ -85,4 +77,4 @@ These 30 samples are a new set of draws: the same 30 seeds gave other samples af
 
 ## Limits
 
-The loading factors assume ideal switches and IF nodes that hold their charge, and use one R_on for the three quads. The path gains are taken with the LO held, so the gain of each path during switching is taken as its held gain times the LO coefficient. The extraction renumbers the switches, so the bench finds them by their gate nets (measure/probes.py) on the schematic and the extraction alike.
+The loading factors assume IF nodes that hold their charge, and use one R_on for the three quads. The path gains are taken with the LO held, so the gain of each path during switching is taken as its held gain times its conversion coefficient. The extraction renumbers the switches, so the bench finds them by their gate nets (measure/probes.py) on the schematic and the extraction alike.
