@@ -60,20 +60,23 @@ The rejection is about the square root of 3 times the rms of the combined error 
 
 ## Result at tt
 
-Model with block parameters from the extracted core and the schematic LO buffer, TIA and bias, from the sign-off run of `.ci/run` on a clean clone at commit fdb1e74 (30 fixed-seed samples at tt, the same samples as `make mismatch`).
+Model with block parameters from the extracted core and the schematic LO buffer, TIA and bias: `signoff sim signoff/polka_triplet.toml mismatch --corner tt --samples 30 -j 3 --out build/signoff/mismatch` at commit 2caed2c (30 fixed-seed samples at tt, the same samples as `make mismatch`).
 
 | figure | worst | range over 30 samples | median | sigma |
 |---|---|---|---|---|
-| rejection_db | 21.6 dB (sample 24) | 21.6 to 42.5 dB | 30.4 dB | 4.9 dB |
-| gain_error_pct | | 0.15 to 1.67% | 0.75% | 0.37% |
-| phase_error_deg | | 0.09 to 1.02 deg | 0.50 deg | 0.25 deg |
+| rejection_db | 19.8 dB (sample 24) | 19.8 to 44.0 dB | 29.2 dB | 5.2 dB |
+| gain_error_pct | | 0.12 to 1.66% | 0.75% | 0.38% |
+| phase_error_deg | | 0.09 to 1.02 deg | 0.50 deg | 0.26 deg |
+| coefficient_3 | | 0.2060 to 0.2077 | 0.2071 | |
 | pin_over_emf_1 | | 0.646 to 0.656 | | |
 | pin_over_emf_3 | | 0.532 to 0.544 | | |
 | ron_ohm | | 683 to 715 ohm | | |
 
-The row is met with 1.6 dB of margin. Over the 30 samples the rms gain error is 0.85% and the rms phase error 0.62 degree (1.08% in radians), so the LO phase term dominates: it is the larger of the two in 21 samples, and in the worst sample both are large (1.02 degree, 1.79% in radians, against 1.67% of gain). The phase term comes from the LO buffer, whose phase mismatch of about 0.7 degree sigma per drive misses its 0.5 degree budget (doc/notes/lo-buffer-floorplan.md).
+The row is missed by 0.2 dB at sample 24. A sample took 9 to 15 s of one ngspice thread, three side by side.
 
-These 30 samples are a new set of draws: the same 30 seeds gave other samples after the amplifier rows' dummies went from 20 fingers to 4 in the drawn core (doc/notes/ci-time.md), which left the extracted netlist 16 devices shorter, so the per-device draws fall differently. The set before gave a worst sample of 25.0 dB (sample 5), a median of 31.7 dB, an rms gain error of 0.73% and an rms phase error of 0.61 degree; the same run on the schematic core gave 25.3 dB (`signoff sim` with every bench and `--schematic`). The rms errors of the two sets are close, while the worst of 30 moved by 3.4 dB. Before the core's six LO tracks were given equal capacitance, the extraction delayed quad b's drives by about 3 ps and the worst sample fell to 22.1 dB (doc/notes/layout-lo-balance.md).
+The same draws gave 21.6 dB at sample 24 with the method before, in the sign-off run at commit fdb1e74, which took ideal square-wave coefficients with each drive's mid-swing phase and duty, and the fundamental's path gains at 3 MHz. Two corrections lower the figure. At 3 MHz the held-LO gain is about 0.3 dB under its value at 2 MHz, which the method before read as rejection. The conversion coefficients from the drives through the switch conductance stand at |c_1| = 0.682 and |c_3| = 0.207 at tt, a ratio of 3.29 where square waves give 3, so the fundamental reaches the IF 0.8 dB stronger relative to the third. Near each crossing both switch pairs conduct weakly (each at about an eighth of its on conductance at tt), and the IF node then holds the charge of the flat parts of the wave, which favours the fundamental. The coefficients also place each drive's switching where its conductance turns, not where it crosses mid-swing.
+
+Over the 30 samples the rms gain error is 0.85% and the rms phase error 0.62 degree (1.08% in radians), so the LO phase term dominates: it is the larger of the two in 21 samples, and in the worst sample both are large (1.02 degree, 1.79% in radians, against 1.66% of gain). The phase term comes from the LO buffer, whose phase mismatch of about 0.7 degree sigma per drive misses its 0.5 degree budget (design note "LO buffer beside the quads"). Before the core's six LO tracks were given equal capacitance, the extraction delayed quad b's drives by about 3 ps and the worst sample of an earlier set of draws fell to 22.1 dB (design note "Unequal LO nets in the first core layout").
 
 ## Limits
 
