@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import numpy as np
@@ -226,16 +225,6 @@ def deck(title, header, netlist, body, step_code=False):
 def lone_deck(title, header, body):
     """A deck of the kit's devices alone, without the circuit."""
     return "\n".join([title, f'.include "{header}"', body, ".end", ""])
-
-
-def signoff_files():
-    given = []
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        value = os.environ.get(key)
-        if not value or not Path(value).is_file():
-            raise MeasureError(f"{key} does not name a file")
-        given.append(value)
-    return given
 
 
 def nodesets(path):

@@ -2,7 +2,7 @@ import numpy as np
 
 from . import MeasureError, _time_axis, blocks, conversion, realmodel, wrdata
 from .blocks import MID_CODE, PATHS, PERIOD, SOURCE_OHM
-from .command import simulate
+from .command import signoff_files, simulate
 from .headroom import read_table
 from .run import main, report
 
@@ -134,7 +134,7 @@ def drives(folder):
 
 def bench(folder):
     """Simulate one sample at one corner through signoff's header and netlist, then measure it."""
-    header, netlist = blocks.signoff_files()
+    header, netlist = signoff_files()
     for name in FILES:
         (folder / name).unlink(missing_ok=True)
 

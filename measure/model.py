@@ -4,7 +4,7 @@ import numpy as np
 
 from . import MeasureError, blocks, conversion, ifresponse, noise, realmodel, tones, wrdata
 from .blocks import LO, MID_CODE, PATHS, PERIOD
-from .command import simulate
+from .command import signoff_files, simulate
 from .headroom import read_table
 from .mismatch import drives, on_resistance
 from .run import main, netlists, report
@@ -161,7 +161,7 @@ def cpu_seconds():
 
 def bench(folder):
     """The block benches, the single-tone chain and the model at one corner, each part timed."""
-    header, netlist = blocks.signoff_files()
+    header, netlist = signoff_files()
     for name in FILES:
         (folder / name).unlink(missing_ok=True)
     times = {}
