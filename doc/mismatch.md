@@ -74,7 +74,7 @@ Model with block parameters from the extracted core and the schematic LO buffer,
 
 The row is missed by 0.2 dB at sample 24. A sample took 9 to 15 s of one ngspice thread, three side by side.
 
-The same draws gave 21.6 dB at sample 24 with the method before, in the sign-off run at commit fdb1e74, which took ideal square-wave coefficients with each drive's mid-swing phase and duty, and the fundamental's path gains at 3 MHz. Two corrections lower the figure. At 3 MHz the held-LO gain is about 0.3 dB under its value at 2 MHz, which the method before read as rejection. The conversion coefficients from the drives through the switch conductance stand at |c_1| = 0.682 and |c_3| = 0.207 at tt, a ratio of 3.29 where square waves give 3, so the fundamental reaches the IF 0.8 dB stronger relative to the third. Near each crossing both switch pairs conduct weakly (each at about an eighth of its on conductance at tt), and the IF node then holds the charge of the flat parts of the wave, which favours the fundamental. The coefficients also place each drive's switching where its conductance turns, not where it crosses mid-swing.
+The same draws gave 21.6 dB at sample 24 with the method before, in the sign-off run at commit fdb1e74, which took ideal square-wave coefficients with each drive's mid-swing phase and duty, and the fundamental's path gains at 3 MHz. Two corrections lower the figure. At 3 MHz the held-LO gain is about 0.3 dB under its value at 2 MHz, which the method before read as rejection. The conversion coefficients from the drives through the switch conductance stand at |c_1| = 0.682 and |c_3| = 0.207 at tt, a ratio of 3.29 where square waves give 3, so the fundamental reaches the IF 0.8 dB stronger relative to the third. Near each crossing both switch pairs conduct weakly (each at about an eighth of its on conductance at tt), and the IF node then holds the charge of the flat parts of the wave, which favours the fundamental. The chain on a 0 ohm source reads both coefficients within 0.04 dB of the formula at tt, and the fundamental's within 0.03 dB at ss_hot (Real-number model, Conversion coefficient). The coefficients also place each drive's switching where its conductance turns, not where it crosses mid-swing.
 
 Over the 30 samples the rms gain error is 0.85% and the rms phase error 0.62 degree (1.08% in radians), so the LO phase term dominates: it is the larger of the two in 21 samples, and in the worst sample both are large (1.02 degree, 1.79% in radians, against 1.66% of gain). The phase term comes from the LO buffer, whose phase mismatch of about 0.7 degree sigma per drive misses its 0.5 degree budget (design note "LO buffer beside the quads"). Before the core's six LO tracks were given equal capacitance, the extraction delayed quad b's drives by about 3 ps and the worst sample of an earlier set of draws fell to 22.1 dB (design note "Unequal LO nets in the first core layout").
 

@@ -27,20 +27,29 @@ interval where both pairs conduct partly. A tone lies above its LO harmonic, so 
 the conjugate coefficient, and a drive that lags by phi turns the IF phasor by +n phi. The phase of
 c_k,n therefore carries the drive's timing, and no phase or duty parameter is needed.
 
-The coefficient was compared with the three-quad case from a 0 ohm source of the loading run (`make
-loading`, chain bench on the schematic), where IF over EMF equals the coefficient. The schematic figures
-are from the `mismatch` bench's nominal run with `--schematic` at the same corner; the extracted
-figures are from the `model` bench.
+The coefficient was checked against the chain bench with all three quads on a 0 ohm source, on the
+schematic, where the IF node of path a over the EMF equals the coefficient. The chain runs were made
+on a copy of commit 46c32ae whose chain deck had the two 225 ohm source resistors at 1 mohm, as the
+loading run of `make loading` has them (`signoff sim signoff/polka_triplet.toml chain --corner CORNER
+--schematic`), and read the wanted tone and the fundamental's tone (1935.25 MHz). The loading run
+itself read 0.2130 at tt and 0.1915 at ss_hot for the third harmonic. The schematic coefficients
+are from the `mismatch` bench's nominal run with `--schematic` at the same corner, the extracted
+ones from the `model` bench runs below.
 
-| corner | loading run, IF over EMF | coefficient, schematic | difference | coefficient, extracted core | chain, IF node over pins, extracted core |
+| corner | band | chain, 0 ohm, schematic | coefficient, schematic | difference | coefficient, extracted core |
 |---|---|---|---|---|---|
-| tt | 0.2130 | 0.2124 | -0.02 dB | 0.2072 | 0.2068 |
-| ss_hot | 0.1915 | 0.1987 | +0.32 dB | 0.1821 | |
+| tt | 3 | 0.2134 | 0.2124 | -0.04 dB | 0.2072 |
+| tt | 1 | 0.6774 | 0.6759 | -0.02 dB | 0.6823 |
+| ss_hot | 3 | 0.1916 | 0.1987 | +0.32 dB | 0.1821 |
+| ss_hot | 1 | 0.7050 | 0.7028 | -0.03 dB | 0.7138 |
 
 Against the ideal 2/(3 pi) = 0.2122, the extracted core's third-harmonic coefficient is 0.21 dB
-lower at tt and 1.33 dB lower at ss_hot. The chain column is the chain bench's ifnode_over_pin at tt
-(path a, 450 ohm source). At ss_hot the formula reads 0.3 dB above the 0 ohm run, and the same
-0.3 dB appears as the model's conversion gain error at the slow corners (see Results).
+lower at tt and 1.33 dB lower at ss_hot, while the fundamental's stands 0.6 to 1.0 dB above 2/pi:
+near each crossing both switch pairs conduct weakly, and the IF node holds the charge of the flat
+parts of the wave. The formula holds within 0.04 dB except for the third harmonic at ss_hot, where
+it reads 0.3 dB high; the same 0.3 dB appears as the model's conversion gain error at the slow
+corners (see Results). On the extracted core at tt the chain bench's IF node of path a over the pins
+reads 0.2068 with the 450 ohm source, against the coefficient's 0.2072.
 
 ## Source loading
 
