@@ -1,9 +1,5 @@
 `timescale 1ns / 1ps
 
-// Unit EMF in each band at the IF of +if_hz (default the gains' own IF), the trim codes of +codes
-// (default 444). With +record=FILE it then writes +samples IF output samples every +period_ns,
-// with a tone of unit EMF in band +band and the seeded noise, the codes changed to +after at
-// +change_ns.
 module model_top;
   localparam int BANDS = 5;
   localparam int COUNT = 176;

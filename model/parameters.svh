@@ -1,5 +1,4 @@
-// The including module declares COUNT, names, values and seen. A parameter file holds one name
-// and value a line; # starts a comment.
+// the including module declares COUNT, names, values and seen
 
 task automatic store(input string key, input real number);
   int index;
@@ -26,6 +25,7 @@ task automatic read_parameters();
   if (handle == 0)
     $fatal(1, "cannot open %s", path);
 
+  // one name and value a line, # starts a comment
   for (int count = 0; count < 10000 && !$feof(handle); count++) begin
     line = "";
     if ($fgets(line, handle) == 0)

@@ -213,12 +213,13 @@ CPU seconds of each part in the same runs:
 | ss_hot | 10 | 10 | 31 | 359 | 1 | 411 |
 | ff_hot | 7 | 8 | 28 | 381 | 1 | 424 |
 
-The four corners take 27 CPU minutes, 91% of it in the chain.
+The four corners take 27 CPU minutes, 88% of it in the chain.
 
 The model's conversion gain lies within 0.33 dB of the chain's at every corner, above it at the slow
 corners, where the coefficient reads high (see Conversion coefficient). The chain bench, with its
 three tones over 0.55 us, read 25.93 dB and a droop of 0.87 dB at tt on the same netlists
-(`signoff sim signoff/polka_triplet.toml chain --corner tt`), against the model's 0.85 dB.
+(`signoff sim signoff/polka_triplet.toml chain --corner tt`), against the model's 0.85 dB, and the
+last CI run's chain read its largest droop, 1.18 dB, at ss_hot, where the model reads 1.17 dB.
 
 ## Limits
 
