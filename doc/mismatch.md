@@ -17,7 +17,7 @@ Each quad's conversion coefficient for bands 1 and 3 comes from its two drives t
 
 The path gains are solved from the three held states as in the headroom bench. R_on is the mean of 1/gds over the six conducting switches. These switches are the only inner devices that the bench names. The switch of the sweep is its own instance, so in a sample it carries a mismatch draw of its own, and the coefficients of the three quads differ only through their drives.
 
-A nominal sample takes about 13 s of one ngspice thread at tt, about a third of it for the LO transient. The held states are set with `alter` rather than `alterparam` and `reset`, so that each operating point starts from the last one.
+A sample takes 9 to 13 s of one ngspice thread at tt. The held states are set with `alter` rather than `alterparam` and `reset`, so that each operating point starts from the last one.
 
 ## Source loading of the two modes
 
@@ -60,7 +60,7 @@ The rejection is about the square root of 3 times the rms of the combined error 
 
 ## Result at tt
 
-Model with block parameters from the extracted core and the schematic LO buffer, TIA and bias: `signoff sim signoff/polka_triplet.toml mismatch --corner tt --samples 30 -j 3 --out build/signoff/mismatch` at commit 2caed2c (30 fixed-seed samples at tt, the same samples as `make mismatch`).
+Model with block parameters from the extracted core and the schematic LO buffer, TIA and bias: `signoff sim signoff/polka_triplet.toml mismatch --corner tt --samples 30 -j 3 --out build/signoff/mismatch` at commit c09eef0 (30 fixed-seed samples at tt, the same samples as `make mismatch`).
 
 | figure | worst | range over 30 samples | median | sigma |
 |---|---|---|---|---|
@@ -72,7 +72,7 @@ Model with block parameters from the extracted core and the schematic LO buffer,
 | pin_over_emf_3 | | 0.532 to 0.544 | | |
 | ron_ohm | | 683 to 715 ohm | | |
 
-The row is missed by 0.2 dB at sample 24. A sample took 9 to 15 s of one ngspice thread, three side by side.
+The row is missed by 0.2 dB at sample 24. A sample took 9 to 13 s of one ngspice thread, three side by side, 5.4 CPU minutes for the 30.
 
 The same draws gave 21.6 dB at sample 24 with the method before, in the sign-off run at commit fdb1e74, which took ideal square-wave coefficients with each drive's mid-swing phase and duty, and the fundamental's path gains at 3 MHz. Two corrections lower the figure. At 3 MHz the held-LO gain is about 0.3 dB under its value at 2 MHz, which the method before read as rejection. The conversion coefficients from the drives through the switch conductance stand at |c_1| = 0.682 and |c_3| = 0.207 at tt, a ratio of 3.29 where square waves give 3, so the fundamental reaches the IF 0.8 dB stronger relative to the third. Near each crossing both switch pairs conduct weakly (each at about an eighth of its on conductance at tt), and the IF node then holds the charge of the flat parts of the wave, which favours the fundamental. The chain on a 0 ohm source reads both coefficients within 0.04 dB of the formula at tt, and the fundamental's within 0.03 dB at ss_hot (Real-number model, Conversion coefficient). The coefficients also place each drive's switching where its conductance turns, not where it crosses mid-swing.
 

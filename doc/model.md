@@ -195,7 +195,8 @@ at the tone, the LO harmonics 1 to 3 and the tone's image.
 
 `signoff sim signoff/polka_triplet.toml model --corner CORNER --out build/signoff/model_CORNER`,
 extracted core, schematic LO buffer, TIA and bias, nominal devices, at commit d90a977 (this
-machine, two other workers' simulations beside it).
+machine, two other workers' simulations beside it). A run at tt at commit c09eef0 gave the same
+figures in 366 CPU seconds.
 
 | corner | cg_model_db | cg_chain_db | cg_error_db | cg_difference_db | cg_emf_difference_db | model_rejection_db | model_droop_db | coefficient_3 | settle_us | model_noise_nv |
 |---|---|---|---|---|---|---|---|---|---|---|
