@@ -78,6 +78,13 @@ def noise_density(folder):
     return float(spectrum["onoise_spectrum"][at][0]) ** 2
 
 
+def noise_figure_db(density_nv, gain_emf_db):
+    """The noise figure that an output density (nV/sqrt(Hz)) and a gain from the EMF (dB) imply, as the
+    noise bench's estimate defines it: the source's share in both sidebands is 2 G^2 4kT0 R_S."""
+    source = 2 * 4 * noise.BOLTZMANN * T0 * blocks.SOURCE_OHM * 10 ** (gain_emf_db / 10)
+    return float(10 * np.log10((1e-9 * density_nv) ** 2 / source))
+
+
 def chain_gain(folder):
     """Conversion gain (dB) of the single-tone chain from the RF pins, and from the EMF."""
     data = wrdata.read(folder / "chain.dat", ["vif", "vpin", "vemf"])
@@ -144,6 +151,7 @@ def measure(folder):
     for harmonic in (2, 5, 9):
         report(f"model_band_{harmonic}_db", printed[f"band_{harmonic}_db"])
     report("model_noise_nv", printed["out_noise_nv"])
+    report("model_nf_db", noise_figure_db(printed["out_noise_nv"], printed["cg_emf_db"]))
     # the third-harmonic coefficient against the ideal square wave's 2/(3 pi)
     third = np.array([abs(coefficients[path][3]) for path in PATHS])
     report("coefficient_3", third.mean())

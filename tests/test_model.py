@@ -3,7 +3,8 @@ import pytest
 
 from measure import MeasureError, blocks, ifresponse
 from measure.headroom import STATES
-from measure.model import WANTED, bench, chain_gain, noise_density, settling
+from measure.model import T0, WANTED, bench, chain_gain, noise_density, noise_figure_db, settling
+from measure.noise import BOLTZMANN, FOLDED_LIMIT, nf_dsb_db
 from spicefiles import write_wrdata
 
 LO = blocks.LO
@@ -103,6 +104,15 @@ def test_noise_density_at_2mhz(tmp_path):
     (tmp_path / "noise.txt").unlink()
     with pytest.raises(MeasureError, match="noise.txt"):
         noise_density(tmp_path)
+
+
+@pytest.mark.parametrize("devices, gain", [(1.2e-13, 10.5), (3e-15, 3.0)])
+def test_noise_figure_as_the_noise_bench_estimates_it(devices, gain):
+    # the model's density holds the devices and the source with its folded terms
+    density = devices + (1 + FOLDED_LIMIT) * 2 * 4 * BOLTZMANN * T0 * 450 * gain**2
+    found = noise_figure_db(1e9 * np.sqrt(density), 20 * np.log10(gain))
+    assert found == pytest.approx(nf_dsb_db(devices, gain), abs=1e-9)
+    assert noise_figure_db(1e9 * np.sqrt(2 * density), 20 * np.log10(gain)) == pytest.approx(found + 3.0103, abs=1e-4)
 
 
 def test_chain_gain_from_pins_and_emf(tmp_path):

@@ -183,6 +183,7 @@ at the tone, the LO harmonics 1 to 3 and the tone's image.
 | model_droop_db | the model's gain at 2 MHz over 4.5 MHz |
 | model_band_2_db, model_band_5_db, model_band_9_db | bands 2, 5 and 9 over band 3, from the model |
 | model_noise_nv | the model's IF output noise density, nV/sqrt(Hz) |
+| model_nf_db | the noise figure that model_noise_nv and the model's gain from the EMF imply, as the noise bench defines it |
 | coefficient_3, coefficient_1 | mean magnitude of the three paths' coefficients |
 | edge_loss_db | coefficient_3 against 2/(3 pi) |
 | ron_ohm | R_on of the loading factors |
@@ -215,6 +216,11 @@ CPU seconds of each part in the same runs:
 | ff_hot | 7 | 8 | 28 | 381 | 1 | 424 |
 
 The four corners take 27 CPU minutes, 88% of it in the chain.
+
+The noise figure that the model's density and gain imply was read afterwards from the same run
+folders by the measurement of a later commit (measure.model.measure on each folder): 18.86, 18.79,
+20.49 and 19.55 dB at tt, ss_cold, ss_hot and ff_hot, against the noise bench's 18.78, 19.00, 20.71
+and 19.71 dB with the extracted core in the last CI run. The differences follow the gain's.
 
 The model's conversion gain lies within 0.33 dB of the chain's at every corner, above it at the slow
 corners, where the coefficient reads high (see Conversion coefficient). The chain bench, with its
