@@ -206,6 +206,17 @@ figures in 366 CPU seconds.
 | ss_hot | 23.90 | 23.60 | 0.30 | +0.30 | +0.23 | 41.6 | 1.17 | 0.1821 | 14.1 | 392 |
 | ff_hot | 26.63 | 26.71 | 0.08 | -0.08 | +0.16 | 44.4 | 0.62 | 0.2100 | 5.3 | 415 |
 
+The model's conversion gain lies within 0.33 dB of the chain's at every corner, above it at the slow
+corners, where the coefficient reads high (see Conversion coefficient). The chain bench, with its
+three tones over 0.55 us, read 25.93 dB and a droop of 0.87 dB at tt on the same netlists
+(`signoff sim signoff/polka_triplet.toml chain --corner tt`), against the model's 0.85 dB, and the
+last CI run's chain read its largest droop, 1.18 dB, at ss_hot, where the model reads 1.17 dB.
+
+The noise figure that the model's density and gain imply was read afterwards from the same run
+folders by the measurement of a later commit (measure.model.measure on each folder): 18.86, 18.79,
+20.49 and 19.55 dB at tt, ss_cold, ss_hot and ff_hot, against the noise bench's 18.78, 19.00, 20.71
+and 19.71 dB with the extracted core in the last CI run. The differences follow the gain's.
+
 CPU seconds of each part in the same runs:
 
 | corner | blocks | held-LO .ac and .noise | code step | chain | model | total |
@@ -216,17 +227,6 @@ CPU seconds of each part in the same runs:
 | ff_hot | 7 | 8 | 28 | 381 | 1 | 424 |
 
 The four corners take 27 CPU minutes, 88% of it in the chain.
-
-The noise figure that the model's density and gain imply was read afterwards from the same run
-folders by the measurement of a later commit (measure.model.measure on each folder): 18.86, 18.79,
-20.49 and 19.55 dB at tt, ss_cold, ss_hot and ff_hot, against the noise bench's 18.78, 19.00, 20.71
-and 19.71 dB with the extracted core in the last CI run. The differences follow the gain's.
-
-The model's conversion gain lies within 0.33 dB of the chain's at every corner, above it at the slow
-corners, where the coefficient reads high (see Conversion coefficient). The chain bench, with its
-three tones over 0.55 us, read 25.93 dB and a droop of 0.87 dB at tt on the same netlists
-(`signoff sim signoff/polka_triplet.toml chain --corner tt`), against the model's 0.85 dB, and the
-last CI run's chain read its largest droop, 1.18 dB, at ss_hot, where the model reads 1.17 dB.
 
 ## Limits
 
