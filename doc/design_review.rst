@@ -201,7 +201,8 @@ against a transient with seeded noise sources.
        source and switch terms against a transient with seeded 4kTR sources at tt and ss_hot,
        four draws a corner on the schematic (doc/noise_check.md): the transient reads 1.5 dB
        (tt) and 0.7 dB (ss_hot) under the hold-weighted estimate, with standard errors of
-       1.0 dB, so the LO-held estimate does not flatter the noise figure.
+       1.0 dB. That is within the scatter of four draws (case H8), so the transient shows
+       no sign that the LO-held estimate flatters the noise figure, and no more than that.
    * - F2
      - The LO buffers take 1.94 mW of 3.80 mW, mostly the 125 um routes estimated between the
        final drivers and their quads.
@@ -308,3 +309,101 @@ Review of the revised plan
        there; that is an estimate, which the CI run of this change's landing settles
        (doc/notes/ci-time.md).
      - The CI log's bench and total times, recorded in the README.
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed on the figures of its first CI run, with its extraction read for the
+capacitance between paths and the LO load, and the model's figures set beside the chain's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - The three LO inputs draw 125 fC a period at tt, mostly into the 25 fF routes that the top
+       level carries to the input inverters. That is 0.29 mW at 1.2 V and 1.932 GHz that neither
+       the LO power nor the total counted, so the LO tree is about 31% of the total, not 26%.
+     - serious
+     - The chain and lo_drive benches print ``lo_input_mw`` (charge a period times vdd and f_LO)
+       and count it in ``lo_power_mw``, and the chain in ``power_mw`` too. The project row
+       ``lo_budget`` judges the whole LO tree, 1.17 mW at tt against 0.8 mW, and stays pending
+       (doc/notes/lo-tree-power.md).
+     - ``chain`` at tt: ``lo_buffer_mw``, ``lo_input_mw``, ``lo_power_mw``, ``lo_share_pct``,
+       ``power_mw`` (row ``power``).
+   * - H2
+     - The lo_drive bench loaded the buffer with schematic quads and 4 fF a drive, while the
+       drawn core adds about 4.9 fF of LO channel to every drive. With that load the edges read
+       39.5 ps at tt and 60.3 ps at ss_hot.
+     - serious
+     - The bench places the whole top level, so the core's extraction loads the buffer and
+       every other core port is terminated as in the chain. The edges read 38.2, 55.7, 58.8 and
+       30.8 ps at tt, ss_cold, ss_hot and ff_hot; ``lo_edge`` stays pending, ``lo_skew`` (2.50 ps)
+       and ``lo_duty`` (0.69%) hold (doc/notes/lo-drive-load.md).
+     - ``lo_drive`` at the four corners.
+   * - H3
+     - The extraction coupled path a to b by 271 fF and b to c by 280 fF, mostly IF nets
+       lengthened along adjacent tracks, but c to a by 23 fF. The nominal rejection fell from
+       57.6 dB on the schematic to 39.1 dB at ss_hot, and no held-LO bench could see it.
+     - serious
+     - Each path's nets form a group with a vss shield on either side in every channel and in
+       the riser margin, a vss wall stands between neighbouring coupling capacitors, the IF nets
+       are no longer lengthened and the gate nets are matched by kind. The paths now share 3.1
+       (a-b), 3.0 (b-c) and 3.5 fF (c-a). The trim legs were resized for 2.59% a step at
+       mid-code at tt (doc/layout.md, doc/notes/layout-path-coupling.md).
+     - ``python3 -m measure.coupling`` on the extraction (table in doc/layout.md). The project
+       row ``nominal_rejection`` (chain, at least 50 dB at every corner). ``core_paths`` spread.
+   * - H4
+     - The model read 1.6 dB above the chain at ss_hot, because it took the ideal square-wave
+       coefficient and missed the slow edges' loss. It stepped path a only, and compared the
+       fundamental at 3 MHz with the third harmonic at 2 MHz, so the droop read as rejection.
+     - serious
+     - Each quad's coefficient comes from its simulated drives through the switch conductance
+       from a DC run of the switch, checked against the chain on a 0 ohm source at tt and
+       ss_hot (within 0.04 dB, and 0.3 dB at ss_hot for the third harmonic). Every path is
+       stepped through all eight codes, the IF response is fitted to a held-LO sweep, both bands
+       are compared at 2 MHz, and the self-bias time constant comes from a code step
+       (doc/model.md). With the corrected coefficients the rejection row reads lower than
+       before for the same draws.
+     - The ``model`` bench at every corner (row ``model_agreement``). The ``mismatch`` bench with
+       the same code (row ``rejection``). Tests of the coefficient on square and trapezoidal
+       waves with known answers, swapped and reversed drives, and the model's parameter reader.
+   * - H5
+     - CI took 171 CPU minutes, and a model bench adds more, where a 2-core machine has 120
+       minutes.
+     - moderate
+     - The model's transistor chain is 0.3 us with the settling term. Magic extracts every gate
+       finger as a device, so the benches simulate the extraction with parallel fingers merged
+       (layout/fingers.py, 111 devices for 282 fingers), which halves each transient with the
+       figures unchanged (doc/notes/finger-extraction.md).
+     - ``.ci/run`` prints each bench run's time, their sum, and the CPU time of every process
+       it ran.
+   * - H6
+     - The chain and noise benches tie each RF pin to ground through 225 ohm, a common-mode
+       path that a floating transformer secondary does not give.
+     - minor
+     - Measured, no change. See doc/floating_source.md.
+     - ``make floating-source``: the chain at tt and ss_hot with the source's two halves
+       meeting at a node that only the core's 20 kohm pin resistors hold.
+   * - H7
+     - The amplifier PMOS was drawn in 16 um fingers, where the kit's model gives 8% less
+       current per um than narrow fingers.
+     - minor
+     - The amplifier PMOS is drawn in 24 fingers of 10.67 um and its mirror in 3, so the model
+       holds and the 1:8 ratio stays (doc/notes/pmos-finger-width.md). The merged extraction of
+       H5 keeps the simulation time.
+     - LVS, ``headroom`` (LNA currents and margins), ``chain``.
+   * - H8
+     - The noise check's four draws at tt span 142 to 282 nV/sqrt(Hz), so its 1.5 dB under the
+       estimate is within its scatter, not a resolved conservatism.
+     - minor
+     - No run. The wording of case F1 and of the README now says what the check shows: the
+       transient reads below the LO-held estimate by about one standard error (1.0 dB), so the
+       estimate shows no sign of flattering the noise figure. More draws of 2.2 us each would
+       narrow that, and no row rests on it.
+     - ``make noise-check`` (doc/noise_check.md).

@@ -23,21 +23,23 @@ The branches were sized together at the four corners for skew and duty. The comp
 
 ## Results
 
-Figures from `signoff sim signoff/polka_triplet.toml lo_drive --corner X` at each corner, on the schematic netlists with nominal devices. The bench feeds the three phases at 1932 MHz from 100 ohm sources with 30 ps edges, loads the outputs with three switch quads (RF pins to 0 V through 225 ohm a side, IF nodes to 0 V through 1 kohm), settles for three LO periods and measures over the next four.
+Figures from `signoff sim signoff/polka_triplet.toml lo_drive --corner X` at each corner on the drawing with shielded paths, its extraction merged by finger (commit 1399e12), the buffer, TIA and bias schematic, nominal devices. The bench feeds the three phases at 1932 MHz from 100 ohm sources with 30 ps edges into the whole top level, so that the core's switch gates and LO tracks load the buffer as in the chain, settles for three LO periods and measures over the next four.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| worst 10-90% edge at the switch gates (ps) | 32.4 | 45.1 | 47.9 | 26.2 | at most 35 |
-| worst true/complement crossing skew (ps) | 2.02 | 1.62 | 1.22 | 2.14 | at most 3 |
-| worst duty error (%) | 0.57 | 0.62 | 0.65 | 0.32 | at most 1.5 |
-| power from vdd_lo (mW) | 0.792 | 0.620 | 0.620 | 1.006 | at most 0.8 at tt |
+| worst 10-90% edge at the switch gates (ps) | 38.2 | 55.7 | 58.8 | 30.8 | at most 35 |
+| worst true/complement crossing skew (ps) | 2.50 | 0.67 | 1.90 | 2.38 | at most 3 |
+| worst duty error (%) | 0.58 | 0.69 | 0.65 | 0.25 | at most 1.5 |
+| power from vdd_lo (mW) | 0.868 | 0.682 | 0.683 | 1.096 | |
+| power of the LO inputs' charge at vdd (mW) | 0.285 | 0.227 | 0.227 | 0.349 | |
+| LO tree (mW) | 1.153 | 0.910 | 0.910 | 1.445 | at most 0.8 at tt |
 | charge from the three LO inputs per period (fC) | 122.9 | 109.0 | 108.9 | 137.0 | |
 
-With nominal devices the three phases are identical, so the phase error reads zero. Of the 123 fC drawn from the LO inputs at tt, about 90 fC charges the three 25 fF routes.
+With nominal devices the three phases are identical, so the phase error reads zero. Of the 123 fC drawn from the LO inputs at tt, about 90 fC charges the three 25 fF routes. Before the bench placed the core (doc/notes/lo-drive-load.md) it loaded the buffer with schematic quads and 4 fF a drive, and read 32.4, 45.1, 47.9 and 26.2 ps and 0.792 mW from vdd_lo at tt.
 
 ## Edge rate against power
 
-The edge limit is missed at ss_cold and ss_hot. At every sizing tried, the edge at ss_hot was 1.45 to 1.5 times the edge at tt, so 35 ps at ss_hot needs about 24 ps at tt. The points below come from scratch runs of the lo_drive deck at tt and ss_hot (schematic, nominal devices), all with the present load.
+The edge limit is missed at ss_cold and ss_hot. At every sizing tried, the edge at ss_hot was 1.45 to 1.5 times the edge at tt, so 35 ps at ss_hot needs about 24 ps at tt. The points below come from scratch runs of the lo_drive deck at tt and ss_hot (schematic, nominal devices), all with the earlier load of schematic quads and 4 fF a drive, so every edge there is faster than the drawn core allows.
 
 | sizing | power at tt (mW) | edge at tt (ps) | edge at ss_hot (ps) |
 |---|---|---|---|
