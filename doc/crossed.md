@@ -17,70 +17,70 @@ corners. The drawn core is simulated from its extraction, the other blocks from 
 | fs_cold_hv | fs | 1.32 | -20 | bcs |
 
 ```
-tia_loop ss_cold_hv: pm_deg=96.713, unity_mhz=20.496, dc_loop_db=34.593, cm_pm_deg=87.803, cm_unity_mhz=12.132, cm_dc_loop_db=16.031, servo_pm_deg=71.203, servo_unity_mhz=0.016669, servo_dc_loop_db=12.32
-tia_loop ff_cold: pm_deg=95.818, unity_mhz=31.316, dc_loop_db=33.444, cm_pm_deg=81.712, cm_unity_mhz=20.081, cm_dc_loop_db=17.03, servo_pm_deg=68.415, servo_unity_mhz=0.030574, servo_dc_loop_db=12.749
-tia_loop ff_cold_lv: pm_deg=92.828, unity_mhz=27.327, dc_loop_db=31.439, cm_pm_deg=81.158, cm_unity_mhz=19.288, cm_dc_loop_db=16.754, servo_pm_deg=71.077, servo_unity_mhz=0.021231, servo_dc_loop_db=12.158
-tia_loop ff_hot_lv: pm_deg=97.21, unity_mhz=29.527, dc_loop_db=26.734, cm_pm_deg=82.266, cm_unity_mhz=21.84, cm_dc_loop_db=16.725, servo_pm_deg=71.33, servo_unity_mhz=0.013226, servo_dc_loop_db=11.978
-tia_loop ss_hot_bcs: pm_deg=93.365, unity_mhz=26.766, dc_loop_db=26.32, cm_pm_deg=83.03, cm_unity_mhz=19.024, cm_dc_loop_db=15.84, servo_pm_deg=68.573, servo_unity_mhz=0.0080752, servo_dc_loop_db=12.688
-tia_loop ss_cold_bcs: pm_deg=88.598, unity_mhz=24.319, dc_loop_db=31.02, cm_pm_deg=82.193, cm_unity_mhz=16.614, cm_dc_loop_db=15.891, servo_pm_deg=71.953, servo_unity_mhz=0.010982, servo_dc_loop_db=11.953
-tia_loop ff_hot_wcs: pm_deg=104.67, unity_mhz=25.05, dc_loop_db=29.955, cm_pm_deg=88.108, cm_unity_mhz=16.919, cm_dc_loop_db=17.476, servo_pm_deg=71.638, servo_unity_mhz=0.01521, servo_dc_loop_db=11.914
-tia_loop sf_tt: pm_deg=95.707, unity_mhz=24.778, dc_loop_db=31.106, cm_pm_deg=84.939, cm_unity_mhz=16.72, cm_dc_loop_db=16.689, servo_pm_deg=70.118, servo_unity_mhz=0.01377, servo_dc_loop_db=12.488
-tia_loop fs_tt: pm_deg=96.865, unity_mhz=25.076, dc_loop_db=30.721, cm_pm_deg=84.588, cm_unity_mhz=17.007, cm_dc_loop_db=16.803, servo_pm_deg=70.5, servo_unity_mhz=0.017254, servo_dc_loop_db=12.348
-tia_loop sf_hot_lv: pm_deg=98.788, unity_mhz=21.024, dc_loop_db=28.025, cm_pm_deg=87.952, cm_unity_mhz=14.57, cm_dc_loop_db=16.287, servo_pm_deg=69.443, servo_unity_mhz=0.0082847, servo_dc_loop_db=12.649
-tia_loop fs_cold_hv: pm_deg=94.329, unity_mhz=30.163, dc_loop_db=33.148, cm_pm_deg=81.915, cm_unity_mhz=19.073, cm_dc_loop_db=16.717, servo_pm_deg=69.567, servo_unity_mhz=0.027451, servo_dc_loop_db=12.525
-startup ss_cold_hv: iref_ua=7.4131, bias_error_1u_pct=7.2347e-07, lna_error_1u_pct=0.00011425, bias_error_100u_pct=7.4856e-07, lna_error_100u_pct=0.00011351, bias_error_pct=7.4856e-07, lna_error_pct=0.00011425, end_error_pct=0.00011425
-startup ff_cold: iref_ua=9.8975, bias_error_1u_pct=8.0639e-08, lna_error_1u_pct=2.4205e-05, bias_error_100u_pct=3.6088e-07, lna_error_100u_pct=3.8965e-05, bias_error_pct=3.6088e-07, lna_error_pct=3.8965e-05, end_error_pct=3.8965e-05
-startup ff_cold_lv: iref_ua=9.2978, bias_error_1u_pct=3.0793e-07, lna_error_1u_pct=5.4847e-05, bias_error_100u_pct=5.1749e-07, lna_error_100u_pct=5.5063e-05, bias_error_pct=5.1749e-07, lna_error_pct=5.5063e-05, end_error_pct=5.5063e-05
-startup ff_hot_lv: iref_ua=14.365, bias_error_1u_pct=2.1103e-07, lna_error_1u_pct=1.9084e-05, bias_error_100u_pct=1.174e-08, lna_error_100u_pct=2.6842e-05, bias_error_pct=2.1103e-07, lna_error_pct=2.6842e-05, end_error_pct=2.6842e-05
-startup ss_hot_bcs: iref_ua=14.164, bias_error_1u_pct=5.4695e-07, lna_error_1u_pct=0.00024488, bias_error_100u_pct=5.6361e-07, lna_error_100u_pct=0.00072974, bias_error_pct=5.6361e-07, lna_error_pct=0.00072974, end_error_pct=0.00072974
-startup ss_cold_bcs: iref_ua=9.0753, bias_error_1u_pct=1.3518e-06, lna_error_1u_pct=6.6791e-05, bias_error_100u_pct=1.5069e-06, lna_error_100u_pct=0.00025533, bias_error_pct=1.5069e-06, lna_error_pct=0.00025533, end_error_pct=0.00025533
-startup ff_hot_wcs: iref_ua=11.423, bias_error_1u_pct=1.2221e-06, lna_error_1u_pct=4.3882e-05, bias_error_100u_pct=3.982e-07, lna_error_100u_pct=2.0115e-05, bias_error_pct=1.2221e-06, lna_error_pct=4.3882e-05, end_error_pct=4.3882e-05
-startup sf_tt: iref_ua=10.173, bias_error_1u_pct=1.3633e-06, lna_error_1u_pct=5.8362e-05, bias_error_100u_pct=2.6029e-06, lna_error_100u_pct=8.3855e-05, bias_error_pct=2.6029e-06, lna_error_pct=8.3855e-05, end_error_pct=8.3855e-05
-startup fs_tt: iref_ua=9.9601, bias_error_1u_pct=4.2848e-07, lna_error_1u_pct=4.7876e-05, bias_error_100u_pct=7.7093e-07, lna_error_100u_pct=4.7882e-05, bias_error_pct=7.7093e-07, lna_error_pct=4.7882e-05, end_error_pct=4.7882e-05
-startup sf_hot_lv: iref_ua=10.87, bias_error_1u_pct=7.893e-07, lna_error_1u_pct=0.00017917, bias_error_100u_pct=8.8007e-07, lna_error_100u_pct=0.00036779, bias_error_pct=8.8007e-07, lna_error_pct=0.00036779, end_error_pct=0.00036779
-startup fs_cold_hv: iref_ua=9.7338, bias_error_1u_pct=1.6222e-06, lna_error_1u_pct=3.8386e-05, bias_error_100u_pct=1.107e-06, lna_error_100u_pct=3.2153e-05, bias_error_pct=1.6222e-06, lna_error_pct=3.8386e-05, end_error_pct=3.8386e-05
-headroom ss_cold_hv: vx_mv=447.8, ron_ohm=586.12, sat_lna_p_mv=753.73, sat_lna_n_mv=295.91, sat_mirror_mv=580.79, sat_leg_mv=594.93, sat_tia_tail_mv=83.65, sat_tia_load_mv=468.54, sat_tia_sink_mv=517.6, sat_cmfb_tail_mv=197.45, sat_bias_out_mv=805.93, sat_min_mv=83.65, path_spread_pct=0.32896, trim_step_0_pct=3.6736, trim_own_0_pct=4.2945, trim_cross_0_pct=0.6209, trim_step_4_pct=2.8093, trim_own_4_pct=3.3883, trim_cross_4_pct=0.57901, trim_step_6_pct=2.5509, trim_own_6_pct=3.1113, trim_cross_6_pct=0.56032
-headroom ff_cold: vx_mv=370.44, ron_ohm=566.16, sat_lna_p_mv=820.33, sat_lna_n_mv=197.18, sat_mirror_mv=650.77, sat_leg_mv=665.43, sat_tia_tail_mv=76.589, sat_tia_load_mv=397.46, sat_tia_sink_mv=507.21, sat_cmfb_tail_mv=254.37, sat_bias_out_mv=862.06, sat_min_mv=76.589, path_spread_pct=0.39258, trim_step_0_pct=3.9339, trim_own_0_pct=4.6461, trim_cross_0_pct=0.71215, trim_step_4_pct=2.981, trim_own_4_pct=3.6414, trim_cross_4_pct=0.66041, trim_step_6_pct=2.701, trim_own_6_pct=3.3386, trim_cross_6_pct=0.6376
-headroom ff_cold_lv: vx_mv=373.73, ron_ohm=737.87, sat_lna_p_mv=581.62, sat_lna_n_mv=211.1, sat_mirror_mv=438.04, sat_leg_mv=451.98, sat_tia_tail_mv=76.392, sat_tia_load_mv=372.53, sat_tia_sink_mv=406.73, sat_cmfb_tail_mv=154.15, sat_bias_out_mv=628.57, sat_min_mv=76.392, path_spread_pct=0.3935, trim_step_0_pct=3.982, trim_own_0_pct=4.6912, trim_cross_0_pct=0.70917, trim_step_4_pct=3.0277, trim_own_4_pct=3.6853, trim_cross_4_pct=0.65754, trim_step_6_pct=2.7433, trim_own_6_pct=3.3779, trim_cross_6_pct=0.6347
-headroom ff_hot_lv: vx_mv=392.81, ron_ohm=871.36, sat_lna_p_mv=509.81, sat_lna_n_mv=148.74, sat_mirror_mv=404.46, sat_leg_mv=419.8, sat_tia_tail_mv=108.42, sat_tia_load_mv=309.87, sat_tia_sink_mv=374.84, sat_cmfb_tail_mv=149.4, sat_bias_out_mv=575.44, sat_min_mv=108.42, path_spread_pct=0.39664, trim_step_0_pct=4.5497, trim_own_0_pct=5.1992, trim_cross_0_pct=0.6495, trim_step_4_pct=3.4385, trim_own_4_pct=4.0282, trim_cross_4_pct=0.58966, trim_step_6_pct=3.0983, trim_own_6_pct=3.661, trim_cross_6_pct=0.56277
-headroom ss_hot_bcs: vx_mv=492.08, ron_ohm=992.58, sat_lna_p_mv=413.76, sat_lna_n_mv=259.76, sat_mirror_mv=313.72, sat_leg_mv=329.65, sat_tia_tail_mv=123.2, sat_tia_load_mv=395.03, sat_tia_sink_mv=391.12, sat_cmfb_tail_mv=87.335, sat_bias_out_mv=486.64, sat_min_mv=87.335, path_spread_pct=0.39933, trim_step_0_pct=4.3067, trim_own_0_pct=4.926, trim_cross_0_pct=0.61936, trim_step_4_pct=3.2706, trim_own_4_pct=3.8309, trim_cross_4_pct=0.56037, trim_step_6_pct=2.9511, trim_own_6_pct=3.4832, trim_cross_6_pct=0.53211
-headroom ss_cold_bcs: vx_mv=467.01, ron_ohm=860.11, sat_lna_p_mv=493.03, sat_lna_n_mv=315.39, sat_mirror_mv=351.73, sat_leg_mv=365.96, sat_tia_tail_mv=87.799, sat_tia_load_mv=453.94, sat_tia_sink_mv=420.22, sat_cmfb_tail_mv=89.328, sat_bias_out_mv=544.82, sat_min_mv=87.799, path_spread_pct=0.39746, trim_step_0_pct=3.6763, trim_own_0_pct=4.3158, trim_cross_0_pct=0.63944, trim_step_4_pct=2.8169, trim_own_4_pct=3.4113, trim_cross_4_pct=0.59436, trim_step_6_pct=2.559, trim_own_6_pct=3.1331, trim_cross_6_pct=0.57418
-headroom ff_hot_wcs: vx_mv=347.14, ron_ohm=693.64, sat_lna_p_mv=800.02, sat_lna_n_mv=107.9, sat_mirror_mv=643.83, sat_leg_mv=659.24, sat_tia_tail_mv=88.209, sat_tia_load_mv=322.89, sat_tia_sink_mv=468.55, sat_cmfb_tail_mv=261.31, sat_bias_out_mv=851.14, sat_min_mv=88.209, path_spread_pct=0.32918, trim_step_0_pct=4.5788, trim_own_0_pct=5.2403, trim_cross_0_pct=0.66151, trim_step_4_pct=3.4815, trim_own_4_pct=4.0878, trim_cross_4_pct=0.60626, trim_step_6_pct=3.1484, trim_own_6_pct=3.7301, trim_cross_6_pct=0.58172
-headroom sf_tt: vx_mv=441.35, ron_ohm=718.17, sat_lna_p_mv=614.69, sat_lna_n_mv=253.39, sat_mirror_mv=478.37, sat_leg_mv=493.59, sat_tia_tail_mv=99.484, sat_tia_load_mv=368.4, sat_tia_sink_mv=451.01, sat_cmfb_tail_mv=160.67, sat_bias_out_mv=677.71, sat_min_mv=99.484, path_spread_pct=0.35983, trim_step_0_pct=4.075, trim_own_0_pct=4.7355, trim_cross_0_pct=0.66052, trim_step_4_pct=3.115, trim_own_4_pct=3.7257, trim_cross_4_pct=0.61066, trim_step_6_pct=2.8259, trim_own_6_pct=3.4142, trim_cross_6_pct=0.5883
-headroom fs_tt: vx_mv=387.18, ron_ohm=690.15, sat_lna_p_mv=667.96, sat_lna_n_mv=196.37, sat_mirror_mv=510.14, sat_leg_mv=523.52, sat_tia_tail_mv=85.724, sat_tia_load_mv=424.16, sat_tia_sink_mv=442.02, sat_cmfb_tail_mv=190.39, sat_bias_out_mv=720.57, sat_min_mv=85.724, path_spread_pct=0.35867, trim_step_0_pct=4.1513, trim_own_0_pct=4.841, trim_cross_0_pct=0.68971, trim_step_4_pct=3.155, trim_own_4_pct=3.7896, trim_cross_4_pct=0.63466, trim_step_6_pct=2.854, trim_own_6_pct=3.4642, trim_cross_6_pct=0.61013
-headroom sf_hot_lv: vx_mv=436.37, ron_ohm=951.28, sat_lna_p_mv=477.48, sat_lna_n_mv=216.25, sat_mirror_mv=367.54, sat_leg_mv=383.22, sat_tia_tail_mv=109.18, sat_tia_load_mv=313.69, sat_tia_sink_mv=383.38, sat_cmfb_tail_mv=118.31, sat_bias_out_mv=553.83, sat_min_mv=109.18, path_spread_pct=0.33152, trim_step_0_pct=4.4451, trim_own_0_pct=5.0687, trim_cross_0_pct=0.62364, trim_step_4_pct=3.4027, trim_own_4_pct=3.973, trim_cross_4_pct=0.57032, trim_step_6_pct=3.0817, trim_own_6_pct=3.6283, trim_cross_6_pct=0.54666
-headroom fs_cold_hv: vx_mv=394.8, ron_ohm=565.66, sat_lna_p_mv=797.66, sat_lna_n_mv=224.98, sat_mirror_mv=621.09, sat_leg_mv=635.11, sat_tia_tail_mv=80.148, sat_tia_load_mv=466.75, sat_tia_sink_mv=508.9, sat_cmfb_tail_mv=236.45, sat_bias_out_mv=841.47, sat_min_mv=80.148, path_spread_pct=0.3936, trim_step_0_pct=3.8399, trim_own_0_pct=4.5388, trim_cross_0_pct=0.69892, trim_step_4_pct=2.9123, trim_own_4_pct=3.5605, trim_cross_4_pct=0.64817, trim_step_6_pct=2.6381, trim_own_6_pct=3.2637, trim_cross_6_pct=0.62553
-subcarriers ss_cold_hv: spread_db=1.2943, highest_mhz=0.125, lowest_mhz=3.875
-subcarriers ff_cold: spread_db=0.95034, highest_mhz=0.125, lowest_mhz=3.875
-subcarriers ff_cold_lv: spread_db=0.66183, highest_mhz=0.125, lowest_mhz=3.875
-subcarriers ff_hot_lv: spread_db=0.55413, highest_mhz=0.75, lowest_mhz=3.875
-subcarriers ss_hot_bcs: spread_db=0.52626, highest_mhz=0.75, lowest_mhz=3.875
-subcarriers ss_cold_bcs: spread_db=0.4754, highest_mhz=0.125, lowest_mhz=3.875
-subcarriers ff_hot_wcs: spread_db=1.3906, highest_mhz=0.125, lowest_mhz=3.875
-subcarriers sf_tt: spread_db=0.84813, highest_mhz=0.125, lowest_mhz=3.875
-subcarriers fs_tt: spread_db=0.92651, highest_mhz=0.125, lowest_mhz=3.875
-subcarriers sf_hot_lv: spread_db=1.1767, highest_mhz=0.4375, lowest_mhz=3.875
-subcarriers fs_cold_hv: spread_db=0.85035, highest_mhz=0.125, lowest_mhz=3.875
-lo_drive ss_cold_hv: edge_ps=30.314, skew_ps=2.4331, duty_error_pct=0.72765, phase_error_deg=2.3941e-09, lo_power_mw=0.93816, lo_charge_fc=134.17
-lo_drive ff_cold: edge_ps=23.171, skew_ps=1.3733, duty_error_pct=0.18842, phase_error_deg=2.3867e-09, lo_power_mw=0.9935, lo_charge_fc=137.18
-lo_drive ff_cold_lv: edge_ps=31.465, skew_ps=0.7227, duty_error_pct=0.35472, phase_error_deg=2.3863e-09, lo_power_mw=0.65543, lo_charge_fc=111.64
-lo_drive ff_hot_lv: edge_ps=34.056, skew_ps=1.248, duty_error_pct=0.43549, phase_error_deg=2.3922e-09, lo_power_mw=0.65991, lo_charge_fc=111.54
-lo_drive ss_hot_bcs: edge_ps=47.899, skew_ps=1.2244, duty_error_pct=0.64952, phase_error_deg=2.5486e-09, lo_power_mw=0.62048, lo_charge_fc=108.91
-lo_drive ss_cold_bcs: edge_ps=45.069, skew_ps=1.6195, duty_error_pct=0.62217, phase_error_deg=2.4392e-09, lo_power_mw=0.61988, lo_charge_fc=108.98
-lo_drive ff_hot_wcs: edge_ps=26.162, skew_ps=2.1396, duty_error_pct=0.32052, phase_error_deg=2.3861e-09, lo_power_mw=1.0058, lo_charge_fc=136.99
-lo_drive sf_tt: edge_ps=31.709, skew_ps=3.8776, duty_error_pct=0.83613, phase_error_deg=2.3881e-09, lo_power_mw=0.79409, lo_charge_fc=123.08
-lo_drive fs_tt: edge_ps=33.283, skew_ps=4.7328, duty_error_pct=1.7683, phase_error_deg=2.3879e-09, lo_power_mw=0.78941, lo_charge_fc=122.71
-lo_drive sf_hot_lv: edge_ps=39.998, skew_ps=5.9849, duty_error_pct=1.6005, phase_error_deg=2.3855e-09, lo_power_mw=0.6409, lo_charge_fc=110.4
-lo_drive fs_cold_hv: edge_ps=27.378, skew_ps=4.0354, duty_error_pct=1.4069, phase_error_deg=2.388e-09, lo_power_mw=0.96064, lo_charge_fc=135.44
-row tia_phase_margin, met on the schematic: 88.598 deg (at least 55) at ss_cold_bcs; 11 values from 88.598 to 104.67
-row tia_cm_phase_margin, met on the schematic: 81.1582 deg (at least 55) at ff_cold_lv; 11 values from 81.158 to 88.108
-row bias_startup, met on the schematic: 2.60288e-06 % (at most 2) at sf_tt; 11 values from 2.1103e-07 to 2.6029e-06
-row lna_startup, met on the schematic: 0.000729738 % (at most 2) at ss_hot_bcs; 11 values from 2.6842e-05 to 0.00072974
-row headroom, met on the schematic: 76.3917 mV (at least 50) at ff_cold_lv; 11 values from 76.392 to 109.18
-row subcarrier_flatness, met on the schematic: 1.39061 dB (at most 3) at ff_hot_wcs; 11 values from 0.4754 to 1.3906
-row lo_edge, missed on the schematic: 47.8994 ps (at most 35) at ss_hot_bcs; 11 values from 23.171 to 47.899, 3 outside
-row lo_skew, missed on the schematic: 5.98491 ps (at most 3) at sf_hot_lv; 11 values from 0.7227 to 5.9849, 4 outside
-row lo_duty, missed on the schematic: 1.76828 % (at most 1.5) at fs_tt; 11 values from 0.18842 to 1.7683, 2 outside
+tia_loop ss_cold_hv: pm_deg=96.394, unity_mhz=21.237, dc_loop_db=34.525, cm_pm_deg=87.619, cm_unity_mhz=12.224, cm_dc_loop_db=16.054, servo_pm_deg=70.844, servo_unity_mhz=0.016757, servo_dc_loop_db=12.405
+tia_loop ff_cold: pm_deg=95.202, unity_mhz=32.756, dc_loop_db=33.387, cm_pm_deg=81.515, cm_unity_mhz=20.211, cm_dc_loop_db=17.047, servo_pm_deg=68.146, servo_unity_mhz=0.030692, servo_dc_loop_db=12.815
+tia_loop ff_cold_lv: pm_deg=92.235, unity_mhz=28.57, dc_loop_db=31.376, cm_pm_deg=80.97, cm_unity_mhz=19.395, cm_dc_loop_db=16.764, servo_pm_deg=70.756, servo_unity_mhz=0.021323, servo_dc_loop_db=12.233
+tia_loop ff_hot_lv: pm_deg=96.408, unity_mhz=31.069, dc_loop_db=26.691, cm_pm_deg=82.1, cm_unity_mhz=21.944, cm_dc_loop_db=16.727, servo_pm_deg=71.111, servo_unity_mhz=0.013259, servo_dc_loop_db=12.03
+tia_loop ss_hot_bcs: pm_deg=92.554, unity_mhz=28.111, dc_loop_db=26.276, cm_pm_deg=82.805, cm_unity_mhz=19.121, cm_dc_loop_db=15.841, servo_pm_deg=68.308, servo_unity_mhz=0.0080927, servo_dc_loop_db=12.752
+tia_loop ss_cold_bcs: pm_deg=88.027, unity_mhz=25.374, dc_loop_db=30.95, cm_pm_deg=81.952, cm_unity_mhz=16.712, cm_dc_loop_db=15.899, servo_pm_deg=71.518, servo_unity_mhz=0.011036, servo_dc_loop_db=12.053
+tia_loop ff_hot_wcs: pm_deg=104.22, unity_mhz=26.229, dc_loop_db=29.914, cm_pm_deg=88.019, cm_unity_mhz=17.016, cm_dc_loop_db=17.483, servo_pm_deg=71.43, servo_unity_mhz=0.015253, servo_dc_loop_db=11.964
+tia_loop sf_tt: pm_deg=95.193, unity_mhz=25.849, dc_loop_db=31.052, cm_pm_deg=84.765, cm_unity_mhz=16.817, cm_dc_loop_db=16.696, servo_pm_deg=69.83, servo_unity_mhz=0.013818, servo_dc_loop_db=12.556
+tia_loop fs_tt: pm_deg=96.37, unity_mhz=26.162, dc_loop_db=30.667, cm_pm_deg=84.428, cm_unity_mhz=17.105, cm_dc_loop_db=16.812, servo_pm_deg=70.233, servo_unity_mhz=0.017317, servo_dc_loop_db=12.412
+tia_loop sf_hot_lv: pm_deg=98.316, unity_mhz=21.977, dc_loop_db=27.978, cm_pm_deg=87.811, cm_unity_mhz=14.649, cm_dc_loop_db=16.29, servo_pm_deg=69.186, servo_unity_mhz=0.0083075, servo_dc_loop_db=12.711
+tia_loop fs_cold_hv: pm_deg=93.737, unity_mhz=31.488, dc_loop_db=33.089, cm_pm_deg=81.7, cm_unity_mhz=19.198, cm_dc_loop_db=16.735, servo_pm_deg=69.279, servo_unity_mhz=0.027564, servo_dc_loop_db=12.593
+startup ss_cold_hv: iref_ua=7.4131, bias_error_1u_pct=1.014e-05, lna_error_1u_pct=3.9392e-05, bias_error_100u_pct=2.0027e-07, lna_error_100u_pct=5.2821e-05, bias_error_pct=1.014e-05, lna_error_pct=5.2821e-05, end_error_pct=5.2821e-05
+startup ff_cold: iref_ua=9.8975, bias_error_1u_pct=8.3829e-07, lna_error_1u_pct=1.6679e-05, bias_error_100u_pct=9.7548e-07, lna_error_100u_pct=2.4192e-05, bias_error_pct=9.7548e-07, lna_error_pct=2.4192e-05, end_error_pct=2.4192e-05
+startup ff_cold_lv: iref_ua=9.2978, bias_error_1u_pct=4.4791e-07, lna_error_1u_pct=1.4851e-05, bias_error_100u_pct=2.361e-07, lna_error_100u_pct=1.5842e-05, bias_error_pct=4.4791e-07, lna_error_pct=1.5842e-05, end_error_pct=1.5842e-05
+startup ff_hot_lv: iref_ua=14.365, bias_error_1u_pct=5.3611e-06, lna_error_1u_pct=2.6078e-05, bias_error_100u_pct=2.0235e-07, lna_error_100u_pct=4.7863e-05, bias_error_pct=5.3611e-06, lna_error_pct=4.7863e-05, end_error_pct=4.7863e-05
+startup ss_hot_bcs: iref_ua=14.164, bias_error_1u_pct=1.553e-06, lna_error_1u_pct=0.00017164, bias_error_100u_pct=9.1648e-06, lna_error_100u_pct=0.00058307, bias_error_pct=9.1648e-06, lna_error_pct=0.00058307, end_error_pct=0.00058307
+startup ss_cold_bcs: iref_ua=9.0753, bias_error_1u_pct=3.1445e-06, lna_error_1u_pct=5.835e-05, bias_error_100u_pct=1.1328e-05, lna_error_100u_pct=0.00019426, bias_error_pct=1.1328e-05, lna_error_pct=0.00019426, end_error_pct=0.00019426
+startup ff_hot_wcs: iref_ua=11.423, bias_error_1u_pct=7.0272e-07, lna_error_1u_pct=3.1985e-05, bias_error_100u_pct=2.2475e-07, lna_error_100u_pct=4.4576e-05, bias_error_pct=7.0272e-07, lna_error_pct=4.4576e-05, end_error_pct=4.4576e-05
+startup sf_tt: iref_ua=10.173, bias_error_1u_pct=4.4355e-08, lna_error_1u_pct=3.1225e-05, bias_error_100u_pct=3.2276e-06, lna_error_100u_pct=8.0671e-05, bias_error_pct=3.2276e-06, lna_error_pct=8.0671e-05, end_error_pct=8.0671e-05
+startup fs_tt: iref_ua=9.9601, bias_error_1u_pct=1.0665e-06, lna_error_1u_pct=3.6501e-05, bias_error_100u_pct=1.9714e-07, lna_error_100u_pct=2.3055e-05, bias_error_pct=1.0665e-06, lna_error_pct=3.6501e-05, end_error_pct=3.6501e-05
+startup sf_hot_lv: iref_ua=10.87, bias_error_1u_pct=3.3673e-05, lna_error_1u_pct=0.00015643, bias_error_100u_pct=1.6523e-05, lna_error_100u_pct=0.00054124, bias_error_pct=3.3673e-05, lna_error_pct=0.00054124, end_error_pct=0.00054124
+startup fs_cold_hv: iref_ua=9.7338, bias_error_1u_pct=2.2001e-06, lna_error_1u_pct=2.3389e-06, bias_error_100u_pct=1.7647e-06, lna_error_100u_pct=8.0863e-06, bias_error_pct=2.2001e-06, lna_error_pct=8.0863e-06, end_error_pct=8.0863e-06
+headroom ss_cold_hv: vx_mv=449.02, ron_ohm=586.12, sat_lna_p_mv=752.37, sat_lna_n_mv=296.55, sat_mirror_mv=574.06, sat_leg_mv=603.83, sat_tia_tail_mv=84.697, sat_tia_load_mv=468.32, sat_tia_sink_mv=517.87, sat_cmfb_tail_mv=197.51, sat_bias_out_mv=805.93, sat_min_mv=84.697, path_spread_pct=0.0081139, trim_step_0_pct=2.779, trim_own_0_pct=3.2752, trim_cross_0_pct=0.49613, trim_step_4_pct=2.2624, trim_own_4_pct=2.7292, trim_cross_4_pct=0.4668, trim_step_6_pct=2.0903, trim_own_6_pct=2.5443, trim_cross_6_pct=0.454
+headroom ff_cold: vx_mv=371.61, ron_ohm=566.16, sat_lna_p_mv=819.1, sat_lna_n_mv=197.76, sat_mirror_mv=643.86, sat_leg_mv=674.74, sat_tia_tail_mv=77.594, sat_tia_load_mv=397.23, sat_tia_sink_mv=507.46, sat_cmfb_tail_mv=254.43, sat_bias_out_mv=862.06, sat_min_mv=77.594, path_spread_pct=0.0092988, trim_step_0_pct=3.0698, trim_own_0_pct=3.6528, trim_cross_0_pct=0.58299, trim_step_4_pct=2.4698, trim_own_4_pct=3.0157, trim_cross_4_pct=0.54596, trim_step_6_pct=2.274, trim_own_6_pct=2.8038, trim_cross_6_pct=0.52979
+headroom ff_cold_lv: vx_mv=374.87, ron_ohm=737.87, sat_lna_p_mv=580.4, sat_lna_n_mv=211.68, sat_mirror_mv=431.53, sat_leg_mv=460.92, sat_tia_tail_mv=77.364, sat_tia_load_mv=372.31, sat_tia_sink_mv=406.96, sat_cmfb_tail_mv=154.22, sat_bias_out_mv=628.57, sat_min_mv=77.364, path_spread_pct=0.0094008, trim_step_0_pct=3.1089, trim_own_0_pct=3.6898, trim_cross_0_pct=0.58087, trim_step_4_pct=2.5085, trim_own_4_pct=3.0523, trim_cross_4_pct=0.54378, trim_step_6_pct=2.3103, trim_own_6_pct=2.8379, trim_cross_6_pct=0.52759
+headroom ff_hot_lv: vx_mv=394.02, ron_ohm=871.36, sat_lna_p_mv=508.66, sat_lna_n_mv=149.34, sat_mirror_mv=397.69, sat_leg_mv=430.16, sat_tia_tail_mv=109.43, sat_tia_load_mv=309.65, sat_tia_sink_mv=375.1, sat_cmfb_tail_mv=149.5, sat_bias_out_mv=575.44, sat_min_mv=109.43, path_spread_pct=0.0099511, trim_step_0_pct=3.6209, trim_own_0_pct=4.1609, trim_cross_0_pct=0.53993, trim_step_4_pct=2.8904, trim_own_4_pct=3.3854, trim_cross_4_pct=0.49496, trim_step_6_pct=2.646, trim_own_6_pct=3.121, trim_cross_6_pct=0.47506
+headroom ss_hot_bcs: vx_mv=493.33, ron_ohm=992.58, sat_lna_p_mv=412.53, sat_lna_n_mv=260.39, sat_mirror_mv=306.55, sat_leg_mv=340.23, sat_tia_tail_mv=124.22, sat_tia_load_mv=394.8, sat_tia_sink_mv=391.4, sat_cmfb_tail_mv=87.446, sat_bias_out_mv=486.64, sat_min_mv=87.446, path_spread_pct=0.0099057, trim_step_0_pct=3.3688, trim_own_0_pct=3.876, trim_cross_0_pct=0.50717, trim_step_4_pct=2.7053, trim_own_4_pct=3.1682, trim_cross_4_pct=0.46293, trim_step_6_pct=2.4815, trim_own_6_pct=2.924, trim_cross_6_pct=0.4425
+headroom ss_cold_bcs: vx_mv=468.26, ron_ohm=860.11, sat_lna_p_mv=491.66, sat_lna_n_mv=316.05, sat_mirror_mv=345, sat_leg_mv=374.99, sat_tia_tail_mv=88.847, sat_tia_load_mv=453.7, sat_tia_sink_mv=420.49, sat_cmfb_tail_mv=89.417, sat_bias_out_mv=544.82, sat_min_mv=88.847, path_spread_pct=0.0095286, trim_step_0_pct=2.7886, trim_own_0_pct=3.3, trim_cross_0_pct=0.51136, trim_step_4_pct=2.2718, trim_own_4_pct=2.7518, trim_cross_4_pct=0.48007, trim_step_6_pct=2.0994, trim_own_6_pct=2.5654, trim_cross_6_pct=0.466
+headroom ff_hot_wcs: vx_mv=348.37, ron_ohm=693.64, sat_lna_p_mv=798.83, sat_lna_n_mv=108.54, sat_mirror_mv=636.87, sat_leg_mv=669.41, sat_tia_tail_mv=89.24, sat_tia_load_mv=322.68, sat_tia_sink_mv=468.81, sat_cmfb_tail_mv=261.39, sat_bias_out_mv=851.14, sat_min_mv=89.24, path_spread_pct=0.0084135, trim_step_0_pct=3.6478, trim_own_0_pct=4.2001, trim_cross_0_pct=0.55233, trim_step_4_pct=2.9278, trim_own_4_pct=3.4386, trim_cross_4_pct=0.51077, trim_step_6_pct=2.6882, trim_own_6_pct=3.181, trim_cross_6_pct=0.49273
+headroom sf_tt: vx_mv=442.54, ron_ohm=718.17, sat_lna_p_mv=613.45, sat_lna_n_mv=254, sat_mirror_mv=471.19, sat_leg_mv=503.24, sat_tia_tail_mv=100.49, sat_tia_load_mv=368.18, sat_tia_sink_mv=451.27, sat_cmfb_tail_mv=160.75, sat_bias_out_mv=677.71, sat_min_mv=100.49, path_spread_pct=0.0088074, trim_step_0_pct=3.1607, trim_own_0_pct=3.6987, trim_cross_0_pct=0.53809, trim_step_4_pct=2.5596, trim_own_4_pct=3.0614, trim_cross_4_pct=0.50186, trim_step_6_pct=2.3595, trim_own_6_pct=2.8456, trim_cross_6_pct=0.48606
+headroom fs_tt: vx_mv=388.36, ron_ohm=690.15, sat_lna_p_mv=666.74, sat_lna_n_mv=196.98, sat_mirror_mv=504.39, sat_leg_mv=532.8, sat_tia_tail_mv=86.715, sat_tia_load_mv=423.94, sat_tia_sink_mv=442.27, sat_cmfb_tail_mv=190.46, sat_bias_out_mv=720.57, sat_min_mv=86.715, path_spread_pct=0.0087725, trim_step_0_pct=3.2549, trim_own_0_pct=3.8218, trim_cross_0_pct=0.56693, trim_step_4_pct=2.6195, trim_own_4_pct=3.1465, trim_cross_4_pct=0.52703, trim_step_6_pct=2.4083, trim_own_6_pct=2.9176, trim_cross_6_pct=0.50934
+headroom sf_hot_lv: vx_mv=437.56, ron_ohm=951.28, sat_lna_p_mv=476.29, sat_lna_n_mv=216.87, sat_mirror_mv=360.26, sat_leg_mv=393.33, sat_tia_tail_mv=110.17, sat_tia_load_mv=313.49, sat_tia_sink_mv=383.65, sat_cmfb_tail_mv=118.41, sat_bias_out_mv=553.83, sat_min_mv=110.17, path_spread_pct=0.0084811, trim_step_0_pct=3.4937, trim_own_0_pct=4.0067, trim_cross_0_pct=0.51299, trim_step_4_pct=2.8239, trim_own_4_pct=3.2975, trim_cross_4_pct=0.47361, trim_step_6_pct=2.5984, trim_own_6_pct=3.0546, trim_cross_6_pct=0.45622
+headroom fs_cold_hv: vx_mv=395.98, ron_ohm=565.66, sat_lna_p_mv=796.39, sat_lna_n_mv=225.57, sat_mirror_mv=614.75, sat_leg_mv=644.41, sat_tia_tail_mv=81.161, sat_tia_load_mv=466.51, sat_tia_sink_mv=509.16, sat_cmfb_tail_mv=236.51, sat_bias_out_mv=841.47, sat_min_mv=81.161, path_spread_pct=0.0092447, trim_step_0_pct=2.9755, trim_own_0_pct=3.545, trim_cross_0_pct=0.56946, trim_step_4_pct=2.3978, trim_own_4_pct=2.931, trim_cross_4_pct=0.53323, trim_step_6_pct=2.2081, trim_own_6_pct=2.7252, trim_cross_6_pct=0.51715
+subcarriers ss_cold_hv: spread_db=1.2804, highest_mhz=0.125, lowest_mhz=3.875
+subcarriers ff_cold: spread_db=0.94864, highest_mhz=0.125, lowest_mhz=3.875
+subcarriers ff_cold_lv: spread_db=0.66012, highest_mhz=0.125, lowest_mhz=3.875
+subcarriers ff_hot_lv: spread_db=0.54981, highest_mhz=0.75, lowest_mhz=3.875
+subcarriers ss_hot_bcs: spread_db=0.52345, highest_mhz=0.75, lowest_mhz=3.875
+subcarriers ss_cold_bcs: spread_db=0.47321, highest_mhz=0.125, lowest_mhz=3.875
+subcarriers ff_hot_wcs: spread_db=1.3763, highest_mhz=0.125, lowest_mhz=3.875
+subcarriers sf_tt: spread_db=0.83971, highest_mhz=0.125, lowest_mhz=3.875
+subcarriers fs_tt: spread_db=0.91859, highest_mhz=0.125, lowest_mhz=3.875
+subcarriers sf_hot_lv: spread_db=1.1668, highest_mhz=0.4375, lowest_mhz=3.875
+subcarriers fs_cold_hv: spread_db=0.84792, highest_mhz=0.125, lowest_mhz=3.875
+lo_drive ss_cold_hv: edge_ps=36.302, skew_ps=2.7303, duty_error_pct=0.70232, phase_error_deg=0.0074422, lo_buffer_mw=1.0311, lo_input_mw=0.34216, lo_power_mw=1.3732, lo_charge_fc=134.17
+lo_drive ff_cold: edge_ps=26.997, skew_ps=1.6473, duty_error_pct=0.13501, phase_error_deg=0.0057596, lo_buffer_mw=1.0842, lo_input_mw=0.34985, lo_power_mw=1.4341, lo_charge_fc=137.18
+lo_drive ff_cold_lv: edge_ps=37.897, skew_ps=1.3686, duty_error_pct=0.36139, phase_error_deg=0.0070151, lo_buffer_mw=0.71698, lo_input_mw=0.23293, lo_power_mw=0.94991, lo_charge_fc=111.64
+lo_drive ff_hot_lv: edge_ps=40.959, skew_ps=2.1785, duty_error_pct=0.45334, phase_error_deg=0.007341, lo_buffer_mw=0.72106, lo_input_mw=0.23274, lo_power_mw=0.95379, lo_charge_fc=111.54
+lo_drive ss_hot_bcs: edge_ps=58.799, skew_ps=1.9034, duty_error_pct=0.64796, phase_error_deg=0.016899, lo_buffer_mw=0.68282, lo_input_mw=0.22728, lo_power_mw=0.9101, lo_charge_fc=108.92
+lo_drive ss_cold_bcs: edge_ps=55.697, skew_ps=0.66697, duty_error_pct=0.68582, phase_error_deg=0.015138, lo_buffer_mw=0.68239, lo_input_mw=0.22742, lo_power_mw=0.90981, lo_charge_fc=108.99
+lo_drive ff_hot_wcs: edge_ps=30.841, skew_ps=2.378, duty_error_pct=0.24647, phase_error_deg=0.0062073, lo_buffer_mw=1.0957, lo_input_mw=0.34935, lo_power_mw=1.445, lo_charge_fc=136.99
+lo_drive sf_tt: edge_ps=39.636, skew_ps=5.4599, duty_error_pct=0.95492, phase_error_deg=0.0071307, lo_buffer_mw=0.87077, lo_input_mw=0.28536, lo_power_mw=1.1561, lo_charge_fc=123.08
+lo_drive fs_tt: edge_ps=40.251, skew_ps=5.8546, duty_error_pct=1.8951, phase_error_deg=0.0071847, lo_buffer_mw=0.86533, lo_input_mw=0.28449, lo_power_mw=1.1498, lo_charge_fc=122.71
+lo_drive sf_hot_lv: edge_ps=50.752, skew_ps=8.1211, duty_error_pct=1.7683, phase_error_deg=0.0091241, lo_buffer_mw=0.70313, lo_input_mw=0.23035, lo_power_mw=0.93348, lo_charge_fc=110.4
+lo_drive fs_cold_hv: edge_ps=32.807, skew_ps=4.8691, duty_error_pct=1.4952, phase_error_deg=0.0062793, lo_buffer_mw=1.0521, lo_input_mw=0.34541, lo_power_mw=1.3975, lo_charge_fc=135.44
+row tia_phase_margin, met on the schematic: 88.0269 deg (at least 55) at ss_cold_bcs; 11 values from 88.027 to 104.22
+row tia_cm_phase_margin, met on the schematic: 80.9699 deg (at least 55) at ff_cold_lv; 11 values from 80.97 to 88.019
+row bias_startup, met on the schematic: 3.36729e-05 % (at most 2) at sf_hot_lv; 11 values from 4.4791e-07 to 3.3673e-05
+row lna_startup, met on the schematic: 0.000583073 % (at most 2) at ss_hot_bcs; 11 values from 8.0863e-06 to 0.00058307
+row headroom, met on the schematic: 77.3636 mV (at least 50) at ff_cold_lv; 11 values from 77.364 to 110.17
+row subcarrier_flatness, met on the schematic: 1.37634 dB (at most 3) at ff_hot_wcs; 11 values from 0.47321 to 1.3763
+row lo_edge, missed on the schematic: 58.7993 ps (at most 35) at ss_hot_bcs; 11 values from 26.997 to 58.799, 8 outside
+row lo_skew, missed on the schematic: 8.12105 ps (at most 3) at sf_hot_lv; 11 values from 0.66697 to 8.1211, 4 outside
+row lo_duty, missed on the schematic: 1.89511 % (at most 1.5) at fs_tt; 11 values from 0.13501 to 1.8951, 2 outside
 row bias_reference, met on the schematic: 7.41313 uA (at least 5, at most 20) at ss_cold_hv; 11 values from 7.4131 to 14.365
 Not a sign-off. Schematic of lo_buffer, tia, bias; runs in build/crossed/runs/spec
 ```

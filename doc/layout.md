@@ -170,8 +170,8 @@ The chain bench (`signoff sim signoff/polka_triplet.toml chain --corner CORNER`,
 | ss_hot | 23.65 | 1.19 | 65.5 | 2.91 | 675 |
 | ff_hot | 26.74 | 0.64 | 82.1 | 5.71 | 819 |
 
-Before the path separation, the same bench gave a rejection of 42.4 dB at tt and 39.1 dB at ss_hot with the extracted core, and 57.6 dB at ss_hot on the schematic (doc/notes/layout-path-coupling.md). The run times are wall time of one ngspice thread, with two to four other simulations running on the machine.
+Before the path separation, the same bench gave a rejection of 42.4 dB at tt and 39.1 dB at ss_hot with the extracted core, and 57.6 dB at ss_hot on the schematic (doc/notes/layout-path-coupling.md). The run times are wall time of one ngspice thread, with two to four other simulations running on the machine. These runs simulated Magic's extraction finger by finger and counted only the supplies in power_mw, before the chain took in the LO inputs' 0.29 mW at tt (doc/notes/lo-tree-power.md).
 
 ## Use
 
-`make layout` writes build/layout/core.gds, and `make layout-picture` redraws doc/core_layout.png from it. signoff builds nothing, so the GDS must be written before `signoff run signoff/core.toml`. `signoff extract signoff/core.toml core` runs LVS alone and writes build/extracted/core.spice in a few seconds.
+`make layout` writes build/layout/core.gds, and `make layout-picture` redraws doc/core_layout.png from it. `make netlist` draws the core and then writes the netlist that every bench simulates: `signoff extract -D merged= signoff/core.toml core` runs LVS alone and writes Magic's extraction to build/extracted/core.spice in a few seconds, and layout/fingers.py merges its parallel fingers into build/extracted/core_merged.spice, which both configurations name as the core's extracted netlist (doc/notes/finger-extraction.md). signoff builds nothing, so `make netlist` must run before `signoff run`. The coupling table reads Magic's extraction, where each finger's junctions stay apart.
