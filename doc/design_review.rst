@@ -387,7 +387,10 @@ capacitance between paths and the LO load, and the model's figures set beside th
      - The chain and noise benches tie each RF pin to ground through 225 ohm, a common-mode
        path that a floating transformer secondary does not give.
      - minor
-     - Measured, no change. See doc/floating_source.md.
+     - No change. With the halves floating the chain reads the same conversion gain within
+       0.002 dB, the same droop within 0.002 dB and a rejection 0.4 dB lower at tt (87.5 dB)
+       and 0.5 dB higher at ss_hot (65.8 dB), on the merged extraction at commit 5cac145
+       (doc/floating_source.md).
      - ``make floating-source``: the chain at tt and ss_hot with the source's two halves
        meeting at a node that only the core's 20 kohm pin resistors hold.
    * - H7
