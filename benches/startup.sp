@@ -58,9 +58,9 @@ foreach ramp 1u 100u
   alterparam tramp=$ramp
   reset
   * 301 us for both ramps: a record that ends 1 us after the last time read reads it wrongly.
-  * a 2 us largest step reads the errors within 1e-4 % of a 0.2 us one, in 40% less time
-  * (doc/notes/ci-time.md)
-  tran 10n 301u 0 2u uic
+  * a 1 us largest step: at 2 us one mismatch sample at ss_cold stalled in the slow ramp with a
+  * timestep too small (doc/notes/startup-timestep.md)
+  tran 10n 301u 0 1u uic
   let ones = time * 0 + 1
   let vr = v(xdut.xbias.vr)
   let vr_ref = ones * op1.vr_op
