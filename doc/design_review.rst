@@ -368,8 +368,9 @@ capacitance between paths and the LO load, and the model's figures set beside th
        ss_hot (within 0.04 dB, and 0.3 dB at ss_hot for the third harmonic). Every path is
        stepped through all eight codes, the IF response is fitted to a held-LO sweep, both bands
        are compared at 2 MHz, and the self-bias time constant comes from a code step
-       (doc/model.md). With the corrected coefficients the rejection row reads lower than
-       before for the same draws.
+       (doc/model.md). The model reads 0.03 to 0.48 dB from the chain over the corners. With
+       the corrected coefficients the rejection row reads lower than before for the same draws,
+       22.7 dB at its worst sample on the redrawn core (doc/mismatch.md).
      - The ``model`` bench at every corner (row ``model_agreement``). The ``mismatch`` bench with
        the same code (row ``rejection``). Tests of the coefficient on square and trapezoidal
        waves with known answers, swapped and reversed drives, and the model's parameter reader.
@@ -380,7 +381,9 @@ capacitance between paths and the LO load, and the model's figures set beside th
      - The model's transistor chain is 0.3 us with the settling term. Magic extracts every gate
        finger as a device, so the benches simulate the extraction with parallel fingers merged
        (layout/fingers.py, 111 devices for 282 fingers), which halves each transient with the
-       figures unchanged (doc/notes/finger-extraction.md).
+       figures unchanged (doc/notes/finger-extraction.md). The CI run on a clean clone at commit
+       0df237b took 13 minutes, its bench runs 96.4 minutes with the model bench's 16.7, and every
+       process that it started 95.1 CPU minutes.
      - ``.ci/run`` prints each bench run's time, their sum, and the CPU time of every process
        it ran.
    * - H6

@@ -27,74 +27,111 @@ a beta-multiplier bias supplies the LNAs and the TIA. All devices are sg13_lv at
 
 The lo_buffer, tia and bias blocks are hand-written transistors on the kit, simulated from their
 schematics with junction areas and estimated wire loads. The core (the three quads, the three
-IF-LNAs and their coupling capacitors) is drawn by one klayout.db script, layout/core.py, passes
-DRC and LVS in its own configuration (signoff/core.toml), and every bench simulates its
-extraction (doc/layout.md).
+IF-LNAs and their coupling capacitors) is drawn by one klayout.db script, layout/core.py, with each
+path's nets between vss shields. It passes DRC and LVS in its own configuration (signoff/core.toml),
+and every bench simulates its extraction, Magic's netlist with the parallel fingers of each device
+merged (doc/layout.md, doc/notes/finger-extraction.md).
 
 ![core layout](doc/core_layout.png)
 
 ## Results
 
 Each row's worst figure over the four corners, on the schematic netlists (`signoff sim
-signoff/polka_triplet.toml` with every bench and `--schematic`) and with the extracted core (the
-sign-off run of `.ci/run` on a clean clone). All figures are for nominal devices unless a row says
+signoff/polka_triplet.toml` with every bench and `--schematic`, commit edab951) and with the
+extracted core (the sign-off run of `.ci/run` on a clean clone at commit 0df237b). The LO buffer,
+TIA and bias are schematic in both columns. All figures are for nominal devices unless a row says
 otherwise. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and
 ff_hot (1.32 V, 85 C).
 
 | row | limit | schematic, worst | extracted core, worst | status |
 |---|---|---|---|---|
-| conversion gain at tt, whole chain (function row) | at least 20 dB | 26.1 dB | 25.9 dB | met |
-| third harmonic over fundamental, nominal devices (function row) | at least 20 dB | 57.6 dB, ss_hot | 39.1 dB, ss_hot | met |
-| conversion gain, RF pins to IF output, 2 MHz IF | at least 20 dB | 24.1 dB, ss_cold | 23.3 dB, ss_cold | met |
-| IF response, gain at 2 MHz minus gain at 4.5 MHz | within 3 dB | 1.12 dB, ss_hot | 1.18 dB, ss_hot | met |
-| rejection before trim, worst of 30 samples at tt, model with block parameters | at least 20 dB | 25.3 dB | 21.6 dB (sample 24) | met |
-| DSB noise figure from 450 ohm, estimate from .noise with folded terms | at most 18 dB | 18.26 to 19.96 dB (ss_hot) | 18.78 to 20.71 dB (ss_hot) | missed, pending |
-| TIA differential loop phase margin | at least 55 deg | 94.0 deg, ss_cold | 92.8 deg, ss_cold | met |
-| TIA common-mode loop phase margin | at least 55 deg | 82.3 deg, ff_hot | 82.4 deg, ff_hot | met |
-| bias error 5 us after the ramp (1 us and 100 us ramps) | at most 2% | 1e-6 % | 2e-5 %, ss_cold | met |
-| LNA self-bias error 100 us after the ramp (both ramps) | at most 2% | 5e-5 %, ss_hot | 7e-4 %, ss_hot | met |
-| total power with the LO running, tt | at most 4 mW | 3.36 mW | 3.44 mW | met |
-| LO buffer power, tt (reported) | | 0.81 mW | 0.88 mW | stretch |
-| S11 through the 1:3 transformer | at most -10 dB | -12.9 dB, ff_hot, 5500 MHz | -13.6 dB, ff_hot, 5800 MHz | stretch, met |
-| model against transistors, rejection after trim, trim search rows | | | | not built, pending |
-| lo_budget: LO buffer power at tt (project row) | at most 0.8 mW | 0.81 mW | 0.88 mW | missed, pending |
-| lo_edge: slowest LO edge at the switch gates (project row) | at most 35 ps | 47.9 ps, ss_hot | 47.9 ps, ss_hot | missed, pending |
-| lo_skew, lo_duty: crossing skew and duty error (project rows) | at most 3 ps, 1.5% | 2.14 ps, 0.65% | 2.14 ps, 0.65% | met |
-| subcarrier_flatness: gain spread over the 13 subcarriers, LO held (project row) | at most 3 dB | 1.23 dB, ss_hot | 1.16 dB, ss_hot | met |
-| output offset, 30 samples, LO held (project row) | sigma at most 60 mV | 8.2 mV, tt | 8.7 mV, tt | met |
-| headroom: least V_DS - V_DSsat of the current sources (project row) | at least 50 mV | 78 mV, ss_cold | 78 mV, ss_cold | met |
+| conversion gain at tt, whole chain (function row) | at least 20 dB | 26.2 dB | 26.0 dB | met |
+| third harmonic over fundamental, nominal devices (function row) | at least 20 dB | 92.9 dB, ff_hot | 65.3 dB, ss_hot | met |
+| conversion gain, RF pins to IF output, 2 MHz IF | at least 20 dB | 24.2 dB, ss_cold | 23.5 dB, ss_cold | met |
+| IF response, gain at 2 MHz minus gain at 4.5 MHz | within 3 dB | 1.22 dB, ss_hot | 1.18 dB, ss_hot | met |
+| rejection before trim, worst of 30 samples at tt, model with block parameters | at least 20 dB | 22.7 dB (sample 21) | 22.7 dB (sample 14) | met |
+| DSB noise figure from 450 ohm, estimate from .noise with folded terms | at most 18 dB | 18.25 to 19.96 dB (ss_hot) | 18.75 to 20.69 dB (ss_hot) | missed, out of reach, pending |
+| TIA differential loop phase margin | at least 55 deg | 94.2 deg, ss_cold | 92.6 deg, ss_cold | met |
+| TIA common-mode loop phase margin | at least 55 deg | 82.3 deg, ff_hot | 82.2 deg, ff_hot | met |
+| bias error 5 us after the ramp (1 us and 100 us ramps) | at most 2% | 3e-4 %, ss_cold | 9e-6 %, ss_cold | met |
+| LNA self-bias error 100 us after the ramp (both ramps) | at most 2% | 5e-5 %, ss_hot | 8e-4 %, ss_hot | met |
+| total power with the LO running, LO inputs included, tt | at most 4 mW | 3.67 mW | 3.75 mW | met |
+| LO tree power, tt (reported) | | 1.10 mW | 1.17 mW | stretch |
+| model against transistors, conversion gain at 2 MHz | at most 1 dB | 0.51 dB, ss_cold | 0.48 dB, ss_cold | met |
+| S11 through the 1:3 transformer | at most -10 dB | -12.9 dB, ff_hot, 5500 MHz | -13.5 dB, ff_hot, 5500 MHz | stretch, met |
+| rejection after trim, trim search rows (bench, reset, slack, route) | | | | not built, pending |
+| lo_budget: LO tree power at tt (project row) | at most 0.8 mW | 1.10 mW | 1.17 mW | missed, pending |
+| lo_edge: slowest LO edge at the switch gates, drawn core as the load (project row) | at most 35 ps | 48.0 ps, ss_hot | 58.8 ps, ss_hot | missed, pending |
+| lo_skew, lo_duty: crossing skew and duty error (project rows) | at most 3 ps, 1.5% | 2.16 ps, 0.66% | 2.50 ps, 0.69% | met |
+| nominal_rejection: whole chain, nominal devices (project row) | at least 50 dB | 92.9 dB, ff_hot | 65.3 dB, ss_hot | met |
+| subcarrier_flatness: gain spread over the 13 subcarriers, LO held (project row) | at most 3 dB | 1.23 dB, ss_hot | 1.15 dB, ss_hot | met |
+| output offset, 30 samples, LO held (project row) | sigma at most 60 mV | 8.2 mV, tt | 9.8 mV, tt | met |
+| headroom: least V_DS - V_DSsat of the current sources (project row) | at least 50 mV | 79 mV, ss_cold | 79 mV, ss_cold | met |
 | bias_reference: bias core current at the operating point (project row) | 5 to 20 uA | 6.9 uA, ss_cold | 6.9 uA, ss_cold | met |
-| LNA self-bias error over 30 samples at ss_cold (project row) | at most 2% | 0.029% | 0.028% | met |
-| core_path_spread: spread of the three path gains, core alone (signoff/core.toml) | at most 1% | 0% | 0.40%, ff_hot | met |
+| LNA self-bias error over 30 samples at ss_cold (project row) | at most 2% | not run | 0.029% | met |
+| core_path_spread: spread of the three path gains, core alone (signoff/core.toml) | at most 1% | 0% | 0.010%, ff_hot | met |
 
-The extracted column is from the last CI run of this change (commit 9a006ab), with the chain
-fitted from 0.05 to 0.55 us and the noise bench's gain from 0.05 to 0.3 us, each fit taking in the
-IF nodes' settling, and the start-up transients with a 2 us largest step. The schematic column is
-from a run before the windows moved; on the extracted data the new windows read cg and droop
-within 0.02 dB of the old ones (doc/notes/ci-time.md). The amplifier rows' dummy fingers went from
-20 to 4 in an earlier change, which moved every later device's mismatch draw: the 30 samples of
-the rejection and offset rows are a new set of draws, with the worst rejection sample at 21.6 dB
-(25.0 dB in the set before), and the schematic column's 25.3 dB belongs to the set before.
-The LO buffer, TIA and bias are schematic in both columns, so the LO rows (lo_edge, lo_skew, lo_duty,
-from the lo_drive bench) read the same. The planted faults (a start-up pull-up with its gate on vdd,
-a 250 fF route typo on LO phase b, and a layout slip that leaves the switch and amplifier gates
-without their contacts) are each caught by the row or check that they aim at, in the same CI run.
+The schematic core has no LO tracks, so its LO rows read the lighter load of the switch gates and
+the estimated routes alone; the extracted column is the one that the rows judge. The schematic run
+left out the 30 start-up samples at ss_cold. The mismatch draws of the rejection and offset rows
+follow the netlist's devices, so the two columns, and the runs before the merged netlist, draw
+different samples: on Magic's netlist of the same drawing the rejection's worst sample reads
+21.8 dB (sample 24), and on the drawing before the paths were shielded 19.8 dB with the same
+method. The planted faults (a start-up pull-up with its gate on vdd, a 250 fF route typo on LO
+phase b, and a layout slip that leaves the switch and amplifier gates without their contacts) are
+each caught by the row or check that they aim at, in the same CI run. The noise figure row is
+reported as an error there, because signoff reads each of the locked row's three attempts as the
+path of a record file, and the lock gives them as sentences (signoff/pending).
 
-At tt the chain draws 3.44 mW with the extracted core, of which the LO buffers take 0.88 mW
-(26% of the total, against 51% in the first cut). The three LO inputs deliver 125 fC a
-period, most of it into the 25 fF routes that carry the phases to the buffers. The noise figure
-misses 18 dB at every corner: the switches sit near the floor that three charge-holding quads set
-(about 16 dB at 290 K, 17 dB at 85 C) and the LNA side would have to fall by half, which the power
-limit does not allow beside the LO buffer (doc/noise_budget.md, with the three recorded attempts).
-The estimate itself was checked against a transient with seeded 4kTR sources at the source and
-every switch (`make noise-check`, four draws a corner on the schematic): the source and switch
-terms came out 1.5 dB (tt) and 0.7 dB (ss_hot) under the estimate's, weighted for the sources'
-50 ps hold, with standard errors of 1.0 dB (doc/noise_check.md).
-The LO buffer takes 0.81 mW in the chain on the schematic (0.79 mW in its own bench) and 0.88 mW
-with the extracted core's LO tracks, against its 0.8 mW budget. Its edges at the slow corners are 45 to 48 ps against 35 ps,
-because every sizing tried needed about 1.5 mW for 35 ps at ss_hot. The sign-off ends
-`SIGNOFF OPEN`: every failing row and every part not built yet stands in `signoff/pending`, which
-CI prints.
+### Power and the LO share
+
+The product exists to cut LO power, so the chain reports the LO tree whole: the buffer supply and
+the charge that the three LO inputs draw from whatever drives them, at vdd and f_LO. Figures from
+the chain bench with the extracted core (CI run of commit 0df237b).
+
+| corner | LO buffer supply | LO inputs | LNAs, TIA and bias | total | LO share |
+|---|---|---|---|---|---|
+| tt | 0.883 mW | 0.290 mW | 2.574 mW | 3.748 mW | 31% |
+| ss_cold | 0.683 mW | 0.226 mW | 1.370 mW | 2.279 mW | 40% |
+| ss_hot | 0.684 mW | 0.226 mW | 2.229 mW | 3.139 mW | 29% |
+| ff_hot | 1.095 mW | 0.361 mW | 4.612 mW | 6.069 mW | 24% |
+
+The three LO inputs deliver 125 fC a period at tt, most of it into the 25 fF routes that carry
+the phases to the buffers' input inverters. The LO tree takes 1.17 mW at tt against its 0.8 mW
+budget, and with the drawn core as its load the buffer's edges at the slow corners are 56 to
+59 ps against 35 ps: every sizing tried on the lighter schematic load needed about 1.5 mW for 35 ps
+at ss_hot (doc/notes/lo-buffer-floorplan.md). Both rows stay pending. The first cut's LO buffers
+took 1.94 mW of 3.80 mW on the schematic, with the LO inputs not counted.
+
+The noise figure misses 18 dB at every corner: the switches sit near the floor that three
+charge-holding quads set (about 16 dB at 290 K, 17 dB at 85 C) and the LNA side would have to
+fall by half, which the power limit does not allow beside the LO tree (doc/noise_budget.md, with
+the three recorded attempts). The estimate itself was checked against a transient with seeded 4kTR
+sources at the source and every switch (`make noise-check`, four draws a corner on the schematic):
+the source and switch terms came out 1.5 dB (tt) and 0.7 dB (ss_hot) under the estimate's,
+weighted for the sources' 50 ps hold, with standard errors of 1.0 dB, so the check shows no sign
+that the estimate flatters the noise figure and no more than that (doc/noise_check.md). The
+sign-off ends `SIGNOFF OPEN`: every failing row and every part not built yet stands in
+`signoff/pending`, which CI prints.
+
+### Model
+
+The real-number SystemVerilog model (doc/model.md) takes every parameter from block simulations
+at the same corner: each quad's conversion coefficient from its simulated drives through the
+switch conductance, each path's gain at all eight codes of all three paths on the real TIA, the IF
+response, the self-bias time constant of a code step and the noise density. Its `model` bench
+compares it with its own 0.3 us single-tone chain on the extracted core (CI run of commit 0df237b).
+
+| corner | model (dB) | transistors (dB) | difference (dB) | model's nominal rejection (dB) | third-harmonic edge loss (dB) |
+|---|---|---|---|---|---|
+| tt | 26.06 | 26.03 | 0.03 | 76.1 | 0.21 |
+| ss_cold | 23.93 | 23.45 | 0.48 | 56.6 | 1.08 |
+| ss_hot | 24.14 | 23.69 | 0.45 | 55.0 | 1.33 |
+| ff_hot | 26.87 | 26.80 | 0.08 | 77.1 | 0.09 |
+
+At the slow corners the coefficient reads about 0.3 dB high against the chain on a 0 ohm source,
+which is most of the difference there. The model does not see the coupling between the paths'
+nets in the drawn core, so its nominal rejection is not the chain's.
 
 ## Set-up and use
 
@@ -112,22 +149,25 @@ make chain
 make test
 ```
 
-Both install what they need first (`make setup`), and the bench targets draw the core first
-(`make layout`). CI runs `.ci/run`, which installs its packages, runs `make test`, draws the core,
-runs `signoff run` on every configuration in `signoff/`, prints each bench's run time and prints
-`signoff/pending`.
+Both install what they need first (`make setup`), and the bench targets draw the core and write
+its merged extraction first (`make netlist`). CI runs `.ci/run`, which installs its packages, runs
+`make test`, draws the core and writes its netlist, runs `signoff run` on every configuration in
+`signoff/`, prints each bench's run time with their sum, prints `signoff/pending`, and ends with
+the CPU time of every process that it ran.
 
 | target | what it runs |
 |---|---|
-| `make chain`, `make noise`, `make tia_loop`, `make startup`, `make s11`, `make headroom`, `make subcarriers`, `make lo_drive` | one bench at `CORNER` (default tt) |
+| `make chain`, `make noise`, `make tia_loop`, `make startup`, `make s11`, `make headroom`, `make subcarriers`, `make lo_drive`, `make model` | one bench at `CORNER` (default tt) |
 | `make mismatch` | the rejection row's 30 mismatch samples at tt |
 | `make layout`, `make layout-picture` | the core's GDS in build/layout, and doc/core_layout.png from it |
+| `make netlist` | the core's GDS, Magic's extraction in build/extracted/core.spice and its fingers merged in build/extracted/core_merged.spice, which the benches simulate |
 | `make offset`, `make headroom-record` | the offset mismatch run at tt and ss_cold, and the headroom bench at every corner, recorded in doc/ |
 | `make signoff` | the whole sign-off, every bench at every corner, and the core's configuration |
 | `make loading` | the chain in three loadings at tt and ss_hot against the N-path formula, with the edge factor (doc/loading.md) |
 | `make noise-map` | the noise figure at tt and ss_hot against the switch width and the LNA's gate geometry (doc/noise_map.md) |
 | `make noise-check` | the transient check of the noise estimate at tt and ss_hot: seeded 4kTR sources at the source and every switch, four draws a corner on the schematic, both corners side by side on eight cores, against the estimate's source and switch terms (doc/noise_check.md) |
 | `make crossed` | the short benches at the crossed corners outside the locked ones (doc/crossed.md) |
+| `make floating-source` | the chain at tt and ss_hot with the source's two halves floating, against the bench's grounded halves (doc/floating_source.md) |
 | `make test` | the measurement code's tests |
 
 ## Benches
@@ -141,51 +181,53 @@ as command benches (measure/command.py) that find those devices by their connect
 
 | bench | what it runs | figures |
 |---|---|---|
-| chain | whole chain, three tones from the 450 ohm source (5798, 5800.5 and 1935.25 MHz at f_LO = 1932 MHz, so IFs of 2, 4.5 and 3.25 MHz), a 0.55 us transient, least-squares fit from 0.05 us with a term for the IF nodes' settling | cg_db, if_droop_db, rejection_db, power_mw, lo_power_mw, lo_charge_fc, pin_over_emf, ifnode_over_emf |
+| chain | whole chain, three tones from the 450 ohm source (5798, 5800.5 and 1935.25 MHz at f_LO = 1932 MHz, so IFs of 2, 4.5 and 3.25 MHz), a 0.55 us transient, least-squares fit from 0.05 us with a term for the IF nodes' settling | cg_db, if_droop_db, rejection_db, power_mw (the LO inputs included), lo_power_mw (the LO tree: lo_buffer_mw of vdd_lo and lo_input_mw, the LO inputs' charge at vdd and f_LO), lo_share_pct, lo_charge_fc, pin_over_emf, ifnode_over_emf |
 | noise | .noise at 2 MHz with the LO held, by device group, then a 0.3 us transient for the gain from the source EMF, fitted from 0.05 us with the settling term | nf_db, an estimate with the folded source terms (0.23) added, and share_GROUP_pct |
 | tia_loop | .ac return ratios by double injection: the TIA's differential and common-mode loops, and the LNAs' DC servo | pm_deg, cm_pm_deg, servo_pm_deg |
 | startup | supplies ramped from 0 V in 1 us and in 100 us with the LO held, against the conducting operating point | bias_error_pct 5 us and lna_error_pct 100 us after the ramp, iref_ua |
 | subcarriers | .ac with the LO held at the 13 subcarrier IFs, 0.125 to 3.875 MHz | spread_db |
 | s11 | 50 ohm port through the 1:3 transformer (Q = 30) and bond wires, 0.065 us transient, reflection fitted apart from the image 4 MHz away over the last 0.05 us | s11_db |
 | headroom | operating point, and .ac path gains in three held LO states at path a's codes 0 to 7 | sat_min_mv, vx_mv, trim_step_N_pct, ron_ohm |
-| lo_drive | the LO buffer on three switch quads, 4.2 ns transient | edge_ps, skew_ps, duty_error_pct, lo_power_mw |
+| lo_drive | the LO buffer on the whole top level, so that the core's switch gates and LO tracks load it, 4.2 ns transient | edge_ps, skew_ps, duty_error_pct, lo_buffer_mw, lo_input_mw, lo_power_mw |
 | offset | operating point with the LO held, one mismatch sample per run | offset_mv |
-| mismatch | command, per sample: an LO transient of the buffer on the core for each drive's phase, held-LO .ac for each path's gain, combined band by band in the SystemVerilog model (model/, Icarus) | rejection_db |
+| mismatch | command, per sample: an LO transient of the buffer on the core for each quad's drives, a DC sweep of one switch for its conductance, held-LO .ac at 2 MHz for each path's gain, combined band by band at the same IF in the SystemVerilog model (model/, Icarus) | rejection_db |
 | core_paths | the core alone (signoff/core.toml) on the TIA and bias, three held LO states | gain_spread_pct |
+| model | command: the block benches (LO transient, switch DC sweep, held-LO .ac of every path at every code and over the IF band, .noise, a code-step transient), the SystemVerilog model, and the model's own 0.3 us single-tone chain fitted with the settling term | cg_error_db, model_rejection_db, model_droop_db, coefficient_3, edge_loss_db, settle_us |
 
-Run times from the same CI run (commit 9a006ab, `.ci/run` on a clean clone with an empty HOME),
-in seconds of wall time of one ngspice thread with eight runs side by side on eight cores, with
-the extracted core. The whole run took 21.6 minutes: 21.2 for the main sign-off (160 CPU minutes
-over 198 runs, of which 18.5 minutes for the spec rows and 2.7 for the planted faults' reruns),
-with the core's configuration (73 s) running beside it. A second run here (commit 1f65f89, every
-figure identical) took 23.4 minutes and 177 CPU minutes, the chain runs 1025 to 1096 s: this
-machine's own spread. The same checks took 31.7 minutes here (224 CPU minutes) before this change,
-and 38.5 minutes in the CI run of the last landing, on a machine that ran them 1.21 times slower
-than this one; scaled by that factor, the two runs would take 26 and 28 minutes there, an estimate
-(doc/notes/ci-time.md).
+Run times from the same CI run (commit 0df237b, `.ci/run` on a clean clone with an empty HOME),
+in seconds of wall time of one ngspice thread with eight runs side by side on eight cores. The whole
+run took 13 minutes: 12.5 for the main sign-off, with the core's configuration (55 s) beside it. The
+bench runs sum to 96.4 minutes over 202 runs, and the CPU time of every process that `.ci/run`
+started, installs, tests, layout, DRC and LVS included, is 95.1 minutes (the bench sum counts wall
+time, which waits on a busy machine). The run before this change took 21.6 to 23.4 minutes and 160
+to 177 minutes of bench runs, without the model bench. Most of the saving is the merged extraction:
+Magic gave every gate finger a device of its own, 282 PSP instances where 111 devices carry the
+same nets and junctions (doc/notes/finger-extraction.md).
 
-| bench | per run | plan's budget |
-|---|---|---|
-| chain | 887 to 944 s | 10 min |
-| noise | 501 to 527 s | 6 min |
-| s11, per frequency | 90 to 124 s | 2.5 min |
-| mismatch, per sample (30, and 30 again for the LO phase fault) | 11 to 28 s | 30 s |
-| startup, per run (four corners, 30 samples at ss_cold, and the start-up fault's four) | 12 to 36 s | |
-| headroom | 35 to 48 s | |
-| core_paths | 25 to 59 s | |
-| tia_loop, subcarriers, lo_drive, offset per sample | 2 to 13 s | |
+| bench | runs | per run | CPU minutes in all | plan's budget per run |
+|---|---|---|---|---|
+| chain | 4 | 441 to 455 s | 29.9 | 10 min |
+| noise | 4 | 247 to 259 s | 16.8 | 6 min |
+| model | 4 | 243 to 257 s | 16.7 | 8 to 10 min |
+| s11, per frequency | 12 | 41 to 56 s | 9.5 | 2.5 min |
+| mismatch, per sample (30, and 30 again for the LO phase fault) | 60 | 5 to 18 s | 9.1 | 30 s |
+| startup (four corners, 30 samples at ss_cold, and the start-up fault's four) | 38 | 7 to 13 s | 6.7 | |
+| core_paths | 4 | 35 to 41 s | 2.5 | |
+| headroom | 4 | 20 to 29 s | 1.7 | |
+| offset, per sample | 60 | 1 to 2 s | 1.7 | |
+| lo_drive | 4 | 19 to 25 s | 1.4 | |
+| tia_loop, subcarriers | 8 | 1 to 9 s | 0.6 | |
 
-The chain, noise and s11 benches hold 115 of the 160 CPU minutes. Each LO period of the whole
-circuit takes about 60 time steps, set by the breakpoints of the three pulse LO sources; smoother
-sources took fewer steps but lost accuracy, or took as long at the same accuracy
-(doc/notes/ci-time.md).
+Each LO period of the whole circuit takes about 60 time steps, set by the breakpoints of the three
+pulse LO sources; smoother sources took fewer steps but lost accuracy, or took as long at the same
+accuracy (doc/notes/ci-time.md).
 
 ## Files
 
 | folder | contents |
 |---|---|
 | circuit/ | one block a file: lo_buffer, switch_quad, if_lna, core, tia, bias and the top level polka_triplet |
-| layout/ | the core's drawing script and its picture script |
+| layout/ | the core's drawing script, the finger merge of its extraction and its picture script |
 | benches/ | ngspice decks, one a bench |
 | measure/ | the measurement code that the benches' post steps and command benches run |
 | model/ | the real-number SystemVerilog model |

@@ -60,23 +60,23 @@ The rejection is about the square root of 3 times the rms of the combined error 
 
 ## Result at tt
 
-Model with block parameters from the extracted core and the schematic LO buffer, TIA and bias: `signoff sim signoff/polka_triplet.toml mismatch --corner tt --samples 30 -j 3 --out build/signoff/mismatch` at commit c09eef0 (30 fixed-seed samples at tt, the same samples as `make mismatch`).
+Model with block parameters from the extracted core (the drawing with each path's nets shielded, Magic's netlist with its fingers merged) and the schematic LO buffer, TIA and bias, in the sign-off run of `.ci/run` on a clean clone at commit 0df237b (30 fixed-seed samples at tt, the same samples as `make mismatch`).
 
 | figure | worst | range over 30 samples | median | sigma |
 |---|---|---|---|---|
-| rejection_db | 19.8 dB (sample 24) | 19.8 to 44.0 dB | 29.2 dB | 5.2 dB |
-| gain_error_pct | | 0.12 to 1.66% | 0.75% | 0.38% |
-| phase_error_deg | | 0.09 to 1.02 deg | 0.50 deg | 0.26 deg |
+| rejection_db | 22.7 dB (sample 14) | 22.7 to 43.6 dB | 30.6 dB | 5.6 dB |
+| gain_error_pct | | 0.21 to 1.51% | 0.73% | 0.39% |
+| phase_error_deg | | 0.08 to 1.02 deg | 0.50 deg | 0.26 deg |
 | coefficient_3 | | 0.2060 to 0.2077 | 0.2071 | |
-| pin_over_emf_1 | | 0.646 to 0.656 | | |
-| pin_over_emf_3 | | 0.532 to 0.544 | | |
-| ron_ohm | | 683 to 715 ohm | | |
+| pin_over_emf_1 | | 0.648 to 0.656 | | |
+| pin_over_emf_3 | | 0.535 to 0.543 | | |
+| ron_ohm | | 690 to 714 ohm | | |
 
-The row is missed by 0.2 dB at sample 24. A sample took 9 to 13 s of one ngspice thread, three side by side, 5.4 CPU minutes for the 30.
+The row holds with 2.7 dB to spare. A sample took 5 to 18 s of one ngspice thread with eight runs side by side, the LO phase fault's 30 reruns included.
 
-The same draws gave 21.6 dB at sample 24 with the method before, in the sign-off run at commit fdb1e74, which took ideal square-wave coefficients with each drive's mid-swing phase and duty, and the fundamental's path gains at 3 MHz. Two corrections lower the figure. At 3 MHz the held-LO gain is about 0.3 dB under its value at 2 MHz, which the method before read as rejection. The conversion coefficients from the drives through the switch conductance stand at |c_1| = 0.682 and |c_3| = 0.207 at tt, a ratio of 3.29 where square waves give 3, so the fundamental reaches the IF 0.8 dB stronger relative to the third. Near each crossing both switch pairs conduct weakly (each at about an eighth of its on conductance at tt), and the IF node then holds the charge of the flat parts of the wave, which favours the fundamental. The chain on a 0 ohm source reads both coefficients within 0.04 dB of the formula at tt, and the fundamental's within 0.03 dB at ss_hot (Real-number model, Conversion coefficient). The coefficients also place each drive's switching where its conductance turns, not where it crosses mid-swing.
+The draws follow the devices of the netlist, so each netlist draws its own set. On Magic's netlist of the same drawing, whose fingers are devices of their own, the worst sample reads 21.8 dB (sample 24, a scratch run of the same bench), and on the drawing before the paths were shielded 19.8 dB (sample 24, commit c09eef0), a miss of 0.2 dB. The same draws of that drawing gave 21.6 dB at sample 24 with the method before, in the sign-off run at commit fdb1e74, which took ideal square-wave coefficients with each drive's mid-swing phase and duty, and the fundamental's path gains at 3 MHz. Two corrections lower the figure. At 3 MHz the held-LO gain is about 0.3 dB under its value at 2 MHz, which the method before read as rejection. The conversion coefficients from the drives through the switch conductance stand at |c_1| = 0.682 and |c_3| = 0.207 at tt, a ratio of 3.29 where square waves give 3, so the fundamental reaches the IF 0.8 dB stronger relative to the third. Near each crossing both switch pairs conduct weakly (each at about an eighth of its on conductance at tt), and the IF node then holds the charge of the flat parts of the wave, which favours the fundamental. The chain on a 0 ohm source reads both coefficients within 0.04 dB of the formula at tt, and the fundamental's within 0.03 dB at ss_hot (Real-number model, Conversion coefficient). The coefficients also place each drive's switching where its conductance turns, not where it crosses mid-swing.
 
-Over the 30 samples the rms gain error is 0.85% and the rms phase error 0.62 degree (1.08% in radians), so the LO phase term dominates: it is the larger of the two in 21 samples, and in the worst sample both are large (1.02 degree, 1.79% in radians, against 1.66% of gain). The phase term comes from the LO buffer, whose phase mismatch of about 0.7 degree sigma per drive misses its 0.5 degree budget (design note "LO buffer beside the quads"). Before the core's six LO tracks were given equal capacitance, the extraction delayed quad b's drives by about 3 ps and the worst sample of an earlier set of draws fell to 22.1 dB (design note "Unequal LO nets in the first core layout").
+Over the 30 samples the rms gain error is 0.88% and the rms phase error 0.61 degree (1.07% in radians), so the LO phase term dominates: it is the larger of the two in 18 samples, and in the worst sample both are near 0.9% (0.91 degree against 0.90% of gain). The phase term comes from the LO buffer, whose phase mismatch of about 0.7 degree sigma per drive misses its 0.5 degree budget (design note "LO buffer beside the quads"). Before the core's six LO tracks were given equal capacitance, the extraction delayed quad b's drives by about 3 ps and the worst sample of an earlier set of draws fell to 22.1 dB (design note "Unequal LO nets in the first core layout").
 
 ## Limits
 

@@ -47,7 +47,7 @@ Against the ideal 2/(3 pi) = 0.2122, the extracted core's third-harmonic coeffic
 lower at tt and 1.33 dB lower at ss_hot, while the fundamental's stands 0.6 to 1.0 dB above 2/pi:
 near each crossing both switch pairs conduct weakly, and the IF node holds the charge of the flat
 parts of the wave. The formula holds within 0.04 dB except for the third harmonic at ss_hot, where
-it reads 0.3 dB high; the same 0.3 dB appears as the model's conversion gain error at the slow
+it reads 0.3 dB high; that 0.3 dB is most of the model's conversion gain error at the slow
 corners (see Results). On the extracted core at tt the chain bench's IF node of path a over the pins
 reads 0.2068 with the 450 ohm source, against the coefficient's 0.2072.
 
@@ -194,39 +194,39 @@ at the tone, the LO harmonics 1 to 3 and the tone's image.
 
 ## Results
 
-`signoff sim signoff/polka_triplet.toml model --corner CORNER --out build/signoff/model_CORNER`,
-extracted core, schematic LO buffer, TIA and bias, nominal devices, at commit d90a977 (this
-machine, two other workers' simulations beside it). A run at tt at commit c09eef0 gave the same
-figures in 366 CPU seconds.
+The `model` bench in the sign-off run of `.ci/run` on a clean clone at commit 0df237b: the core
+extracted from the drawing with each path's nets shielded, its fingers merged, the LO buffer, TIA
+and bias schematic, nominal devices.
 
 | corner | cg_model_db | cg_chain_db | cg_error_db | cg_difference_db | cg_emf_difference_db | model_rejection_db | model_droop_db | coefficient_3 | settle_us | model_noise_nv |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 25.81 | 25.94 | 0.13 | -0.13 | -0.08 | 44.5 | 0.85 | 0.2072 | 7.2 | 350 |
-| ss_cold | 23.66 | 23.34 | 0.33 | +0.33 | +0.21 | 42.2 | 1.11 | 0.1874 | 12.2 | 297 |
-| ss_hot | 23.90 | 23.60 | 0.30 | +0.30 | +0.23 | 41.6 | 1.17 | 0.1821 | 14.1 | 392 |
-| ff_hot | 26.63 | 26.71 | 0.08 | -0.08 | +0.16 | 44.4 | 0.62 | 0.2100 | 5.3 | 415 |
+| tt | 26.06 | 26.03 | 0.03 | +0.03 | +0.06 | 76.1 | 0.82 | 0.2072 | 7.4 | 353 |
+| ss_cold | 23.93 | 23.45 | 0.48 | +0.48 | +0.35 | 56.6 | 1.07 | 0.1874 | 12.6 | 300 |
+| ss_hot | 24.14 | 23.69 | 0.45 | +0.45 | +0.36 | 55.0 | 1.13 | 0.1821 | 14.3 | 396 |
+| ff_hot | 26.87 | 26.80 | 0.08 | +0.08 | +0.31 | 77.1 | 0.60 | 0.2100 | 5.6 | 418 |
 
-The model's conversion gain lies within 0.33 dB of the chain's at every corner, above it at the slow
-corners, where the coefficient reads high (see Conversion coefficient). The chain bench, with its
-three tones over 0.55 us, read 25.93 dB and a droop of 0.87 dB at tt on the same netlists
-(`signoff sim signoff/polka_triplet.toml chain --corner tt`), against the model's 0.85 dB, and the
-last CI run's chain read its largest droop, 1.18 dB, at ss_hot, where the model reads 1.17 dB.
+The model's conversion gain lies within 0.48 dB of the chain's at every corner, above it at the slow
+corners, where the coefficient reads high (see Conversion coefficient). The chain bench of the same
+run, with its three tones over 0.55 us, read droops of 0.88, 1.13, 1.18 and 0.63 dB at tt, ss_cold,
+ss_hot and ff_hot, against the model's 0.82, 1.07, 1.13 and 0.60 dB. On the drawing before the paths
+were shielded, with Magic's netlist (commit d90a977), the differences were 0.13, 0.33, 0.30 and
+0.08 dB: the redrawn core and its new trim legs raised the model's gain at the slow corners by about
+0.25 dB and the chain's by about 0.1 dB, which was not traced further.
 
-The noise figure that the model's density and gain imply was read afterwards from the same run
-folders by the measurement of a later commit (measure.model.measure on each folder): 18.86, 18.79,
-20.49 and 19.55 dB at tt, ss_cold, ss_hot and ff_hot, against the noise bench's 18.78, 19.00, 20.71
-and 19.71 dB with the extracted core in the last CI run. The differences follow the gain's.
+The noise figure that the model's density and gain imply (model_nf_db) reads 18.69, 18.63, 20.33
+and 19.39 dB at tt, ss_cold, ss_hot and ff_hot, against the noise bench's 18.75, 18.97, 20.69 and
+19.69 dB in the same run. The differences follow the gain's.
 
-CPU seconds of each part in the same runs:
+CPU seconds of each part in the same runs, eight simulations side by side:
 
 | corner | blocks | held-LO .ac and .noise | code step | chain | model | total |
 |---|---|---|---|---|---|---|
-| tt | 10 | 10 | 40 | 363 | 1 | 424 |
-| ss_cold | 7 | 9 | 25 | 346 | 1 | 387 |
-| ss_hot | 10 | 10 | 31 | 359 | 1 | 411 |
-| ff_hot | 7 | 8 | 28 | 381 | 1 | 424 |
+| tt | 7 | 6 | 23 | 213 | 1 | 250 |
+| ss_cold | 6 | 7 | 23 | 212 | 1 | 249 |
+| ss_hot | 6 | 8 | 18 | 210 | 1 | 242 |
+| ff_hot | 6 | 7 | 23 | 220 | 1 | 256 |
 
-The four corners take 27 CPU minutes, 88% of it in the chain.
+The four corners take 17 CPU minutes, 85% of it in the chain.
 
 ## Limits
 

@@ -121,3 +121,11 @@ time in one pass) gave every figure identical and took 23.4 minutes and 177 CPU 
 runs 1025 to 1096 s against 887 to 944 s: the spread of this machine from run to run. At the 1.21
 of the last landing's CI machine the two runs would take about 26 and 28 minutes there, an
 estimate that leaves little margin if that machine is slower again.
+
+## The model bench inside 200 CPU minutes
+
+Symptom: the model bench adds a 0.3 us single-tone chain at four corners, about 27 CPU minutes on Magic's netlist, to the 160 to 177 minutes of the runs above, and redrawing the amplifier PMOS in fingers of 12 um or less raised every transient's time by about a fifth (s11 at 5800 MHz, tt: 121 s against 98 s, side by side).
+
+Cause: Magic extracts every gate finger as a device, so the simulator evaluated 282 PSP instances in the core where 111 devices carry the same nets.
+
+Fix: the benches simulate the extraction with its parallel fingers merged (doc/notes/finger-extraction.md). The CI run on a clean clone at commit 0df237b took 13 minutes, its bench runs 96.4 minutes (chain 29.9, noise 16.8, model 16.7, s11 9.5, mismatch 9.1 with the fault's reruns, start-up 6.7), and every process that `.ci/run` started 95.1 CPU minutes, which `.ci/run` now prints. On a 2-core machine that is about 50 minutes.
