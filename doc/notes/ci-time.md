@@ -128,4 +128,4 @@ Symptom: the model bench adds a 0.3 us single-tone chain at four corners, about 
 
 Cause: Magic extracts every gate finger as a device, so the simulator evaluated 282 PSP instances in the core where 111 devices carry the same nets.
 
-Fix: the benches simulate the extraction with its parallel fingers merged (doc/notes/finger-extraction.md). The CI run on a clean clone at commit 0df237b took 13 minutes, its bench runs 96.4 minutes (chain 29.9, noise 16.8, model 16.7, s11 9.5, mismatch 9.1 with the fault's reruns, start-up 6.7), and every process that `.ci/run` started 95.1 CPU minutes, which `.ci/run` now prints. On a 2-core machine that is about 50 minutes.
+Fix: the benches simulate the extraction with its parallel fingers merged (doc/notes/finger-extraction.md). The CI run on a clean clone at commit 0df237b took 13 minutes, its bench runs 96.4 minutes (chain 29.9, noise 16.8, model 16.7, s11 9.5, mismatch 9.1 with the fault's reruns, start-up 6.7), and every process that `.ci/run` started 95.1 CPU minutes, which `.ci/run` now prints. Spread evenly over two cores that would be about 50 minutes, an estimate.
