@@ -75,9 +75,9 @@ The schematic core has no LO tracks, so its LO rows read the lighter load of the
 the estimated routes alone; the extracted column is the one that the rows judge. The schematic run
 left out the 30 start-up samples at ss_cold. The mismatch draws of the rejection and offset rows
 follow the netlist's devices, so the two columns, and the runs before the merged netlist, draw
-different samples: on Magic's netlist of the same drawing the rejection's worst sample reads
-21.8 dB (sample 24), and on the drawing before the paths were shielded 19.8 dB with the same
-method. The planted faults (a start-up pull-up with its gate on vdd, a 250 fF route typo on LO
+different samples: on Magic's netlist of the same drawing a scratch run of the mismatch bench
+reads 21.8 dB at its worst sample (24), and on the drawing before the paths were shielded 19.8 dB
+with the same method (doc/mismatch.md). The planted faults (a start-up pull-up with its gate on vdd, a 250 fF route typo on LO
 phase b, and a layout slip that leaves the switch and amplifier gates without their contacts) are
 each caught by the row or check that they aim at, in the same CI run. The noise figure row is
 reported as an error there, because signoff reads each of the locked row's three attempts as the
