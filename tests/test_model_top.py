@@ -1,34 +1,22 @@
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from icarus import compile_model, run_model
 
 from measure import ifresponse, tones
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "model_top.txt"
-SOURCES = [ROOT / "model" / "front_end.sv", ROOT / "model" / "model_top.sv"]
 THIRD, FIRST = 2 / (3 * math.pi), 2 / math.pi
 SHAPE = {"if_zero_hz": 5000.0, "if_low_hz": 20000.0, "if_low_q": 0.9, "if_high_hz": 13e6, "if_high_q": 0.5}
 
 
 @pytest.fixture(scope="module")
 def model(tmp_path_factory):
-    compiled = tmp_path_factory.mktemp("model") / "model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(compiled), *map(str, SOURCES)],
-                   check=True)
-    return compiled
+    return compile_model(tmp_path_factory.mktemp("model"), "model_top")
 
-
-def run(model, text, folder, *arguments):
-    params = folder / "params.txt"
-    params.write_text(text)
-    done = subprocess.run(["vvp", "-n", str(model), f"+params={params}", *arguments], capture_output=True, text=True)
-    return done.returncode, {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}, \
-        done.stdout + done.stderr
 
 
 def record(folder):
@@ -37,7 +25,7 @@ def record(folder):
 
 
 def test_known_case(model, tmp_path):
-    code, printed, _ = run(model, CASE.read_text(), tmp_path)
+    code, printed, _ = run_model(model, CASE.read_text(), tmp_path)
     assert code == 0
     # path a 2% high: the third adds to 3.02 paths, the fundamental leaves 0.02 of one
     assert printed["cg_db"] == pytest.approx(20 * math.log10(3.02 * THIRD), abs=1e-5)
@@ -54,14 +42,14 @@ def test_known_case(model, tmp_path):
 
 def test_codes_move_their_path_and_the_others(model, tmp_path):
     # path a up one code: 2.5% on a, -0.5% on b and c; path c down two codes on top of it
-    _, printed, _ = run(model, CASE.read_text(), tmp_path, "+codes=542")
+    _, printed, _ = run_model(model, CASE.read_text(), tmp_path, "+codes=542")
     a, b, c = 1.02 * (1.025 + 0.01), 1 * (0.995 + 0.01), 1 * (0.995 - 0.05)
     assert printed["cg_db"] == pytest.approx(20 * math.log10((a + b + c) * THIRD), abs=1e-5)
 
 
 def test_if_response_away_from_the_reference(model, tmp_path):
-    _, reference, _ = run(model, CASE.read_text(), tmp_path)
-    _, printed, _ = run(model, CASE.read_text(), tmp_path, "+if_hz=125e3")
+    _, reference, _ = run_model(model, CASE.read_text(), tmp_path)
+    _, printed, _ = run_model(model, CASE.read_text(), tmp_path, "+if_hz=125e3")
     expected = abs(ifresponse.response(125e3, SHAPE) / ifresponse.response(2e6, SHAPE))
     assert printed["cg_db"] - reference["cg_db"] == pytest.approx(20 * math.log10(expected), abs=1e-5)
 
@@ -77,23 +65,23 @@ def test_if_response_away_from_the_reference(model, tmp_path):
     (lambda text: text.replace("settle_s 7e-6", "settle_s 0"), "not positive"),
 ])
 def test_bad_parameters_stop_the_model(model, tmp_path, change, message):
-    code, printed, output = run(model, change(CASE.read_text()), tmp_path)
+    code, printed, output = run_model(model, change(CASE.read_text()), tmp_path)
     assert code != 0 and message in output
     assert "cg_db" not in printed
 
 
 def test_bad_codes_stop_the_model(model, tmp_path):
-    code, _, output = run(model, CASE.read_text(), tmp_path, "+codes=48")
+    code, _, output = run_model(model, CASE.read_text(), tmp_path, "+codes=48")
     assert code != 0 and "three digits" in output
 
 
 def test_noise_density_and_seed(model, tmp_path):
     arguments = ["+samples=40000", "+period_ns=5", "+band=2", f"+record={tmp_path / 'record.txt'}"]
-    run(model, CASE.read_text(), tmp_path, *arguments, "+seed=3")
+    run_model(model, CASE.read_text(), tmp_path, *arguments, "+seed=3")
     _, first = record(tmp_path)
-    run(model, CASE.read_text(), tmp_path, *arguments, "+seed=3")
+    run_model(model, CASE.read_text(), tmp_path, *arguments, "+seed=3")
     _, again = record(tmp_path)
-    run(model, CASE.read_text(), tmp_path, *arguments, "+seed=4")
+    run_model(model, CASE.read_text(), tmp_path, *arguments, "+seed=4")
     _, other = record(tmp_path)
     assert np.array_equal(first, again)
     # the tone is the same in both records, so the difference holds twice the noise power
@@ -105,7 +93,7 @@ def test_noise_density_and_seed(model, tmp_path):
 def test_reading_too_soon_after_a_code_change(model, tmp_path):
     quiet = CASE.read_text().replace("noise_device 1e-14", "noise_device 0").replace("noise_source 1.6e-15",
                                                                                       "noise_source 0")
-    run(model, quiet, tmp_path, "+samples=8000", "+period_ns=10", "+band=3", "+codes=444", "+after=544",
+    run_model(model, quiet, tmp_path, "+samples=8000", "+period_ns=10", "+band=3", "+codes=444", "+after=544",
         "+change_ns=10000", f"+record={tmp_path / 'record.txt'}")
     t, y = record(tmp_path)
     before, after = 3.02 * THIRD * 0.6, (1.02 * 1.025 + 2 * 0.995) * THIRD * 0.6
