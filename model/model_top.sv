@@ -9,6 +9,7 @@ module model_top;
   bit seen[COUNT];
 
   `include "parameters.svh"
+  `include "gain_table.svh"
 
   function automatic int harmonic_of(input int band);
     case (band)
@@ -20,45 +21,21 @@ module model_top;
     endcase
   endfunction
 
-  function automatic string path_of(input int path);
-    return path == 0 ? "a" : path == 1 ? "b" : "c";
-  endfunction
-
   // parameters as the equations use them
   real coefficient_re[BANDS * 3], coefficient_im[BANDS * 3], pin_over_emf[BANDS];
-  real middle_re[3], middle_im[3], table_re[72], table_im[72];
   real reference_hz, zero_hz, low_hz, low_q, high_hz, high_q, settle_s, noise_device, noise_source;
 
   logic [2:0] code_a = 3'd4, code_b = 3'd4, code_c = 3'd4;
-  real target_re[3], target_im[3];
   real emf_re[BANDS], pin_re[BANDS], pin_im[BANDS], out_re[BANDS], out_im[BANDS];
   real if_hz, droop_hz, h_re, h_im, droop_re, droop_im, now_s = 0.0;
-
-  // path gains: the mid-code gain plus each path's own step, which also moves the other two
-  function automatic int entry(input int stepped, input int code, input int path);
-    return (stepped * 8 + code) * 3 + path;
-  endfunction
 
   real target_a_re, target_a_im, target_b_re, target_b_im, target_c_re, target_c_im;
   real gain_a_re, gain_a_im, gain_b_re, gain_b_im, gain_c_re, gain_c_im;
 
   task automatic retarget();
-    for (int path = 0; path < 3; path++) begin
-      target_re[path] = middle_re[path];
-      target_im[path] = middle_im[path];
-      target_re[path] += table_re[entry(0, code_a, path)] - middle_re[path];
-      target_im[path] += table_im[entry(0, code_a, path)] - middle_im[path];
-      target_re[path] += table_re[entry(1, code_b, path)] - middle_re[path];
-      target_im[path] += table_im[entry(1, code_b, path)] - middle_im[path];
-      target_re[path] += table_re[entry(2, code_c, path)] - middle_re[path];
-      target_im[path] += table_im[entry(2, code_c, path)] - middle_im[path];
-    end
-    target_a_re = target_re[0];
-    target_a_im = target_im[0];
-    target_b_re = target_re[1];
-    target_b_im = target_im[1];
-    target_c_re = target_re[2];
-    target_c_im = target_im[2];
+    gain_at(0, code_a, code_b, code_c, target_a_re, target_a_im);
+    gain_at(1, code_a, code_b, code_c, target_b_re, target_b_im);
+    gain_at(2, code_a, code_b, code_c, target_c_re, target_c_im);
   endtask
 
   settling_gain settle_a (.target_re(target_a_re), .target_im(target_a_im), .settle_s(settle_s), .now_s(now_s),
@@ -123,17 +100,7 @@ module model_top;
       end
     for (int band = 0; band < BANDS; band++)
       names[index++] = $sformatf("pin_over_emf_%0d", harmonic_of(band));
-    for (int path = 0; path < 3; path++) begin
-      names[index++] = $sformatf("gain_mid_%s_re", path_of(path));
-      names[index++] = $sformatf("gain_mid_%s_im", path_of(path));
-    end
-    for (int stepped = 0; stepped < 3; stepped++)
-      for (int code = 0; code < 8; code++)
-        if (code != 4)
-          for (int path = 0; path < 3; path++) begin
-            names[index++] = $sformatf("gain_%s%0d_%s_re", path_of(stepped), code, path_of(path));
-            names[index++] = $sformatf("gain_%s%0d_%s_im", path_of(stepped), code, path_of(path));
-          end
+    name_gains(index);
     foreach (names[k])
       if (k >= index) begin
         case (k - index)
@@ -158,20 +125,7 @@ module model_top;
       end
       pin_over_emf[band] = value_of($sformatf("pin_over_emf_%0d", harmonic_of(band)));
     end
-    for (int path = 0; path < 3; path++) begin
-      middle_re[path] = value_of($sformatf("gain_mid_%s_re", path_of(path)));
-      middle_im[path] = value_of($sformatf("gain_mid_%s_im", path_of(path)));
-    end
-    for (int stepped = 0; stepped < 3; stepped++)
-      for (int code = 0; code < 8; code++)
-        for (int path = 0; path < 3; path++)
-          if (code == 4) begin
-            table_re[entry(stepped, code, path)] = middle_re[path];
-            table_im[entry(stepped, code, path)] = middle_im[path];
-          end else begin
-            table_re[entry(stepped, code, path)] = value_of($sformatf("gain_%s%0d_%s_re", path_of(stepped), code, path_of(path)));
-            table_im[entry(stepped, code, path)] = value_of($sformatf("gain_%s%0d_%s_im", path_of(stepped), code, path_of(path)));
-          end
+    take_gains();
     reference_hz = value_of("if_reference_hz");
     zero_hz = value_of("if_zero_hz");
     low_hz = value_of("if_low_hz");

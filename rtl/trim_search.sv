@@ -1,10 +1,15 @@
 // Trim search of the three IF-LNA gain codes.
 //
 // A test tone at the LO fundamental reaches the IF only through the paths' gain and phase errors.
-// The search steps one path's code at a time (coordinate descent): it moves the code up one step,
+// The search steps one coordinate at a time (coordinate descent): it moves a code up one step,
 // keeps it while the measured IF amplitude falls and steps on, and tries the other direction when
-// the first step up does not help. A pass over the three paths that keeps no new code ends the
-// search. Every code change is followed by a wait of WAIT_CYCLES clocks before the next
+// the first step up does not help. The coordinates are the three paths' codes and, fourth, all three
+// codes together. A pass over the four that keeps no new code ends the search.
+//
+// The trim legs' steps differ from code to code, so a move of all three codes shifts the residual
+// by the differences of three steps, finer than any one path's step. That move also scales the
+// whole gain by about one step (3 to 5%), which lowers the amplitude by itself, so it is kept only
+// where the amplitude falls by more than an eighth. Every code change is followed by a wait of WAIT_CYCLES clocks before the next
 // measurement is requested, because the LNA self-bias moves the path gain with a time constant of
 // several microseconds after a step.
 //
@@ -13,7 +18,7 @@
 // TIMEOUT_CYCLES ends the search with error high and the best codes found so far applied.
 
 module trim_search #(
-    parameter int WAIT_CYCLES      = 5000,   // 100 us at 50 MHz, about 20 self-bias time constants
+    parameter int WAIT_CYCLES      = 5000,   // 100 us at 50 MHz, about 13 self-bias time constants
     parameter int TIMEOUT_CYCLES   = 50000,  // 1 ms for one measurement
     parameter int MAX_MEASUREMENTS = 63      // about 6.5 ms of search at most
 ) (
@@ -34,6 +39,8 @@ module trim_search #(
     localparam int MID_CODE = 4;
     localparam int COUNT_BITS = $clog2(WAIT_CYCLES > TIMEOUT_CYCLES ? WAIT_CYCLES : TIMEOUT_CYCLES) + 1;
     localparam int MEAS_BITS = $clog2(MAX_MEASUREMENTS + 1);
+    // the fourth coordinate moves every path
+    localparam logic [1:0] ALL = 2'd3;
 
     localparam logic [1:0] IDLE = 2'd0, SETTLE = 2'd1, MEASURE = 2'd2, DECIDE = 2'd3;
 
@@ -41,12 +48,12 @@ module trim_search #(
     logic [COUNT_BITS-1:0] count;        // clocks since the last code change, or since the request
     logic [MEAS_BITS-1:0]  measurements;
     logic [2:0][2:0]       code;         // codes applied to paths c, b, a
-    logic [2:0][2:0]       kept;         // best codes so far; code differs from kept in the trial path only
+    logic [2:0][2:0]       kept;         // best codes so far; code differs from kept in the trial coordinate only
     logic [15:0]           best;         // amplitude at the kept codes
     logic [15:0]           amp;
-    logic [1:0]            path;         // path under trial, 0 to 2
+    logic [1:0]            axis;         // coordinate under trial: path a, b, c or ALL
     logic                  up;           // direction of the trial
-    logic                  moved;        // the trial path has kept a step in this direction
+    logic                  moved;        // the trial coordinate has kept a step in this direction
     logic                  changed;      // a code was kept in this pass
     logic                  first;        // the next measurement is the reference at the start codes
 
@@ -55,26 +62,50 @@ module trim_search #(
     assign trim_c = code[2];
     assign busy = state != IDLE;
 
+    // whether a coordinate can take a step from the given codes
+    function automatic logic can_step(input logic [2:0][2:0] from, input logic [1:0] along, input logic rising);
+        logic [2:0] limit;
+        limit = rising ? 3'd7 : 3'd0;
+        if (along == ALL)
+            return from[0] != limit && from[1] != limit && from[2] != limit;
+        return from[along] != limit;
+    endfunction
+
+    function automatic logic [2:0][2:0] step(input logic [2:0][2:0] from, input logic [1:0] along,
+                                             input logic rising);
+        logic [2:0][2:0] to;
+        to = from;
+        for (int k = 0; k < 3; k++)
+            if (along == ALL || along == 2'(k))
+                to[k] = rising ? from[k] + 3'd1 : from[k] - 3'd1;
+        return to;
+    endfunction
+
+    // first trial of a coordinate: up where it can, else down, else stay
+    function automatic logic first_up(input logic [2:0][2:0] from, input logic [1:0] along);
+        return can_step(from, along, 1'b1);
+    endfunction
+
+    function automatic logic [2:0][2:0] first_trial(input logic [2:0][2:0] from, input logic [1:0] along);
+        if (can_step(from, along, 1'b1))
+            return step(from, along, 1'b1);
+        if (can_step(from, along, 1'b0))
+            return step(from, along, 1'b0);
+        return from;
+    endfunction
+
     // the decision on a trial's measurement
-    logic            better, at_end, spent, last_path, pass_changed;
-    logic [2:0]      trial;
+    logic            better, spent, last_axis, pass_changed;
     logic [1:0]      next;
-    logic [2:0][2:0] settled, next_codes;
+    logic [2:0][2:0] settled;
 
     always_comb begin
-        trial        = code[path];
-        better       = amp < best;
-        at_end       = up ? trial == 3'd7 : trial == 3'd0;
+        better       = axis == ALL ? amp < best - (best >> 3) : amp < best;
         spent        = measurements == MEAS_BITS'(MAX_MEASUREMENTS);
-        last_path    = path == 2'd2;
+        last_axis    = axis == ALL;
         pass_changed = changed | better;
-        // the trial path keeps its code if it helped, else goes back
-        settled       = kept;
-        settled[path] = better ? trial : kept[path];
-        // next path's first trial: up unless its code is at the top
-        next          = last_path ? 2'd0 : path + 2'd1;
-        next_codes    = settled;
-        next_codes[next] = settled[next] == 3'd7 ? 3'd6 : settled[next] + 3'd1;
+        settled      = better ? code : kept;
+        next         = axis + 2'd1;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -86,7 +117,7 @@ module trim_search #(
             kept         <= {3{3'(MID_CODE)}};
             best         <= '0;
             amp          <= '0;
-            path         <= 2'd0;
+            axis         <= 2'd0;
             up           <= 1'b1;
             moved        <= 1'b0;
             changed      <= 1'b0;
@@ -102,7 +133,7 @@ module trim_search #(
                         count        <= '0;
                         measurements <= '0;
                         kept         <= code;
-                        path         <= 2'd0;
+                        axis         <= 2'd0;
                         changed      <= 1'b0;
                         first        <= 1'b1;
                         done         <= 1'b0;
@@ -145,35 +176,35 @@ module trim_search #(
                         // the reference at the start codes, then path a's first trial
                         first <= 1'b0;
                         best  <= amp;
-                        up    <= code[0] != 3'd7;
+                        up    <= first_up(code, 2'd0);
                         moved <= 1'b0;
-                        code  <= code[0] == 3'd7 ? {code[2], code[1], 3'd6} : {code[2], code[1], code[0] + 3'd1};
-                    end else if (better && !at_end && !spent) begin
+                        code  <= first_trial(code, 2'd0);
+                    end else if (better && can_step(code, axis, up) && !spent) begin
                         // keep the step and take another in the same direction
-                        best       <= amp;
-                        kept[path] <= trial;
-                        moved      <= 1'b1;
-                        changed    <= 1'b1;
-                        code[path] <= up ? trial + 3'd1 : trial - 3'd1;
-                    end else if (!better && up && !moved && kept[path] != 3'd0 && !spent) begin
-                        // the first step up did not help: try one down from the kept code
-                        up         <= 1'b0;
-                        code[path] <= kept[path] - 3'd1;
+                        best    <= amp;
+                        kept    <= code;
+                        moved   <= 1'b1;
+                        changed <= 1'b1;
+                        code    <= step(code, axis, up);
+                    end else if (!better && up && !moved && can_step(kept, axis, 1'b0) && !spent) begin
+                        // the first step up did not help: try one down from the kept codes
+                        up   <= 1'b0;
+                        code <= step(kept, axis, 1'b0);
                     end else begin
-                        // this path is done
+                        // this coordinate is done
                         if (better)
                             best <= amp;
                         kept <= settled;
-                        if (spent || (last_path && !pass_changed)) begin
+                        if (spent || (last_axis && !pass_changed)) begin
                             code  <= settled;
                             state <= IDLE;
                             done  <= 1'b1;
                         end else begin
-                            path    <= next;
-                            changed <= last_path ? 1'b0 : pass_changed;
-                            up      <= settled[next] != 3'd7;
+                            axis    <= next;
+                            changed <= last_axis ? 1'b0 : pass_changed;
+                            up      <= first_up(settled, next);
                             moved   <= 1'b0;
-                            code    <= next_codes;
+                            code    <= first_trial(settled, next);
                         end
                     end
                 end
