@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, groups, probes
+from . import MeasureError, groups, noise, probes, wrdata
 from .command import top_level
 from .headroom import STATES, solve_states
 
@@ -18,6 +18,8 @@ IF_HZ = 2e6
 # 2e-4 degree of four read after two
 SETTLE, PERIODS = 1, 3
 STEP = 5e-12
+# reference temperature of the noise figure, as the noise bench's estimate takes it
+T0 = 290.0
 # gate sweep of the lone switch, past both rails for the drives' overshoot
 GATE_LOW, GATE_HIGH, GATE_STEP = -0.3, 1.6, 5e-3
 
@@ -343,3 +345,18 @@ def held_gains(rows):
         gains[path, MID_CODE] = gains[mid[0]]
     gains.pop(("mid", MID_CODE), None)
     return gains
+
+
+def noise_density(folder):
+    """Output noise density (V^2/Hz) at 2 MHz of every device but the source, LO held."""
+    spectrum = wrdata.read(folder / "noise.txt", ["onoise_spectrum"])
+    at = abs(spectrum["frequency"] - IF_HZ) < 1
+    if at.sum() != 1:
+        raise MeasureError("noise.txt holds no single point at 2 MHz")
+    return float(spectrum["onoise_spectrum"][at][0]) ** 2
+
+
+def source_density():
+    """The source's thermal noise (V^2/Hz at the EMF) in both sidebands of the third harmonic, with the
+    folded terms of the higher odd multiples of 3."""
+    return (1 + noise.FOLDED_LIMIT) * 2 * 4 * noise.BOLTZMANN * T0 * SOURCE_OHM

@@ -1,6 +1,8 @@
+import os
+
 import numpy as np
 
-from . import MeasureError, _time_axis, blocks, conversion, realmodel, wrdata
+from . import MeasureError, _time_axis, blocks, conversion, realmodel, trim, wrdata
 from .blocks import MID_CODE, PATHS, PERIOD, SOURCE_OHM
 from .command import signoff_files, simulate
 from .headroom import read_table
@@ -12,8 +14,8 @@ PERIODS = blocks.PERIODS
 # the schematic and the extraction, so measure.probes finds them by their gate nets
 SWITCHES = [f"switch_{path}{device}" for path in PATHS for device in (1, 2, 3, 4)]
 
-FILES = ("operating_point.txt", "drives.txt", "switch_g.txt", "switches.txt", "paths.txt", "mismatch_top_params.txt",
-         "mismatch_top.log")
+FILES = ("operating_point.txt", "drives.txt", "switch_g.txt", "switches.txt", "paths.txt", "noise.txt",
+         "mismatch_top_params.txt", "mismatch_top.log", "trim_bench_params.txt", "trim_bench.log")
 
 
 def crossings(t, y):
@@ -98,7 +100,8 @@ def measure(folder):
                     for path, (true, complement) in found.items()}
 
     ron = on_resistance(read_table(folder / "switches.txt", 2))
-    gains = blocks.held_gains(read_table(folder / "paths.txt", 5))[PATHS[0], MID_CODE]
+    table = blocks.held_gains(read_table(folder / "paths.txt", 5))
+    gains = table[PATHS[0], MID_CODE]
 
     parameters = {}
     for path, gain in zip(PATHS, gains):
@@ -119,7 +122,41 @@ def measure(folder):
     report("pin_over_emf_1", parameters["pin_over_emf_1"])
     report("pin_over_emf_3", parameters["pin_over_emf_3"])
     report("ron_ohm", ron)
+    trimmed(folder, parameters, table)
     print("source: lo transient, switch sweep and held-lo .ac on the netlists, combined in the SystemVerilog model")
+
+
+def trimmed(folder, parameters, table):
+    """The trim search on this sample's own parameters, with the gains settled at every reading."""
+    values = dict(parameters)
+    for index, path in enumerate(PATHS):
+        values[f"gain_mid_{path}_re"] = table[PATHS[0], MID_CODE][index].real
+        values[f"gain_mid_{path}_im"] = table[PATHS[0], MID_CODE][index].imag
+    for stepped in PATHS:
+        for code in blocks.CODES:
+            if code == MID_CODE:
+                continue
+            if (stepped, code) not in table:
+                raise MeasureError(f"paths.txt lacks path {stepped} at code {code}")
+            for index, path in enumerate(PATHS):
+                values[f"gain_{stepped}{code}_{path}_re"] = table[stepped, code][index].real
+                values[f"gain_{stepped}{code}_{path}_im"] = table[stepped, code][index].imag
+    values["noise_device"] = blocks.noise_density(folder)
+    values["noise_source"] = blocks.source_density()
+    # the sample's own seed draws the detector's noise
+    seed = os.environ.get("SIGNOFF_SEED") or "1"
+    if not seed.isdigit():
+        raise MeasureError(f"SIGNOFF_SEED is {seed!r}, not a whole number")
+    _, found, misses = trim.search(folder, values, ["+cases=0", f"+seed={int(seed) % 2**31}"])
+    search = found[0]
+    for miss in misses:
+        print(f"listed {miss}")
+    report("rejection_trim_db", search["trimmed_db"])
+    report("trim_codes", int(search["codes"]))
+    report("lattice_best_db", search["best_db"])
+    report("lattice_codes", int(search["best_codes"]))
+    report("trim_measurements", search["measurements"])
+    report("trim_failures", search["failed"])
 
 
 def drives(folder):
@@ -150,9 +187,9 @@ def bench(folder):
     sweep = blocks.fill(blocks.SWITCH_DECK, device=f"{model} {params}", model=model, low=blocks.GATE_LOW,
                         high=blocks.GATE_HIGH, increment=blocks.GATE_STEP)
     simulate(folder, "switch.sp", blocks.lone_deck(title("switch conductance"), header, sweep))
-    held = blocks.fill(blocks.PATHS_DECK, switches=blocks.switch_lines(netlist), steps=blocks.held_steps(()),
-                       extra="", nodesets=start)
-    simulate(folder, "paths.sp", blocks.deck(title("path gains with the lo held"), header, netlist, held))
+    held = blocks.fill(blocks.PATHS_DECK, switches=blocks.switch_lines(netlist), steps=blocks.held_steps(),
+                       extra=blocks.NOISE_STEP, nodesets=start)
+    simulate(folder, "paths.sp", blocks.deck(title("path gains at every code with the lo held"), header, netlist, held))
     measure(folder)
 
 

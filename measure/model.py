@@ -3,7 +3,7 @@ import resource
 import numpy as np
 
 from . import MeasureError, blocks, conversion, ifresponse, noise, realmodel, tones, wrdata
-from .blocks import LO, MID_CODE, PATHS, PERIOD
+from .blocks import LO, MID_CODE, PATHS, PERIOD, T0, noise_density
 from .command import signoff_files, simulate
 from .headroom import read_table
 from .mismatch import drives, on_resistance
@@ -16,8 +16,6 @@ START, STOP, BEATS = 0.05e-6, 0.3e-6, 0.5
 # code step: the tone's gain in windows of one IF period, against a settling exponential
 WINDOW = 0.5e-6
 TAUS = np.geomspace(0.2e-6, 100e-6, 400)
-# reference temperature of the noise figure, as the noise bench's estimate takes it
-T0 = 290.0
 
 FILES = ("operating_point.txt", "drives.txt", "switch_g.txt", "switches.txt", "paths.txt", "if_response.txt",
          "noise.txt", "code_step.txt", "chain.dat", "model_top_params.txt", "model_top.log")
@@ -67,15 +65,6 @@ def settling(folder):
     if tau > times[-1]:
         raise MeasureError(f"the settling ({tau * 1e6:.1f} us) is slower than the record after the step")
     return float(tau), float(100 * step)
-
-
-def noise_density(folder):
-    """Output noise density (V^2/Hz) at 2 MHz of every device but the source, LO held."""
-    spectrum = wrdata.read(folder / "noise.txt", ["onoise_spectrum"])
-    at = abs(spectrum["frequency"] - blocks.IF_HZ) < 1
-    if at.sum() != 1:
-        raise MeasureError("noise.txt holds no single point at 2 MHz")
-    return float(spectrum["onoise_spectrum"][at][0]) ** 2
 
 
 def noise_figure_db(density_nv, gain_emf_db):
@@ -129,7 +118,7 @@ def parameters(folder):
     values.update(shape)
     values["settle_s"] = tau
     values["noise_device"] = noise_density(folder)
-    values["noise_source"] = (1 + noise.FOLDED_LIMIT) * 2 * 4 * noise.BOLTZMANN * T0 * blocks.SOURCE_OHM
+    values["noise_source"] = blocks.source_density()
     figures = {"ron_ohm": ron, "if_fit_error_db": fit_error, "settle_us": 1e6 * tau, "code_step_pct": step,
                "if_droop_held_db": ifresponse.droop_db(shape)}
     return values, figures, coefficients
@@ -167,8 +156,8 @@ def cpu_seconds():
                (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
-def bench(folder):
-    """The block benches, the single-tone chain and the model at one corner, each part timed."""
+def simulate_blocks(folder, chain=True):
+    """The block benches and, if asked, the single-tone chain, with the CPU seconds of each part."""
     header, netlist = signoff_files()
     for name in FILES:
         (folder / name).unlink(missing_ok=True)
@@ -197,9 +186,15 @@ def bench(folder):
     run("code_step", "code_step.sp", "code step with the lo held", blocks.fill(
         blocks.STEP_DECK, step=f"{blocks.STEP_MAX:.3g}", stop=f"{blocks.STEP_STOP:.6g}", nodesets=start,
         **{"if": f"{blocks.IF_HZ:.6g}"}), step_code=True)
-    run("chain", "chain.sp", "single-tone chain", blocks.fill(blocks.CHAIN_DECK, wanted=f"{WANTED:.6g}",
-                                                             stop=f"{CHAIN_STOP:.3g}"))
+    if chain:
+        run("chain", "chain.sp", "single-tone chain", blocks.fill(blocks.CHAIN_DECK, wanted=f"{WANTED:.6g}",
+                                                                 stop=f"{CHAIN_STOP:.3g}"))
+    return times
 
+
+def bench(folder):
+    """The block benches, the single-tone chain and the model at one corner, each part timed."""
+    times = simulate_blocks(folder)
     begun = cpu_seconds()
     measure(folder)
     times["model"] = cpu_seconds() - begun

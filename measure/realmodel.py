@@ -4,30 +4,32 @@ from pathlib import Path
 
 from . import MeasureError
 
-FOLDER = Path(__file__).resolve().parents[1] / "model"
+ROOT = Path(__file__).resolve().parents[1]
+FOLDER = ROOT / "model"
 
 
-def run(folder, top, parameters, expected, arguments=()):
-    """Run a top module of the SystemVerilog model in Icarus on the parameters, and return what it prints."""
-    source = folder / f"{top}_params.txt"
-    lines = [f"{name} {value:.12g}\n" for name, value in parameters.items()]
-    source.write_text(f"# written by measure/{Path(__file__).name}\n" + "".join(lines))
-    compiled, log = folder / f"{top}.vvp", folder / f"{top}.log"
-    sources = [FOLDER / "front_end.sv", FOLDER / f"{top}.sv"]
+def simulate(folder, name, sources, arguments=()):
+    """Compile the sources with Icarus and run them; the output, also kept in folder/name.log."""
+    compiled, log = folder / f"{name}.vvp", folder / f"{name}.log"
     try:
         built = subprocess.run(["iverilog", "-g2012", "-I", str(FOLDER), "-o", str(compiled), *map(str, sources)],
                                capture_output=True, text=True)
         if built.returncode != 0:
             raise MeasureError(f"iverilog failed: {built.stderr.strip()[:300]}")
-        done = subprocess.run(["vvp", "-n", str(compiled), f"+params={source}", *arguments], capture_output=True,
-                              text=True)
+        done = subprocess.run(["vvp", "-n", str(compiled), *arguments], capture_output=True, text=True)
     except FileNotFoundError as error:
         raise MeasureError(f"{error.filename} is not installed") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
-        raise MeasureError(f"the model stopped: {(done.stdout + done.stderr).strip()[-300:]}")
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    if done.returncode != 0 or "FATAL" in output:
+        raise MeasureError(f"{name} stopped: {output.strip()[-300:]}")
+    return done.stdout
+
+
+def figures(output, expected):
+    """The 'name = number' lines of an output, each once, with every expected name among them."""
     printed = {}
-    for line in done.stdout.splitlines():
+    for line in output.splitlines():
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
         if match:
             if match[1] in printed:
@@ -40,3 +42,20 @@ def run(folder, top, parameters, expected, arguments=()):
     if missing:
         raise MeasureError(f"the model did not print {', '.join(sorted(missing))}")
     return printed
+
+
+def write_parameters(path, parameters):
+    lines = [f"{name} {value:.12g}\n" for name, value in parameters.items()]
+    path.write_text(f"# written by measure/{Path(__file__).name}\n" + "".join(lines))
+
+
+def run(folder, top, parameters, expected, arguments=(), sources=None):
+    """Run a top module of the SystemVerilog model in Icarus on the parameters, and return what it prints.
+
+    The sources default to the model's front end and model/TOP.sv."""
+    source = folder / f"{top}_params.txt"
+    write_parameters(source, parameters)
+    if sources is None:
+        sources = [FOLDER / "front_end.sv", FOLDER / f"{top}.sv"]
+    output = simulate(folder, top, sources, [f"+params={source}", *arguments])
+    return figures(output, expected)

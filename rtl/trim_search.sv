@@ -8,8 +8,8 @@
 //
 // The trim legs' steps differ from code to code, so a move of all three codes shifts the residual
 // by the differences of three steps, finer than any one path's step. That move also scales the
-// whole gain by about one step (3 to 5%), which lowers the amplitude by itself, so it is kept only
-// where the amplitude falls by more than an eighth. Every code change is followed by a wait of WAIT_CYCLES clocks before the next
+// whole gain by about one step (3 to 5%). A move down lowers the amplitude by itself, so it is kept
+// only where the amplitude falls by more than an eighth; a move up is kept on any fall. Every code change is followed by a wait of WAIT_CYCLES clocks before the next
 // measurement is requested, because the LNA self-bias moves the path gain with a time constant of
 // several microseconds after a step.
 //
@@ -100,7 +100,7 @@ module trim_search #(
     logic [2:0][2:0] settled;
 
     always_comb begin
-        better       = axis == ALL ? amp < best - (best >> 3) : amp < best;
+        better       = axis == ALL && !up ? amp < best - (best >> 3) : amp < best;
         spent        = measurements == MEAS_BITS'(MAX_MEASUREMENTS);
         last_axis    = axis == ALL;
         pass_changed = changed | better;

@@ -11,6 +11,8 @@ from spicefiles import write_wrdata
 
 IDEAL = (0.0, PERIOD / 3, 2 * PERIOD / 3)
 BASE = 21.8 - 12.5j
+# trim step of one code on its own path
+STEP = 0.03
 # a switch that turns on over about 40 mV about mid-rail, so that the pair's conductance sums to a
 # constant and the balance crosses zero where the drive does
 GATE = np.arange(-0.3, 1.6005, 1e-3)
@@ -53,11 +55,18 @@ def write_switches(folder, ron, order=1):
     return path
 
 
-def write_paths(folder, gains):
+def write_paths(folder, gains, step=STEP):
+    """Every path at every code, the others at mid-code; a code moves its own path's gain by step alone."""
     lines = []
     for state, signs in STATES.items():
-        output = np.dot(signs, gains)
-        lines.append(f"{state} mid 4 {output.real:.9G} {output.imag:.9G}\n")
+        for stepped in "abc":
+            for code in range(8):
+                if code == 4 and stepped != "a":
+                    continue
+                moved = np.array(gains, dtype=complex)
+                moved["abc".index(stepped)] *= 1 + step * (code - 4)
+                output = np.dot(signs, moved)
+                lines.append(f"{state} {stepped} {code} {output.real:.9G} {output.imag:.9G}\n")
     path = folder / "paths.txt"
     path.write_text("".join(lines))
     return path
@@ -68,6 +77,7 @@ def write_sample(folder, delays=IDEAL, gains=(1, 1, 1), ron=1080.0):
     write_switches(folder, ron)
     write_wrdata(folder / "switch_g.txt", ("v-sweep", GATE), g=CONDUCTANCE)
     write_paths(folder, BASE * np.array(gains))
+    write_wrdata(folder / "noise.txt", ("frequency", [1.9e6, 2e6]), onoise_spectrum=[1e-9, 1e-9])
 
 
 def expected_db(fundamental_sum, third_sum, ron=1080.0):
@@ -146,6 +156,40 @@ def test_one_path_gain_high(tmp_path, printed):
     assert figures["pin_over_emf_3"] == pytest.approx(0.6429, abs=1e-4)
     assert figures["pin_over_emf_1"] == pytest.approx(0.7423, abs=1e-4)
     assert figures["ron_ohm"] == pytest.approx(1080, rel=1e-5)
+
+
+def test_trim_search_takes_path_a_down(tmp_path, printed):
+    # path a 2% high with 3% steps: one step down leaves it 1.06% low, two steps 4.1% low; a move of
+    # all three codes up from 344 reads 6% less, short of the eighth that it needs
+    write_sample(tmp_path, gains=(1.02, 1, 1))
+    measure(tmp_path)
+    figures = printed()
+    assert figures["trim_codes"] == 344
+    residual = 1 - 1.02 * 0.97
+    assert figures["rejection_trim_db"] == pytest.approx(expected_db(residual, 3 - residual), abs=0.01)
+    assert figures["rejection_trim_db"] > figures["rejection_db"] + 5
+    assert figures["trim_failures"] == 0
+    # the lattice's best by rejection, from the three gains at every code
+    turns = np.exp(2j * np.pi * np.arange(3) / 3)
+    best = max((expected_db(abs(np.dot(gains, turns)), gains.sum()), codes) for codes in range(512)
+               for gains in [np.array([1.02, 1, 1]) * (1 + STEP * (np.array([codes >> 6, codes >> 3 & 7, codes & 7]) - 4))])
+    assert figures["lattice_best_db"] == pytest.approx(best[0], abs=0.01)
+    assert figures["lattice_codes"] == int(format(best[1] >> 6, "o") + format(best[1] >> 3 & 7, "o") + format(best[1] & 7, "o"))
+
+
+def test_trim_search_needs_every_code(tmp_path):
+    write_sample(tmp_path, gains=(1.02, 1, 1))
+    path = tmp_path / "paths.txt"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True) if " c 6 " not in line))
+    with pytest.raises(MeasureError, match="path c at code 6"):
+        measure(tmp_path)
+
+
+def test_trim_search_needs_the_noise(tmp_path):
+    write_sample(tmp_path, gains=(1.02, 1, 1))
+    (tmp_path / "noise.txt").unlink()
+    with pytest.raises(MeasureError, match="noise.txt"):
+        measure(tmp_path)
 
 
 def test_duty_scales_each_harmonic(tmp_path, printed):
@@ -239,7 +283,7 @@ def test_garbled_drive_and_path(tmp_path):
 
     write_sample(tmp_path, gains=(1.02, 1, 1))
     path = tmp_path / "paths.txt"
-    path.write_text(path.read_text().replace("110 mid 4 ", "110 mid 4x "))
+    path.write_text(path.read_text().replace("110 a 4 ", "110 a 4x "))
     with pytest.raises(MeasureError, match="unreadable row"):
         measure(tmp_path)
 
