@@ -54,11 +54,11 @@ def cases(output):
     return found
 
 
-def search(folder, values, arguments=()):
+def search(folder, values, arguments=(), sources=SEARCH):
     """The trim search around the model on these parameters: the figures and every case's line."""
     source = folder / "trim_bench_params.txt"
     realmodel.write_parameters(source, parameters(values))
-    output = realmodel.simulate(folder, "trim_bench", SEARCH, [f"+params={source}", *arguments])
+    output = realmodel.simulate(folder, "trim_bench", sources, [f"+params={source}", *arguments])
     printed = realmodel.figures(output, SEARCH_FIGURES)
     found = cases(output)
     if len(found) != printed["searches"]:
@@ -69,8 +69,8 @@ def search(folder, values, arguments=()):
     return printed, found, misses
 
 
-def reset_test(folder):
+def reset_test(folder, sources=RESET):
     """Unknown output bits after reset, and the clocks watched."""
-    output = realmodel.simulate(folder, "trim_reset", RESET)
+    output = realmodel.simulate(folder, "trim_reset", sources)
     printed = realmodel.figures(output, ("reset_unknowns", "reset_clocks"))
     return printed["reset_unknowns"], printed["reset_clocks"]

@@ -1,26 +1,23 @@
-// Trim search of the three IF-LNA gain codes.
+// Coordinate descent of the three LNA trim codes on the IF amplitude of a test tone at the LO
+// fundamental. The coordinates are each path's code and all three codes together. A coordinate
+// steps on while the amplitude falls and tries down when its first step up does not help, and a
+// pass over the four that keeps nothing ends the search.
 //
-// A test tone at the LO fundamental reaches the IF only through the paths' gain and phase errors.
-// The search steps one coordinate at a time (coordinate descent): it moves a code up one step,
-// keeps it while the measured IF amplitude falls and steps on, and tries the other direction when
-// the first step up does not help. The coordinates are the three paths' codes and, fourth, all three
-// codes together. A pass over the four that keeps no new code ends the search.
+// The legs' steps differ from code to code, so a move of all three codes shifts the residual by
+// less than one path's step. It also scales the gain and the LNA current by about a step, so it is
+// kept only where the amplitude falls by more than an eighth, and taken upwards only while the sum
+// of the codes stays within one step of mid-code on each path.
 //
-// The trim legs' steps differ from code to code, so a move of all three codes shifts the residual
-// by the differences of three steps, finer than any one path's step. That move also scales the
-// whole gain by about one step (3 to 5%). A move down lowers the amplitude by itself, so it is kept
-// only where the amplitude falls by more than an eighth; a move up is kept on any fall. Every code change is followed by a wait of WAIT_CYCLES clocks before the next
-// measurement is requested, because the LNA self-bias moves the path gain with a time constant of
-// several microseconds after a step.
-//
-// Measurement handshake: meas_req rises once the wait is over and stays high until a clock edge
-// that sees meas_valid, which also takes meas_amp. A measurement that does not come within
-// TIMEOUT_CYCLES ends the search with error high and the best codes found so far applied.
+// Below FLOOR the detector's noise, not the residual, decides each step, so such a reading ends the
+// search. The LNA self-bias moves the gain for several microseconds after a code change, hence the
+// wait before every measurement. A measurement that never comes ends the search with error set and
+// the best codes so far applied. meas_req stays high until a clock edge sees meas_valid.
 
 module trim_search #(
     parameter int WAIT_CYCLES      = 5000,   // 100 us at 50 MHz, about 13 self-bias time constants
     parameter int TIMEOUT_CYCLES   = 50000,  // 1 ms for one measurement
-    parameter int MAX_MEASUREMENTS = 63      // about 6.5 ms of search at most
+    parameter int MAX_MEASUREMENTS = 63,     // about 6.5 ms of search at most
+    parameter int FLOOR            = 256     // 60 dB of rejection at the bench's scale, seven times its noise
 ) (
     input  logic        clk,         // 50 MHz
     input  logic        rst_n,       // asynchronous, active low
@@ -66,8 +63,10 @@ module trim_search #(
     function automatic logic can_step(input logic [2:0][2:0] from, input logic [1:0] along, input logic rising);
         logic [2:0] limit;
         limit = rising ? 3'd7 : 3'd0;
+        // all three up only while their sum stays within one step of mid-code on each path
         if (along == ALL)
-            return from[0] != limit && from[1] != limit && from[2] != limit;
+            return from[0] != limit && from[1] != limit && from[2] != limit
+                   && (!rising || 5'(from[0]) + 5'(from[1]) + 5'(from[2]) <= 5'(3 * MID_CODE));
         return from[along] != limit;
     endfunction
 
@@ -95,12 +94,13 @@ module trim_search #(
     endfunction
 
     // the decision on a trial's measurement
-    logic            better, spent, last_axis, pass_changed;
+    logic            better, quiet, spent, last_axis, pass_changed;
     logic [1:0]      next;
     logic [2:0][2:0] settled;
 
     always_comb begin
         better       = axis == ALL && !up ? amp < best - (best >> 3) : amp < best;
+        quiet        = amp < 16'(FLOOR);
         spent        = measurements == MEAS_BITS'(MAX_MEASUREMENTS);
         last_axis    = axis == ALL;
         pass_changed = changed | better;
@@ -178,8 +178,13 @@ module trim_search #(
                         best  <= amp;
                         up    <= first_up(code, 2'd0);
                         moved <= 1'b0;
-                        code  <= first_trial(code, 2'd0);
-                    end else if (better && can_step(code, axis, up) && !spent) begin
+                        if (quiet) begin
+                            state <= IDLE;
+                            done  <= 1'b1;
+                        end else begin
+                            code <= first_trial(code, 2'd0);
+                        end
+                    end else if (better && can_step(code, axis, up) && !spent && !quiet) begin
                         // keep the step and take another in the same direction
                         best    <= amp;
                         kept    <= code;
@@ -195,7 +200,7 @@ module trim_search #(
                         if (better)
                             best <= amp;
                         kept <= settled;
-                        if (spent || (last_axis && !pass_changed)) begin
+                        if (spent || quiet || (last_axis && !pass_changed)) begin
                             code  <= settled;
                             state <= IDLE;
                             done  <= 1'b1;

@@ -5,6 +5,8 @@ export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(abspath $(here)/../../rtl/trim_search.sv)
 export SDC_FILE = $(here)/constraint.sdc
+# the built-in Verilog reader stops on the functions' return statements
+export SYNTH_HDL_FRONTEND = slang
 
 # corners, with the platform's SLOW_LIB_FILES and FAST_LIB_FILES
 export CORNERS = slow fast
