@@ -5,8 +5,9 @@
 //
 // The legs' steps differ from code to code, so a move of all three codes shifts the residual by
 // less than one path's step. It also scales the gain and the LNA current by about a step, so it is
-// kept only where the amplitude falls by more than an eighth, and taken upwards only while the sum
-// of the codes stays within one step of mid-code on each path.
+// kept only where the amplitude falls by more than an eighth.
+//
+// Each code step up raises the LNA current, so no step up may take the codes' sum over MAX_SUM.
 //
 // Below FLOOR the detector's noise, not the residual, decides each step, so such a reading ends the
 // search. The LNA self-bias moves the gain for several microseconds after a code change, hence the
@@ -17,7 +18,8 @@ module trim_search #(
     parameter int WAIT_CYCLES      = 5000,   // 100 us at 50 MHz, about 13 self-bias time constants
     parameter int TIMEOUT_CYCLES   = 50000,  // 1 ms for one measurement
     parameter int MAX_MEASUREMENTS = 63,     // about 6.5 ms of search at most
-    parameter int FLOOR            = 256     // 60 dB of rejection at the bench's scale, seven times its noise
+    parameter int FLOOR            = 256,    // 60 dB of rejection at the bench's scale, seven times its noise
+    parameter int MAX_SUM          = 16      // codes' sum: about 0.2 mW over mid-code at tt
 ) (
     input  logic        clk,         // 50 MHz
     input  logic        rst_n,       // asynchronous, active low
@@ -62,11 +64,13 @@ module trim_search #(
     // whether a coordinate can take a step from the given codes
     function automatic logic can_step(input logic [2:0][2:0] from, input logic [1:0] along, input logic rising);
         logic [2:0] limit;
+        logic [4:0] sum;
         limit = rising ? 3'd7 : 3'd0;
-        // all three up only while their sum stays within one step of mid-code on each path
+        sum = 5'(from[0]) + 5'(from[1]) + 5'(from[2]) + (!rising ? 5'd0 : along == ALL ? 5'd3 : 5'd1);
+        if (rising && sum > 5'(MAX_SUM))
+            return 1'b0;
         if (along == ALL)
-            return from[0] != limit && from[1] != limit && from[2] != limit
-                   && (!rising || 5'(from[0]) + 5'(from[1]) + 5'(from[2]) <= 5'(3 * MID_CODE));
+            return from[0] != limit && from[1] != limit && from[2] != limit;
         return from[along] != limit;
     endfunction
 

@@ -76,8 +76,8 @@ def test_missing_parameter():
                          ids=["a_high", "c_low", "b_high_c_low"])
 def test_search_ends_at_the_lattice_best(tmp_path, middle):
     # lone-path steps on equal paths: the best codes lie on a line of moves of all three codes, about
-    # 0.8 dB apart, which the search climbs only while the codes' sum stays at 15 or under (455, 445)
-    # and descends only for a fall of an eighth (434 against 101), so it ends within 2 dB of the best
+    # 0.8 dB apart, which the search climbs only while the codes' sum stays at 16 or under and
+    # descends only for a fall of an eighth (434 against 101), so it ends within 2 dB of the best
     values = known_case()
     for stepped in range(3):
         for code in range(8):
@@ -91,7 +91,7 @@ def test_search_ends_at_the_lattice_best(tmp_path, middle):
     assert found["best_db"] == pytest.approx(best, abs=1e-3)
     assert found["trimmed_db"] == pytest.approx(rejection_db(gains_at(found["codes"], middle)), abs=1e-3)
     assert found["trimmed_db"] > best - 2
-    assert sum(int(digit) for digit in found["codes"]) <= 15
+    assert sum(int(digit) for digit in found["codes"]) <= 16
     assert found["pre_db"] == pytest.approx(rejection_db(middle), abs=1e-3)
     assert found["trimmed_db"] > found["pre_db"] + 5
     assert printed["failures"] == 0 and not misses
@@ -139,3 +139,21 @@ def test_bench_without_signoff(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
         bench(tmp_path)
+
+
+def test_power_at_codes(tmp_path):
+    from measure.trim_bench import POWER_CODES, read_power
+
+    rows = [f"{codes} {2.5 + 0.01 * index}\n" for index, codes in enumerate(POWER_CODES)]
+    (tmp_path / "power.txt").write_text("".join(rows))
+    found = read_power(tmp_path)
+    assert found["444"] == 2.5 and found["772"] == pytest.approx(2.57)
+    (tmp_path / "power.txt").write_text("".join(rows + rows[-1:]))
+    with pytest.raises(MeasureError, match="772 twice"):
+        read_power(tmp_path)
+    (tmp_path / "power.txt").write_text("".join(rows[:-1]))
+    with pytest.raises(MeasureError, match="each of the codes"):
+        read_power(tmp_path)
+    (tmp_path / "power.txt").write_text("".join(rows).replace("2.5 ", "2.5x ", 1).replace("444 2.5\n", "444 2.5x\n"))
+    with pytest.raises(MeasureError, match="444"):
+        read_power(tmp_path)

@@ -1,0 +1,141 @@
+# Trim search
+
+Each IF-LNA has a 3-bit current trim (trim_a, trim_b, trim_c, mid-code 4) that steps its path's
+gain by about 3% around mid-code. The trim search in rtl/trim_search.sv sets the three codes after
+power-up. A test tone at the LO fundamental reaches the IF output only through the paths' gain and
+phase errors, so the search lowers that tone's IF amplitude, read by an amplitude detector behind
+the TIA, by coordinate descent over the codes.
+
+## Operation
+
+A search starts from the codes in place (4, 4, 4 after reset). It waits, takes a reference
+reading, and then tries four coordinates in turn: path a's code, path b's, path c's, and all three
+codes together. A coordinate first steps up one code. While the reading falls, the step is kept and
+another taken in the same direction. If the first step up does not lower the reading, one step down
+from the kept codes is tried, and the coordinate continues downwards while the reading falls. A
+pass over the four coordinates that keeps no new code ends the search.
+
+The fourth coordinate exists because the legs' steps are uneven: 3.1% of a path's gain from code
+4 to 5 and 4.6% from 3 to 4 at tt, and a step in one path moves the other two by about 0.7%
+through the shared summing node. A move of all three codes therefore shifts the residual by the
+differences of three steps, finer than any single step, and reaches lattice points that single
+moves cannot (design note "Trim search stopped short of the lattice's best"). The same move scales
+the whole gain and the LNA current by about a step, which lowers the reading by itself when it goes
+down and raises the current when it goes up. It is kept only where the reading falls by more than an
+eighth, and it is taken upwards only while the sum of the three codes stays at 15 or under.
+
+The LNA self-bias moves the path gain with a time constant of 7.4 us at tt after a code step
+(Real-number model, Path gains and trim codes). Every code change is therefore followed by a wait of
+5000 clocks (100 us, 13 time constants) before the next measurement is requested. A reading below
+256 counts ends the search, because there the detector's noise rather than the residual decides
+the next step. A search ends after 63 measurements at the most, and a measurement that does not
+come within 1 ms ends it with `error` set and the best codes found so far applied.
+
+A typical search takes 15 to 30 measurements, 3 to 6 ms with the testbench's 100 us detector.
+
+## Ports
+
+| port | direction | width | function and timing |
+|---|---|---|---|
+| clk | in | 1 | 50 MHz clock |
+| rst_n | in | 1 | asynchronous reset, active low; its release must be synchronised to clk outside the block |
+| start | in | 1 | a high level on a clock edge while idle starts a search |
+| meas_req | out | 1 | rises on a clock edge 5000 clocks after the last code change and stays high until a clock edge that sees meas_valid |
+| meas_valid | in | 1 | high for the clock edge at which meas_amp holds the reading |
+| meas_amp | in | 16 | IF amplitude of the test tone, linear, unsigned |
+| trim_a, trim_b, trim_c | out | 3 each | the codes applied to the three LNAs, 4 after reset, changing only on clock edges |
+| busy | out | 1 | high while a search runs |
+| done | out | 1 | high from the end of a search until the next start |
+| error | out | 1 | the last search ended on a measurement that never came |
+
+All outputs are registered or decoded from registers, and reset sets every one of them: the codes to
+4 and the flags low.
+
+| parameter | value | meaning |
+|---|---|---|
+| WAIT_CYCLES | 5000 | clocks from a code change to the next request |
+| TIMEOUT_CYCLES | 50000 | clocks that a request waits for meas_valid |
+| MAX_MEASUREMENTS | 63 | measurements after which a search ends |
+| FLOOR | 256 | reading under which a search ends |
+
+## Testbench
+
+The `trim_bench` command bench (measure/trim_bench.py) runs once, with no corner. It first runs the
+block benches of the model at tt on the sign-off netlists (operating point, LO drives, switch
+sweep, held-LO path gains at every code of every path, .noise, and the code-step transient), so
+that the model's parameters are those of the drawn core. It then runs benches/trim_bench.sv in
+Icarus (`iverilog -g2012`) with the RTL and the model's front end.
+
+The testbench places the search on a 50 MHz clock around the model. The three path gains follow
+the codes with the self-bias time constant (`settling_gain`), and one `harmonic_band` of band 1
+carries the test tone, 20 mV of EMF at the LO fundamental plus the 2 MHz IF. The detector answers
+a request 100 us later with the mean of the tone's IF phasor over those 100 us, plus complex
+Gaussian noise of the model's output density over the same time (sqrt(S/T) a component), as an
+unsigned count of 1 uV. Its noise is about 35 counts, and 256 counts correspond to about 60 dB of
+rejection at tt. Two more bands, 1 and 3 with the gains settled at any codes, give the rejection
+(third over fundamental, as in the rejection bench) at the codes reached and at all 512 codes.
+
+Case 0 takes the parameters as the block benches give them. Cases 1 to 20 draw each path's gain
+error (1.1% sigma) and drive lag (0.75 degree sigma, which turns band n's coefficient by n times
+the lag) from seed 1; these are the per-path sizes behind the rms figures of the mismatch run
+(Rejection before trim, Result at tt). Case 21 draws one more set, and its detector stops answering
+after five measurements. Reset is pulsed before every case.
+
+| check, on every search | a miss when |
+|---|---|
+| end | done does not rise within 63 x 10004 + 1000 clocks |
+| wait | meas_req rises sooner than 5000 clocks after a change of any code |
+| codes in range | a code moves by more than two in one change (a wrap from 7 to 0 moves by seven), or an output is unknown |
+| measurement bound | more than 63 measurements |
+| kept codes | the codes at the end were never measured, or their reading is over 8/7 of the least reading of the search |
+| result | the rejection at the end is more than 6 dB under the best of the 512 codes (cases 0 to 20) |
+| withheld measurement | error is not set at the end (case 21), or is set in a case that was answered |
+
+`failures` is the number of misses over all cases, and each miss is printed as a listed miss. The
+bench also prints searches, pre_worst_db (rejection before trim), trimmed_worst_db,
+lattice_worst_db (the best code's rejection, worst case), gap_worst_db and measurements_max.
+
+The reset test (benches/trim_reset.sv) holds rst_n low from time zero with every input known,
+releases it, idles 100 clocks, starts a search, and answers its first request. Every output bit that
+is unknown on any clock after the release is counted once, as `reset_unknowns`. A test plants an
+unreset flag in a copy of the RTL and sees the count rise to 1.
+
+## Results
+
+From `signoff sim signoff/polka_triplet.toml trim_bench --corner tt` at commit 6e52383, with the
+model's parameters from the block benches on the extracted core with its fingers merged and the
+schematic LO buffer, TIA and bias.
+
+RESULTS_TABLE
+
+## Flow
+
+The `trim_flow` command bench (measure/trim_flow.py, `make trim-flow`) puts the RTL through the
+kit's stock OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2) with the settings in
+flow/trim_search/, on two threads, and writes everything under its run folder in build/. Yosys
+reads the RTL with slang, because its own Verilog reader stops on the functions' return statements.
+
+| item | value |
+|---|---|
+| clock | 20 ns, uncertainty 0.2 ns setup and 0.05 ns hold |
+| derate | 0.95 early and 1.05 late, on cell and net delays |
+| inputs start, meas_valid, meas_amp | 1.0 ns min, 6.0 ns max, from the mean clock arrival |
+| outputs | 0.0 ns min, 6.0 ns max, from the mean clock arrival |
+| drive and load | sg13g2_buf_4 on every input, 10 fF on every output |
+| rst_n | 10 ns max delay to the registers, no removal check |
+
+Timing is repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries together, with a
+hold margin of 0.1 ns, after the clock tree is built and the SDC read again. Leaf clusters of the
+tree hold eight sinks at most, for the library's fanout limit. Routing tracks follow the cells'
+grid (0.48 um by 0.42 um on Metal1 to Metal5), global routing leaves 30% of each layer to the
+detailed router, and fillers without decoupling capacitors are placed before detailed routing.
+
+The slacks are read from the final stage's report_checks at each corner after extraction of the
+routed block, the worst of both corners, and the violations from the last detailed-route iteration.
+
+FLOW_TABLE
+
+## Planted slip
+
+tests/faults/trim_wait_short.patch shortens the wait to 500 clocks, 10 us, a slip of one zero. The
+[[fault]] entry trim_wait_short applies it to a copy, and trim_bench must then fail.
