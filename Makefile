@@ -5,7 +5,7 @@ STAMP := build/.setup
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout netlist layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers model offset mismatch headroom-record signoff loading noise-map noise-check crossed floating-source trim-flow pending clean
+.PHONY: layout netlist layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers model offset mismatch headroom-record signoff loading noise-map noise-check crossed floating-source trim-flow trim-picture pending clean
 
 setup: $(STAMP)
 
@@ -46,6 +46,10 @@ noise-map: $(STAMP) netlist
 
 trim-flow: $(STAMP)
 	signoff sim $(CONFIG) trim_flow --corner tt --out build/signoff/trim_flow
+
+# the routed trim search's GDS, drawn small for the docs
+trim-picture: trim-flow
+	$(LAYOUT_PYTHON) layout/picture.py build/signoff/trim_flow/spec/trim_flow/tt/orfs/results/ihp-sg13g2/trim_search/base/6_final.gds doc/trim_layout.png 500x500
 
 signoff: $(STAMP) netlist
 	signoff run $(CONFIG)

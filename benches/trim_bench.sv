@@ -239,8 +239,9 @@ module trim_bench;
 
   // one search from reset
   int failures = 0, case_failures, ended_at, worst_measurements = 0;
-  real pre_db, trimmed_db, best_db, third, worst_pre = 1e9, worst_trimmed = 1e9, worst_best = 1e9, worst_gap = -1e9;
-  logic [2:0] best_a, best_b, best_c;
+  real pre_db, trimmed_db, best_db, allowed_db, third, worst_pre = 1e9, worst_trimmed = 1e9, worst_best = 1e9,
+       worst_gap = -1e9;
+  logic [2:0] best_a, best_b, best_c, allowed_a, allowed_b, allowed_c;
   string label;
 
   task automatic fail(input string why);
@@ -262,12 +263,18 @@ module trim_bench;
 
     // the lattice, and the figures before trim
     settled(3'd4, 3'd4, 3'd4, pre_db, third);
+    // and the best among the codes whose sum the search may reach
     best_db = -1e9;
+    allowed_db = -1e9;
     for (int code = 0; code < 512; code++) begin
       settled(code[8:6], code[5:3], code[2:0], rejection, third);
       if (rejection > best_db) begin
         best_db = rejection;
         {best_a, best_b, best_c} = code[8:0];
+      end
+      if (rejection > allowed_db && code[8:6] + code[5:3] + code[2:0] <= dut.MAX_SUM) begin
+        allowed_db = rejection;
+        {allowed_a, allowed_b, allowed_c} = code[8:0];
       end
     end
     settled(3'd4, 3'd4, 3'd4, rejection, third);
@@ -317,8 +324,10 @@ module trim_bench;
         fail($sformatf("ends %.1f dB under the lattice's best rejection", best_db - trimmed_db));
     end
 
-    $display("case %0d pre_db %.3f trimmed_db %.3f best_db %.3f codes %0d%0d%0d best_codes %0d%0d%0d measurements %0d failed %0d",
-             index, pre_db, trimmed_db, best_db, trim_a, trim_b, trim_c, best_a, best_b, best_c, measurements,
+    $display({"case %0d pre_db %.3f trimmed_db %.3f best_db %.3f codes %0d%0d%0d best_codes %0d%0d%0d ",
+              "allowed_db %.3f allowed_codes %0d%0d%0d measurements %0d failed %0d"},
+             index, pre_db, trimmed_db, best_db, trim_a, trim_b, trim_c, best_a, best_b, best_c, allowed_db,
+             allowed_a, allowed_b, allowed_c, measurements,
              case_failures);
     failures += case_failures;
     if (withheld < 0) begin

@@ -155,6 +155,8 @@ def trimmed(folder, parameters, table):
     report("trim_codes", int(search["codes"]))
     report("lattice_best_db", search["best_db"])
     report("lattice_codes", int(search["best_codes"]))
+    report("allowed_best_db", search["allowed_db"])
+    report("allowed_codes", int(search["allowed_codes"]))
     report("trim_measurements", search["measurements"])
     report("trim_failures", search["failed"])
 

@@ -9,7 +9,7 @@ RESET = [ROOT / "rtl" / "trim_search.sv", ROOT / "benches" / "trim_reset.sv"]
 SEARCH_FIGURES = ("failures", "searches", "pre_worst_db", "trimmed_worst_db", "lattice_worst_db", "gap_worst_db",
                   "measurements_max")
 CASE = re.compile(r"case (\d+) pre_db (\S+) trimmed_db (\S+) best_db (\S+) codes ([0-7]{3}) best_codes ([0-7]{3}) "
-                  r"measurements (\d+) failed (\d+)")
+                  r"allowed_db (\S+) allowed_codes ([0-7]{3}) measurements (\d+) failed (\d+)")
 
 
 def names():
@@ -45,10 +45,14 @@ def cases(output):
             match = CASE.fullmatch(line.strip())
             if not match:
                 raise MeasureError(f"unreadable search line: {line.strip()}")
-            index, pre, trimmed, best, codes, best_codes, measurements, failed = match.groups()
-            found.append({"case": int(index), "pre_db": float(pre), "trimmed_db": float(trimmed),
-                          "best_db": float(best), "codes": codes, "best_codes": best_codes,
-                          "measurements": int(measurements), "failed": int(failed)})
+            index, pre, trimmed, best, codes, best_codes, allowed, allowed_codes, measurements, failed = match.groups()
+            try:
+                found.append({"case": int(index), "pre_db": float(pre), "trimmed_db": float(trimmed),
+                              "best_db": float(best), "codes": codes, "best_codes": best_codes,
+                              "allowed_db": float(allowed), "allowed_codes": allowed_codes,
+                              "measurements": int(measurements), "failed": int(failed)})
+            except ValueError:
+                raise MeasureError(f"unreadable search line: {line.strip()}") from None
     if [item["case"] for item in found] != list(range(len(found))):
         raise MeasureError("the search lines are not cases 0, 1, 2 and on")
     return found

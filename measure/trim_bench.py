@@ -81,6 +81,7 @@ def bench(folder):
     for item in found:
         print(f"case {item['case']}: {item['pre_db']:.2f} dB before trim, {item['trimmed_db']:.2f} dB at "
               f"{item['codes']}, lattice best {item['best_db']:.2f} dB at {item['best_codes']}, "
+              f"{item['allowed_db']:.2f} dB at {item['allowed_codes']} within the codes' sum, "
               f"{item['measurements']} measurements, {item['failed']} checks failed")
     for miss in misses:
         print(f"listed {miss}")

@@ -6,8 +6,8 @@ import pytest
 from measure import MeasureError, trim
 from measure.trim_bench import bench
 
-LINE = ("case 0 pre_db 30.500 trimmed_db 41.250 best_db 43.000 codes 354 best_codes 765 measurements 17 "
-        "failed 0")
+LINE = ("case 0 pre_db 30.500 trimmed_db 41.250 best_db 43.000 codes 354 best_codes 765 allowed_db 42.000 "
+        "allowed_codes 564 measurements 17 failed 0")
 FIRST, THIRD = 2 / math.pi, 2 / (3 * math.pi)
 STEP = 0.03
 
@@ -52,12 +52,13 @@ def lattice_best(middle):
 def test_case_line():
     [found] = trim.cases(LINE + "\nfailures = 0\n")
     assert found == {"case": 0, "pre_db": 30.5, "trimmed_db": 41.25, "best_db": 43.0, "codes": "354",
-                     "best_codes": "765", "measurements": 17, "failed": 0}
+                     "best_codes": "765", "allowed_db": 42.0, "allowed_codes": "564", "measurements": 17, "failed": 0}
 
 
 @pytest.mark.parametrize("line, message", [
     (LINE.replace("codes 354", "codes 384"), "unreadable search line"),
     (LINE.replace("41.250", "41.250 dB"), "unreadable search line"),
+    (LINE.replace("42.000", "42.0x0"), "unreadable search line"),
     (LINE.replace("case 0", "case 1"), "cases 0, 1, 2"),
 ])
 def test_garbled_case_lines(line, message):
@@ -88,6 +89,9 @@ def test_search_ends_at_the_lattice_best(tmp_path, middle):
     printed, [found], misses = trim.search(tmp_path, values, ["+cases=0"])
     best, codes = lattice_best(middle)
     assert found["best_codes"] == codes
+    allowed = max((rejection_db(gains_at(format(n, "03o"), middle)), format(n, "03o")) for n in range(512)
+                  if sum(int(digit) for digit in format(n, "03o")) <= 16)
+    assert found["allowed_codes"] == allowed[1] and found["allowed_db"] == pytest.approx(allowed[0], abs=1e-3)
     assert found["best_db"] == pytest.approx(best, abs=1e-3)
     assert found["trimmed_db"] == pytest.approx(rejection_db(gains_at(found["codes"], middle)), abs=1e-3)
     assert found["trimmed_db"] > best - 2

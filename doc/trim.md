@@ -102,11 +102,31 @@ unreset flag in a copy of the RTL and sees the count rise to 1.
 
 ## Results
 
-From `signoff sim signoff/polka_triplet.toml trim_bench --corner tt` at commit 6e52383, with the
+From `signoff sim signoff/polka_triplet.toml trim_bench --corner tt` at commit 72304f5, with the
 model's parameters from the block benches on the extracted core with its fingers merged and the
 schematic LO buffer, TIA and bias.
 
-RESULTS_TABLE
+Every check held in every case: failures = 0 over 22 searches, and
+reset_unknowns = 0 over 5221 clocks after the release. The self-bias time constant was
+7.42 us. Case 21 is the withheld measurement: the search stopped after five readings with error set
+and the codes of the best reading applied.
+
+| case | before trim | after trim | codes | best of 512 codes | its codes | measurements | misses |\n|---|---|---|---|---|---|---|---|\n| 0 | 76.08 dB | 76.08 dB | 444 | 76.39 dB | 000 | 1 | 0 |\n| 1 | 25.27 dB | 39.05 dB | 654 | 39.45 dB | 765 | 16 | 0 |\n| 2 | 24.51 dB | 42.77 dB | 334 | 46.66 dB | 112 | 19 | 0 |\n| 3 | 22.83 dB | 36.55 dB | 564 | 36.55 dB | 564 | 23 | 0 |\n| 4 | 26.52 dB | 33.62 dB | 554 | 37.15 dB | 765 | 15 | 0 |\n| 5 | 36.00 dB | 36.00 dB | 444 | 36.46 dB | 766 | 9 | 0 |\n| 6 | 24.05 dB | 49.05 dB | 456 | 49.05 dB | 456 | 27 | 0 |\n| 7 | 29.66 dB | 36.46 dB | 544 | 36.81 dB | 766 | 17 | 0 |\n| 8 | 35.54 dB | 35.54 dB | 444 | 38.50 dB | 766 | 9 | 0 |\n| 9 | 26.35 dB | 31.98 dB | 344 | 37.64 dB | 567 | 18 | 0 |\n| 10 | 27.70 dB | 46.15 dB | 655 | 46.55 dB | 322 | 12 | 0 |\n| 11 | 31.60 dB | 37.51 dB | 554 | 39.62 dB | 776 | 23 | 0 |\n| 12 | 22.72 dB | 36.97 dB | 654 | 36.97 dB | 654 | 16 | 0 |\n| 13 | 30.14 dB | 36.61 dB | 445 | 37.45 dB | 667 | 19 | 0 |\n| 14 | 25.12 dB | 36.22 dB | 565 | 40.64 dB | 010 | 12 | 0 |\n| 15 | 24.46 dB | 41.59 dB | 546 | 41.59 dB | 546 | 16 | 0 |\n| 16 | 33.98 dB | 37.24 dB | 454 | 41.49 dB | 676 | 17 | 0 |\n| 17 | 29.84 dB | 49.43 dB | 545 | 49.43 dB | 545 | 16 | 0 |\n| 18 | 30.73 dB | 35.98 dB | 554 | 37.03 dB | 776 | 23 | 0 |\n| 19 | 36.66 dB | 36.66 dB | 444 | 37.22 dB | 767 | 9 | 0 |\n| 20 | 36.48 dB | 36.48 dB | 444 | 36.86 dB | 766 | 9 | 0 |\n| 21 | 37.96 dB | 37.96 dB | 444 | 37.97 dB | 222 | 5 | 0 |
+
+Over cases 0 to 20 the search lifted the worst rejection from 22.7 dB to 32.0 dB, and
+ended at most 5.7 dB under the best of the 512 codes (case 9), within the 6 dB that the check
+allows. It took at most 27 measurements. In case 0, the nominal draw, the first reading was under the floor
+and the search ended at once. Three cases end under the 35 dB of the stretch row (4, 9 and 8 at 33.6, 32.0 and
+35.5 dB); in cases 4 and 9 the codes of the lattice's best lie on a path that no single coordinate's
+step improves. Most of the lattice's best codes sum to more than 16, so the current limit below stops the
+search short of them.
+
+With the LO held, the vdd supply (LNAs, TIA and bias) draws 2.575 mW at mid-code and at most 2.787 mW at
+codes that sum to 16 (565, 655, 556, 466, 277, 727 and 772, operating points in the same run). The
+search never steps up past a sum of 16, so after trim the total power at tt stays within about
+0.21 mW of its mid-code value, 3.75 mW in the chain bench, under the 4 mW of the power row. At
+777 the same supply draws 3.03 mW, 0.45 mW more than at mid-code (a scratch operating point on the
+run's deck), which would put the total over 4 mW.
 
 ## Flow
 
