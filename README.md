@@ -59,7 +59,11 @@ ff_hot (1.32 V, 85 C).
 | LO tree power, tt (reported) | | 1.10 mW | 1.17 mW | stretch |
 | model against transistors, conversion gain at 2 MHz | at most 1 dB | 0.51 dB, ss_cold | 0.48 dB, ss_cold | met |
 | S11 through the 1:3 transformer | at most -10 dB | -12.9 dB, ff_hot, 5500 MHz | -13.5 dB, ff_hot, 5500 MHz | stretch, met |
-| rejection after trim, trim search rows (bench, reset, slack, route) | | | | not built, pending |
+| rejection after trim, worst of 30 samples at tt, model with the trim search | at least 35 dB | not run | 32.8 dB (sample 26) | stretch, missed |
+| trim_bench: failed checks of the trim search around the model, 22 searches | 0 | not run | 0 | met |
+| trim_reset: outputs unknown after reset, Icarus | 0 | not run | 0 | met |
+| trim_setup_slack, trim_hold_slack: slow and fast corners, 5% derate, stock OpenROAD flow | at least 0 ns | | 7.95 ns, 0.128 ns | met |
+| trim_route: detailed-route violations of the trim search | 0 | | 0 | met |
 | lo_budget: LO tree power at tt (project row) | at most 0.8 mW | 1.10 mW | 1.17 mW | missed, pending |
 | lo_edge: slowest LO edge at the switch gates, drawn core as the load (project row) | at most 35 ps | 48.0 ps, ss_hot | 58.8 ps, ss_hot | missed, pending |
 | lo_skew, lo_duty: crossing skew and duty error (project rows) | at most 3 ps, 1.5% | 2.16 ps, 0.66% | 2.50 ps, 0.69% | met |
@@ -78,8 +82,9 @@ follow the netlist's devices, so the two columns, and the runs before the merged
 different samples: on Magic's netlist of the same drawing a scratch run of the mismatch bench
 reads 21.8 dB at its worst sample (24), and on the drawing before the paths were shielded 19.8 dB
 with the same method (doc/mismatch.md). The planted faults (a start-up pull-up with its gate on vdd, a 250 fF route typo on LO
-phase b, and a layout slip that leaves the switch and amplifier gates without their contacts) are
-each caught by the row or check that they aim at, in the same CI run. The noise figure row is
+phase b, a layout slip that leaves the switch and amplifier gates without their contacts, and a
+trim search that waits 10 us instead of 100 us after a code change) are each caught by the row or
+check that they aim at, in the same CI run. The noise figure row is
 reported as an error there, because signoff reads each of the locked row's three attempts as the
 path of a record file, and the lock gives them as sentences (signoff/pending).
 
@@ -133,11 +138,37 @@ At the slow corners the coefficient reads about 0.3 dB high against the chain on
 which is most of the difference there. The model does not see the coupling between the paths'
 nets in the drawn core, so its nominal rejection is not the chain's.
 
+### Trim search
+
+The trim search (rtl/trim_search.sv, doc/trim.md) sets the three LNA trim codes after power-up.
+With a test tone at the LO fundamental it lowers the tone's IF amplitude by coordinate descent
+over each path's code and all three codes together, waits 100 us after every code change for the
+LNA self-bias, and keeps the codes' sum at 16 or under, so that the LNA current after trim adds at
+most about 0.2 mW at tt. Its testbench runs it around the model with parameters from block benches
+on the drawn core, and the mismatch bench runs it on each sample (Results above).
+
+| port | direction | width | function and timing |
+|---|---|---|---|
+| clk | in | 1 | 50 MHz clock |
+| rst_n | in | 1 | asynchronous reset, active low; its release must be synchronised to clk outside the block |
+| start | in | 1 | a high level on a clock edge while idle starts a search |
+| meas_req | out | 1 | rises on a clock edge 5000 clocks (100 us) after the last code change and stays high until a clock edge that sees meas_valid |
+| meas_valid | in | 1 | high for the clock edge at which meas_amp holds the reading; none within 50 000 clocks (1 ms) ends the search with error |
+| meas_amp | in | 16 | IF amplitude of the test tone, linear, unsigned |
+| trim_a, trim_b, trim_c | out | 3 each | the codes applied to the three LNAs, 4 after reset, changing only on clock edges |
+| busy | out | 1 | high while a search runs |
+| done | out | 1 | high from the end of a search until the next start |
+| error | out | 1 | the last search ended on a measurement that never came |
+
+All outputs come from registers that reset sets, and the flow's constraints give the inputs 1 to
+6 ns and the outputs 0 to 6 ns against the 20 ns clock (doc/trim.md, Flow).
+
 ## Set-up and use
 
 The project needs `signoff`, the sign-off command installed on this machine, together with
 ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE` for the
-layout script, and Icarus Verilog for the model. Only a last line of `SIGNOFF PASS` from
+layout script, Icarus Verilog for the model and the trim search's testbenches, and the kit's stock
+OpenROAD flow in `$FLOW_HOME` with its Yosys (which reads the RTL with slang), OpenROAD and KLayout. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. Python 3 with numpy and pytest runs the measurement code.
 
 On a fresh machine with `make` (Debian's package of that name, which `.ci/run` installs), the
@@ -158,7 +189,8 @@ the CPU time of every process that it ran.
 | target | what it runs |
 |---|---|
 | `make chain`, `make noise`, `make tia_loop`, `make startup`, `make s11`, `make headroom`, `make subcarriers`, `make lo_drive`, `make model` | one bench at `CORNER` (default tt) |
-| `make mismatch` | the rejection row's 30 mismatch samples at tt |
+| `make mismatch` | the rejection rows' 30 mismatch samples at tt, before and after the trim search |
+| `make trim-flow`, `make trim-picture` | the trim search through the stock OpenROAD flow, and doc/trim_layout.png from its GDS |
 | `make layout`, `make layout-picture` | the core's GDS in build/layout, and doc/core_layout.png from it |
 | `make netlist` | the core's GDS, Magic's extraction in build/extracted/core.spice and its fingers merged in build/extracted/core_merged.spice, which the benches simulate |
 | `make offset`, `make headroom-record` | the offset mismatch run at tt and ss_cold, and the headroom bench at every corner, recorded in doc/ |
@@ -190,7 +222,9 @@ as command benches (measure/command.py) that find those devices by their connect
 | headroom | operating point, and .ac path gains in three held LO states at path a's codes 0 to 7 | sat_min_mv, vx_mv, trim_step_N_pct, ron_ohm |
 | lo_drive | the LO buffer on the whole top level, so that the core's switch gates and LO tracks load it, 4.2 ns transient | edge_ps, skew_ps, duty_error_pct, lo_buffer_mw, lo_input_mw, lo_power_mw |
 | offset | operating point with the LO held, one mismatch sample per run | offset_mv |
-| mismatch | command, per sample: an LO transient of the buffer on the core for each quad's drives, a DC sweep of one switch for its conductance, held-LO .ac at 2 MHz for each path's gain, combined band by band at the same IF in the SystemVerilog model (model/, Icarus) | rejection_db |
+| mismatch | command, per sample: an LO transient of the buffer on the core for each quad's drives, a DC sweep of one switch for its conductance, held-LO .ac at 2 MHz for each path's gain at every code and .noise, combined band by band at the same IF in the SystemVerilog model (model/, Icarus), then the trim search on the same model | rejection_db, rejection_trim_db, trim_codes, lattice_best_db, allowed_best_db |
+| trim_bench | command, once: the model's block benches at tt, vdd power at trim codes, then the trim search around the model in Icarus over 22 seeded searches with its checks, and the reset test | failures, reset_unknowns, trimmed_worst_db, gap_worst_db, vdd_sum16_mw |
+| trim_flow | command, once: the trim search through the stock OpenROAD flow on two threads, slacks at the slow and fast corners with a 5% derate after extraction | setup_slack_ns, hold_slack_ns, route_violations |
 | core_paths | the core alone (signoff/core.toml) on the TIA and bias, three held LO states | gain_spread_pct |
 | model | command: the block benches (LO transient, switch DC sweep, held-LO .ac of every path at every code and over the IF band, .noise, a code-step transient), the SystemVerilog model, and the model's own 0.3 us single-tone chain fitted with the settling term | cg_error_db, model_rejection_db, model_droop_db, coefficient_3, edge_loss_db, settle_us |
 
@@ -228,9 +262,11 @@ accuracy (doc/notes/ci-time.md).
 |---|---|
 | circuit/ | one block a file: lo_buffer, switch_quad, if_lna, core, tia, bias and the top level polka_triplet |
 | layout/ | the core's drawing script, the finger merge of its extraction and its picture script |
-| benches/ | ngspice decks, one a bench |
+| benches/ | ngspice decks, one a bench, and the trim search's testbench and reset test |
 | measure/ | the measurement code that the benches' post steps and command benches run |
 | model/ | the real-number SystemVerilog model |
+| rtl/ | the trim search |
+| flow/ | the trim search's settings and constraints for the OpenROAD flow |
 | signoff/ | the configurations, the locked limits and the pending list |
 | sweeps/ | the recorded sweeps |
 | doc/ | the design review, the noise budget, the layout, the design notes and the recorded run tables |

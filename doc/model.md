@@ -123,6 +123,7 @@ value a sample, of variance S_out / (2 T_s) for the sample period T_s, from a se
 | if_noise | model/front_end.sv | seeded white Gaussian noise of a given density, one value a sample |
 | model_top | model/model_top.sv | reads every parameter, places the five bands, the three gains, the IF response and the noise, prints the figures and writes records |
 | mismatch_top | model/mismatch_top.sv | bands 1 and 3 at mid-code and at the same IF, for the rejection bench |
+| gain_table.svh | model/gain_table.svh | the path gains at every trim code and their sum at any three codes, included by model_top and the trim search's testbench |
 
 The parameter reader (model/parameters.svh) is included by both top modules. A parameter file
 holds one name and value a line, and `#` starts a comment.

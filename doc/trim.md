@@ -22,7 +22,8 @@ differences of three steps, finer than any single step, and reaches lattice poin
 moves cannot (design note "Trim search stopped short of the lattice's best"). The same move scales
 the whole gain and the LNA current by about a step, which lowers the reading by itself when it goes
 down and raises the current when it goes up. It is kept only where the reading falls by more than an
-eighth, and it is taken upwards only while the sum of the three codes stays at 15 or under.
+eighth. No step up, of one path or of all three, may take the sum of the codes over 16, which bounds
+the LNA current after trim (Results).
 
 The LNA self-bias moves the path gain with a time constant of 7.4 us at tt after a code step
 (Real-number model, Path gains and trim codes). Every code change is therefore followed by a wait of
@@ -31,25 +32,13 @@ The LNA self-bias moves the path gain with a time constant of 7.4 us at tt after
 the next step. A search ends after 63 measurements at the most, and a measurement that does not
 come within 1 ms ends it with `error` set and the best codes found so far applied.
 
-A typical search takes 15 to 30 measurements, 3 to 6 ms with the testbench's 100 us detector.
+The testbench's searches took 1 to 27 measurements, at most about 5.5 ms with its 100 us detector.
 
-## Ports
+## Ports and parameters
 
-| port | direction | width | function and timing |
-|---|---|---|---|
-| clk | in | 1 | 50 MHz clock |
-| rst_n | in | 1 | asynchronous reset, active low; its release must be synchronised to clk outside the block |
-| start | in | 1 | a high level on a clock edge while idle starts a search |
-| meas_req | out | 1 | rises on a clock edge 5000 clocks after the last code change and stays high until a clock edge that sees meas_valid |
-| meas_valid | in | 1 | high for the clock edge at which meas_amp holds the reading |
-| meas_amp | in | 16 | IF amplitude of the test tone, linear, unsigned |
-| trim_a, trim_b, trim_c | out | 3 each | the codes applied to the three LNAs, 4 after reset, changing only on clock edges |
-| busy | out | 1 | high while a search runs |
-| done | out | 1 | high from the end of a search until the next start |
-| error | out | 1 | the last search ended on a measurement that never came |
-
-All outputs are registered or decoded from registers, and reset sets every one of them: the codes to
-4 and the flags low.
+The ports and their timing are listed in polka-triplet, section Trim search. Every output comes
+from a register that reset sets, or from the state register alone (busy): the codes to 4 and the
+flags low.
 
 | parameter | value | meaning |
 |---|---|---|
@@ -57,6 +46,7 @@ All outputs are registered or decoded from registers, and reset sets every one o
 | TIMEOUT_CYCLES | 50000 | clocks that a request waits for meas_valid |
 | MAX_MEASUREMENTS | 63 | measurements after which a search ends |
 | FLOOR | 256 | reading under which a search ends |
+| MAX_SUM | 16 | largest sum of the three codes that a step up may reach |
 
 ## Testbench
 
@@ -102,31 +92,53 @@ unreset flag in a copy of the RTL and sees the count rise to 1.
 
 ## Results
 
-From `signoff sim signoff/polka_triplet.toml trim_bench --corner tt` at commit 72304f5, with the
+From `signoff sim signoff/polka_triplet.toml trim_bench --corner tt` at commit e72e77f, with the
 model's parameters from the block benches on the extracted core with its fingers merged and the
-schematic LO buffer, TIA and bias.
+schematic LO buffer, TIA and bias. The self-bias time constant was 7.42 us.
 
-Every check held in every case: failures = 0 over 22 searches, and
-reset_unknowns = 0 over 5221 clocks after the release. The self-bias time constant was
-7.42 us. Case 21 is the withheld measurement: the search stopped after five readings with error set
-and the codes of the best reading applied.
+Every check held in every case: failures = 0 over 22 searches, and reset_unknowns = 0 over 5221
+clocks after the release. Case 21 is the withheld measurement: the search stopped after five
+readings with error set and the codes of the best reading applied. Case 0 is the nominal draw,
+whose first reading was under the floor, so the search ended at once.
 
-| case | before trim | after trim | codes | best of 512 codes | its codes | measurements | misses |\n|---|---|---|---|---|---|---|---|\n| 0 | 76.08 dB | 76.08 dB | 444 | 76.39 dB | 000 | 1 | 0 |\n| 1 | 25.27 dB | 39.05 dB | 654 | 39.45 dB | 765 | 16 | 0 |\n| 2 | 24.51 dB | 42.77 dB | 334 | 46.66 dB | 112 | 19 | 0 |\n| 3 | 22.83 dB | 36.55 dB | 564 | 36.55 dB | 564 | 23 | 0 |\n| 4 | 26.52 dB | 33.62 dB | 554 | 37.15 dB | 765 | 15 | 0 |\n| 5 | 36.00 dB | 36.00 dB | 444 | 36.46 dB | 766 | 9 | 0 |\n| 6 | 24.05 dB | 49.05 dB | 456 | 49.05 dB | 456 | 27 | 0 |\n| 7 | 29.66 dB | 36.46 dB | 544 | 36.81 dB | 766 | 17 | 0 |\n| 8 | 35.54 dB | 35.54 dB | 444 | 38.50 dB | 766 | 9 | 0 |\n| 9 | 26.35 dB | 31.98 dB | 344 | 37.64 dB | 567 | 18 | 0 |\n| 10 | 27.70 dB | 46.15 dB | 655 | 46.55 dB | 322 | 12 | 0 |\n| 11 | 31.60 dB | 37.51 dB | 554 | 39.62 dB | 776 | 23 | 0 |\n| 12 | 22.72 dB | 36.97 dB | 654 | 36.97 dB | 654 | 16 | 0 |\n| 13 | 30.14 dB | 36.61 dB | 445 | 37.45 dB | 667 | 19 | 0 |\n| 14 | 25.12 dB | 36.22 dB | 565 | 40.64 dB | 010 | 12 | 0 |\n| 15 | 24.46 dB | 41.59 dB | 546 | 41.59 dB | 546 | 16 | 0 |\n| 16 | 33.98 dB | 37.24 dB | 454 | 41.49 dB | 676 | 17 | 0 |\n| 17 | 29.84 dB | 49.43 dB | 545 | 49.43 dB | 545 | 16 | 0 |\n| 18 | 30.73 dB | 35.98 dB | 554 | 37.03 dB | 776 | 23 | 0 |\n| 19 | 36.66 dB | 36.66 dB | 444 | 37.22 dB | 767 | 9 | 0 |\n| 20 | 36.48 dB | 36.48 dB | 444 | 36.86 dB | 766 | 9 | 0 |\n| 21 | 37.96 dB | 37.96 dB | 444 | 37.97 dB | 222 | 5 | 0 |
+| case | before trim | after trim | codes | best of 512 codes | its codes | best with a sum of 16 or less | its codes | measurements | misses |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 76.08 dB | 76.08 dB | 444 | 76.39 dB | 000 | 76.39 dB | 000 | 1 | 0 |
+| 1 | 25.27 dB | 39.05 dB | 654 | 39.45 dB | 765 | 39.05 dB | 654 | 16 | 0 |
+| 2 | 24.51 dB | 42.77 dB | 334 | 46.66 dB | 112 | 46.66 dB | 112 | 19 | 0 |
+| 3 | 22.83 dB | 36.55 dB | 564 | 36.55 dB | 564 | 36.55 dB | 564 | 23 | 0 |
+| 4 | 26.52 dB | 33.62 dB | 554 | 37.15 dB | 765 | 34.71 dB | 332 | 15 | 0 |
+| 5 | 36.00 dB | 36.00 dB | 444 | 36.46 dB | 766 | 36.00 dB | 000 | 9 | 0 |
+| 6 | 24.05 dB | 49.05 dB | 456 | 49.05 dB | 456 | 49.05 dB | 456 | 27 | 0 |
+| 7 | 29.66 dB | 36.46 dB | 544 | 36.81 dB | 766 | 36.46 dB | 544 | 17 | 0 |
+| 8 | 35.54 dB | 35.54 dB | 444 | 38.50 dB | 766 | 35.54 dB | 000 | 9 | 0 |
+| 9 | 26.35 dB | 31.98 dB | 344 | 37.64 dB | 567 | 34.98 dB | 456 | 18 | 0 |
+| 10 | 27.70 dB | 46.15 dB | 655 | 46.55 dB | 322 | 46.55 dB | 322 | 12 | 0 |
+| 11 | 31.60 dB | 37.51 dB | 554 | 39.62 dB | 776 | 37.51 dB | 554 | 23 | 0 |
+| 12 | 22.72 dB | 36.97 dB | 654 | 36.97 dB | 654 | 36.97 dB | 654 | 16 | 0 |
+| 13 | 30.14 dB | 36.61 dB | 445 | 37.45 dB | 667 | 36.61 dB | 445 | 19 | 0 |
+| 14 | 25.12 dB | 36.22 dB | 565 | 40.64 dB | 010 | 40.64 dB | 010 | 12 | 0 |
+| 15 | 24.46 dB | 41.59 dB | 546 | 41.59 dB | 546 | 41.59 dB | 546 | 16 | 0 |
+| 16 | 33.98 dB | 37.24 dB | 454 | 41.49 dB | 676 | 37.24 dB | 454 | 17 | 0 |
+| 17 | 29.84 dB | 49.43 dB | 545 | 49.43 dB | 545 | 49.43 dB | 545 | 16 | 0 |
+| 18 | 30.73 dB | 35.98 dB | 554 | 37.03 dB | 776 | 35.98 dB | 554 | 23 | 0 |
+| 19 | 36.66 dB | 36.66 dB | 444 | 37.22 dB | 767 | 36.66 dB | 444 | 9 | 0 |
+| 20 | 36.48 dB | 36.48 dB | 444 | 36.86 dB | 766 | 36.48 dB | 000 | 9 | 0 |
+| 21 | 37.96 dB | 37.96 dB | 444 | 37.97 dB | 222 | 37.97 dB | 222 | 5 | 0 |
 
-Over cases 0 to 20 the search lifted the worst rejection from 22.7 dB to 32.0 dB, and
-ended at most 5.7 dB under the best of the 512 codes (case 9), within the 6 dB that the check
-allows. It took at most 27 measurements. In case 0, the nominal draw, the first reading was under the floor
-and the search ended at once. Three cases end under the 35 dB of the stretch row (4, 9 and 8 at 33.6, 32.0 and
-35.5 dB); in cases 4 and 9 the codes of the lattice's best lie on a path that no single coordinate's
-step improves. Most of the lattice's best codes sum to more than 16, so the current limit below stops the
-search short of them.
+Over cases 0 to 20 the search lifted the worst rejection from 22.7 dB to 32.0 dB, took at most 27
+measurements, and ended at most 5.7 dB under the best of all 512 codes (case 9), inside the 6 dB
+that the check allows. Two cases end under the 35 dB of the stretch row, 4 at 33.6 dB and 9 at
+32.0 dB. Their best codes (765 and 567) sum to 18, past the limit on the codes' sum, and the best
+codes within it give only 34.7 and 35.0 dB. The steps of 3 to 4.6% of a path's gain leave too
+coarse a lattice for 35 dB in every case, whatever the search.
 
-With the LO held, the vdd supply (LNAs, TIA and bias) draws 2.575 mW at mid-code and at most 2.787 mW at
-codes that sum to 16 (565, 655, 556, 466, 277, 727 and 772, operating points in the same run). The
-search never steps up past a sum of 16, so after trim the total power at tt stays within about
-0.21 mW of its mid-code value, 3.75 mW in the chain bench, under the 4 mW of the power row. At
-777 the same supply draws 3.03 mW, 0.45 mW more than at mid-code (a scratch operating point on the
-run's deck), which would put the total over 4 mW.
+The limit on the codes' sum holds the LNA current. With the LO held, the vdd supply (LNAs, TIA and
+bias) draws 2.575 mW at mid-code and at most 2.787 mW at codes that sum to 16 (565, 655, 556, 466,
+277, 727 and 772, operating points in the same run). After any search the total power at tt
+therefore stays within 0.21 mW of its mid-code value (3.75 mW in the chain bench), under the
+4 mW of the power row. At 777 the same supply draws 3.03 mW in a scratch operating point on the
+run's deck, which would put the total over 4 mW.
 
 ## Flow
 
@@ -153,7 +165,22 @@ detailed router, and fillers without decoupling capacitors are placed before det
 The slacks are read from the final stage's report_checks at each corner after extraction of the
 routed block, the worst of both corners, and the violations from the last detailed-route iteration.
 
-FLOW_TABLE
+From `signoff sim signoff/polka_triplet.toml trim_flow --corner tt` at commit 72304f5 (the RTL is
+that of e72e77f), 247 s of wall time and 347 s of CPU time on two threads. The routed block is
+220 um square (48 437 um2 of die).
+
+| figure | value | limit |
+|---|---|---|
+| worst setup slack, slow and fast corners | 7.95 ns | at least 0 |
+| worst hold slack, slow and fast corners | 0.128 ns | at least 0 |
+| detailed-route violations | 0 | at most 0 |
+
+The worst setup slack is the bound on rst_n at the slow corner (11.6 ns on the worst path from a
+clocked input), and the worst hold slack a flag register's path back to itself at the fast corner.
+
+![routed trim search](trim_layout.png)
+
+`make trim-picture` runs the flow and draws doc/trim_layout.png from its GDS with layout/picture.py.
 
 ## Planted slip
 
