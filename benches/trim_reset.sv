@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 // Reset test of the trim search: reset held from time zero with every input known, then released.
-// After the release the search idles, starts, waits and takes one measurement. Every output bit
-// that is ever unknown on a clock after the release is counted once.
+// After the release the search idles for 100 clocks, starts, and runs for 6000 clocks with every
+// request answered. Every output bit that is ever unknown on a clock after the release is counted
+// once.
 module trim_reset;
   localparam int OUTPUT_BITS = 13;
 
@@ -30,6 +31,15 @@ module trim_reset;
           seen_unknown[bit_index] = 1'b1;
     end
 
+  // every request is answered 20 clocks later
+  always @(posedge clk)
+    if (meas_req === 1'b1 && !meas_valid) begin
+      repeat (20) @(negedge clk);
+      meas_valid = 1'b1;
+      @(negedge clk);
+      meas_valid = 1'b0;
+    end
+
   int unknowns;
 
   initial begin
@@ -41,18 +51,13 @@ module trim_reset;
     start = 1'b1;
     @(negedge clk);
     start = 1'b0;
-    wait (meas_req === 1'b1);
-    repeat (20) @(negedge clk);
-    meas_valid = 1'b1;
-    @(negedge clk);
-    meas_valid = 1'b0;
-    repeat (100) @(negedge clk);
+    repeat (6000) @(negedge clk);
 
     unknowns = 0;
     for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++)
       unknowns += seen_unknown[bit_index];
-    if (samples < 5000)
-      $fatal(1, "the reset test saw %0d clocks after the release, too few", samples);
+    if (samples != 6101)
+      $fatal(1, "the reset test saw %0d clocks after the release, not 6101", samples);
     $display("reset_clocks = %0d", samples);
     $display("reset_unknowns = %0d", unknowns);
     $finish;
