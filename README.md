@@ -38,7 +38,8 @@ merged (doc/layout.md, doc/notes/finger-extraction.md).
 
 Each row's worst figure over the four corners, on the schematic netlists (`signoff sim
 signoff/polka_triplet.toml` with every bench and `--schematic`, commit edab951) and with the
-extracted core (the sign-off run of `.ci/run` on a clean clone at commit 0df237b). The LO buffer,
+extracted core (the sign-off run of `.ci/run` on a clean clone at commit 5392692, whose figures for
+the rows that the run at 0df237b also had are the same). The LO buffer,
 TIA and bias are schematic in both columns. All figures are for nominal devices unless a row says
 otherwise. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and
 ff_hot (1.32 V, 85 C).
@@ -228,29 +229,32 @@ as command benches (measure/command.py) that find those devices by their connect
 | core_paths | the core alone (signoff/core.toml) on the TIA and bias, three held LO states | gain_spread_pct |
 | model | command: the block benches (LO transient, switch DC sweep, held-LO .ac of every path at every code and over the IF band, .noise, a code-step transient), the SystemVerilog model, and the model's own 0.3 us single-tone chain fitted with the settling term | cg_error_db, model_rejection_db, model_droop_db, coefficient_3, edge_loss_db, settle_us |
 
-Run times from the same CI run (commit 0df237b, `.ci/run` on a clean clone with an empty HOME),
-in seconds of wall time of one ngspice thread with eight runs side by side on eight cores. The whole
-run took 13 minutes: 12.5 for the main sign-off, with the core's configuration (55 s) beside it. The
-bench runs sum to 96.4 minutes over 202 runs, and the CPU time of every process that `.ci/run`
-started, installs, tests, layout, DRC and LVS included, is 95.1 minutes (the bench sum counts wall
-time, which waits on a busy machine). The run before this change took 21.6 to 23.4 minutes and 160
-to 177 minutes of bench runs, without the model bench. Most of the saving is the merged extraction:
-Magic gave every gate finger a device of its own, 282 PSP instances where 111 devices carry the
-same nets and junctions (doc/notes/finger-extraction.md).
+Run times from the CI run of commit 5392692 (`.ci/run` on a clean clone with an empty HOME), in
+seconds of wall time of one thread with eight runs side by side on eight cores; the trim flow runs
+on two threads and took 423 s of CPU in its 316 s. The whole run took 17 minutes: 16.5 for the main
+sign-off, with the core's configuration (32 s) beside it. The bench runs sum to 95.3 minutes over
+205 runs, and the CPU time of every process that `.ci/run` started, installs, tests, layout, DRC,
+LVS and the trim flow included, is 96.2 minutes (the bench sum counts wall time, which waits on a
+busy machine). Before the merged extraction the run took 21.6 to 23.4 minutes and 160 to 177
+minutes of bench runs, without the model bench: Magic gave every gate finger a device of its own,
+282 PSP instances where 111 devices carry the same nets and junctions
+(doc/notes/finger-extraction.md).
 
 | bench | runs | per run | CPU minutes in all | plan's budget per run |
 |---|---|---|---|---|
-| chain | 4 | 441 to 455 s | 29.9 | 10 min |
-| noise | 4 | 247 to 259 s | 16.8 | 6 min |
-| model | 4 | 243 to 257 s | 16.7 | 8 to 10 min |
-| s11, per frequency | 12 | 41 to 56 s | 9.5 | 2.5 min |
-| mismatch, per sample (30, and 30 again for the LO phase fault) | 60 | 5 to 18 s | 9.1 | 30 s |
-| startup (four corners, 30 samples at ss_cold, and the start-up fault's four) | 38 | 7 to 13 s | 6.7 | |
-| core_paths | 4 | 35 to 41 s | 2.5 | |
-| headroom | 4 | 20 to 29 s | 1.7 | |
-| offset, per sample | 60 | 1 to 2 s | 1.7 | |
-| lo_drive | 4 | 19 to 25 s | 1.4 | |
-| tia_loop, subcarriers | 8 | 1 to 9 s | 0.6 | |
+| chain | 4 | 317 to 339 s | 22.1 | 10 min |
+| model | 4 | 243 to 266 s | 16.9 | 8 to 10 min |
+| mismatch, per sample (30, and 30 again for the LO phase fault) | 60 | 9 to 20 s | 12.6 | 30 s |
+| noise | 4 | 180 to 186 s | 12.2 | 6 min |
+| s11, per frequency | 12 | 40 to 56 s | 9.7 | 2.5 min |
+| startup (four corners, 30 samples at ss_cold, and the start-up fault's four) | 38 | 7 to 16 s | 7.4 | |
+| trim_flow, wall time on two threads | 1 | 316 s | 5.3 | |
+| headroom | 4 | 25 to 32 s | 1.9 | |
+| lo_drive | 4 | 26 to 28 s | 1.8 | |
+| trim_bench (and the trim fault's run) | 2 | 45 to 59 s | 1.7 | |
+| offset, per sample | 60 | 1 to 2 s | 1.6 | |
+| core_paths | 4 | 19 to 24 s | 1.5 | |
+| tia_loop, subcarriers | 8 | 2 to 8 s | 0.4 | |
 
 Each LO period of the whole circuit takes about 60 time steps, set by the breakpoints of the three
 pulse LO sources; smoother sources took fewer steps but lost accuracy, or took as long at the same

@@ -93,7 +93,8 @@ sum the search may reach, 16 or less (allowed_best_db, allowed_codes), the measu
 trim_failures, the testbench's misses for that search, which gate nothing here.
 
 From `signoff sim signoff/polka_triplet.toml mismatch --corner tt --samples 30` at commit e72e77f,
-with the same draws as the result above.
+with the same draws as the result above. The sign-off run of `.ci/run` at commit 5392692 gave the
+same rejection_trim_db in every sample.
 
 | sample | before trim | after trim | codes found | best of 512 codes | its codes | best with a sum of 16 or less | its codes | measurements |
 |---|---|---|---|---|---|---|---|---|

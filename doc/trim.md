@@ -94,10 +94,12 @@ unreset flag in a copy of the RTL and sees the count rise to 1.
 
 From `signoff sim signoff/polka_triplet.toml trim_bench --corner tt` at commit e72e77f, with the
 model's parameters from the block benches on the extracted core with its fingers merged and the
-schematic LO buffer, TIA and bias. The self-bias time constant was 7.42 us.
+schematic LO buffer, TIA and bias. The sign-off run of `.ci/run` at commit 5392692 printed the same
+cases and figures, reset_clocks and CPU times aside. The self-bias time constant was 7.42 us.
 
-Every check held in every case: failures = 0 over 22 searches, and reset_unknowns = 0 over 5221
-clocks after the release. Case 21 is the withheld measurement: the search stopped after five
+Every check held in every case: failures = 0 over 22 searches. The reset test gave reset_unknowns
+= 0 over 6101 clocks after the release in the run at 5392692, which made it a fixed length (5221
+clocks in the run at e72e77f, also 0). Case 21 is the withheld measurement: the search stopped after five
 readings with error set and the codes of the best reading applied. Case 0 is the nominal draw,
 whose first reading was under the floor, so the search ended at once.
 
@@ -166,7 +168,8 @@ The slacks are read from the final stage's report_checks at each corner after ex
 routed block, the worst of both corners, and the violations from the last detailed-route iteration.
 
 From `signoff sim signoff/polka_triplet.toml trim_flow --corner tt` at commit 72304f5 (the RTL is
-that of e72e77f), 247 s of wall time and 347 s of CPU time on two threads. The routed block is
+that of e72e77f), 247 s of wall time and 347 s of CPU time on two threads. The sign-off run of
+`.ci/run` at commit 5392692 gave the same three figures in 316 s of wall time and 423 s of CPU. The routed block is
 220 um square (48 437 um2 of die).
 
 | figure | value | limit |
