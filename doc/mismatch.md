@@ -132,7 +132,7 @@ same rejection_trim_db in every sample.
 The trim lifts the worst sample from 22.7 dB to 32.8 dB (sample 26), and 4 of the 30 samples stay
 under the 35 dB of the stretch row (5, 13, 15 and 26, at 34.5, 34.8, 33.7 and 32.8 dB). In samples
 13 and 26 no code within the limit on the codes' sum reaches 35 dB (34.8 and 34.4 dB at best), and
-in sample 13 none of all 512 does (35.0 dB, at 765). The lattice's points are the trim legs' steps,
+in sample 13 none of all 512 does (34.998 dB at best, at 765). The lattice's points are the trim legs' steps,
 3.1% of a path's gain from code 4 to 5 and 4.6% from 3 to 4 at tt, and at that spacing the residual
 left at the nearest point is comparable to the 35 dB target. The row is a stretch row and gates
 nothing. It stays missed, with 32.8 dB as its figure.
