@@ -347,6 +347,24 @@ def held_gains(rows):
     return gains
 
 
+def gain_values(gains):
+    """The model's gain parameters, gain_mid_K and gain_JC_K, from held_gains' table at every code."""
+    values = {}
+    for index, path in enumerate(PATHS):
+        values[f"gain_mid_{path}_re"] = gains[PATHS[0], MID_CODE][index].real
+        values[f"gain_mid_{path}_im"] = gains[PATHS[0], MID_CODE][index].imag
+    for stepped in PATHS:
+        for code in CODES:
+            if code == MID_CODE:
+                continue
+            if (stepped, code) not in gains:
+                raise MeasureError(f"paths.txt lacks path {stepped} at code {code}")
+            for index, path in enumerate(PATHS):
+                values[f"gain_{stepped}{code}_{path}_re"] = gains[stepped, code][index].real
+                values[f"gain_{stepped}{code}_{path}_im"] = gains[stepped, code][index].imag
+    return values
+
+
 def noise_density(folder):
     """Output noise density (V^2/Hz) at 2 MHz of every device but the source, LO held."""
     spectrum = wrdata.read(folder / "noise.txt", ["onoise_spectrum"])

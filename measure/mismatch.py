@@ -129,18 +129,7 @@ def measure(folder):
 def trimmed(folder, parameters, table):
     """The trim search on this sample's own parameters, with the gains settled at every reading."""
     values = dict(parameters)
-    for index, path in enumerate(PATHS):
-        values[f"gain_mid_{path}_re"] = table[PATHS[0], MID_CODE][index].real
-        values[f"gain_mid_{path}_im"] = table[PATHS[0], MID_CODE][index].imag
-    for stepped in PATHS:
-        for code in blocks.CODES:
-            if code == MID_CODE:
-                continue
-            if (stepped, code) not in table:
-                raise MeasureError(f"paths.txt lacks path {stepped} at code {code}")
-            for index, path in enumerate(PATHS):
-                values[f"gain_{stepped}{code}_{path}_re"] = table[stepped, code][index].real
-                values[f"gain_{stepped}{code}_{path}_im"] = table[stepped, code][index].imag
+    values.update(blocks.gain_values(table))
     values["noise_device"] = blocks.noise_density(folder)
     values["noise_source"] = blocks.source_density()
     # the sample's own seed draws the detector's noise

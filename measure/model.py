@@ -102,18 +102,7 @@ def parameters(folder):
             values[f"coefficient_{harmonic}_{path}_im"] = coefficients[path][harmonic].imag
     for harmonic in conversion.HARMONICS:
         values[f"pin_over_emf_{harmonic}"] = conversion.pin_over_emf(harmonic, ron, blocks.SOURCE_OHM)
-    for index, path in enumerate(PATHS):
-        values[f"gain_mid_{path}_re"] = gains[PATHS[0], MID_CODE][index].real
-        values[f"gain_mid_{path}_im"] = gains[PATHS[0], MID_CODE][index].imag
-    for stepped in PATHS:
-        for code in blocks.CODES:
-            if code == MID_CODE:
-                continue
-            if (stepped, code) not in gains:
-                raise MeasureError(f"paths.txt lacks path {stepped} at code {code}")
-            for index, path in enumerate(PATHS):
-                values[f"gain_{stepped}{code}_{path}_re"] = gains[stepped, code][index].real
-                values[f"gain_{stepped}{code}_{path}_im"] = gains[stepped, code][index].imag
+    values.update(blocks.gain_values(gains))
     values["if_reference_hz"] = blocks.IF_HZ
     values.update(shape)
     values["settle_s"] = tau
