@@ -305,10 +305,15 @@ def held_steps(stepped=PATHS, codes=CODES):
 
 def trim_lines(path, code):
     """alter lines that set the three trim codes, path at code and the others at mid-code."""
+    return code_lines([code if name == path else MID_CODE for name in PATHS])
+
+
+def code_lines(codes):
+    """alter lines that set paths a, b and c to the three codes given."""
     level = {"0": "0", "1": "$rail"}
     lines = []
-    for name in PATHS:
-        bits = format(code if name == path else MID_CODE, "03b")
+    for name, code in zip(PATHS, codes, strict=True):
+        bits = format(int(code), "03b")
         lines += [f"alter vt{name}{2 - index} dc = {level[bit]}" for index, bit in enumerate(bits)]
     return "\n".join(lines)
 

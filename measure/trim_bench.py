@@ -32,20 +32,11 @@ echo "@label $&milliwatts" >> power.txt
 """
 
 
-def code_lines(codes):
-    """alter lines that set the three paths' trim pins to the digits of codes."""
-    lines = []
-    for path, digit in zip(blocks.PATHS, codes):
-        bits = format(int(digit), "03b")
-        lines += [f"alter vt{path}{2 - index} dc = {'$rail' if bit == '1' else 0}" for index, bit in enumerate(bits)]
-    return "\n".join(lines)
-
-
 def power(folder, header, netlist):
     """vdd power (mW) with the LO held, at each of POWER_CODES."""
     (folder / "power.txt").unlink(missing_ok=True)
     steps = "op\nlet rail = v(vdd)\nset rail = \"$&rail\"\n" + "".join(
-        blocks.fill(POWER_STEP, codes=code_lines(codes), label=codes) for codes in POWER_CODES)
+        blocks.fill(POWER_STEP, codes=blocks.code_lines(codes), label=codes) for codes in POWER_CODES)
     body = blocks.fill(POWER_DECK, nodesets=blocks.nodesets(folder / "operating_point.txt"), steps=steps)
     simulate(folder, "power.sp", blocks.deck("polka-triplet vdd power at trim codes, written by measure/trim_bench.py",
                                              header, netlist, body))

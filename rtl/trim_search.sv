@@ -4,8 +4,9 @@
 // pass over the four that keeps nothing ends the search.
 //
 // The legs' steps differ from code to code, so a move of all three codes shifts the residual by
-// less than one path's step. It also scales the gain and the LNA current by about a step, so it is
-// kept only where the amplitude falls by more than an eighth.
+// less than one path's step. It also scales the gain by about a step: downwards that lowers the
+// amplitude by itself, so a move down is kept only where the amplitude falls by more than an eighth,
+// while upwards it raises the amplitude, so any fall there is a smaller residual.
 //
 // Each code step up raises the LNA current, so no step up may take the codes' sum over MAX_SUM.
 //

@@ -161,3 +161,14 @@ def test_power_at_codes(tmp_path):
     (tmp_path / "power.txt").write_text("".join(rows).replace("2.5 ", "2.5x ", 1).replace("444 2.5\n", "444 2.5x\n"))
     with pytest.raises(MeasureError, match="444"):
         read_power(tmp_path)
+
+
+def test_code_lines():
+    from measure.blocks import code_lines
+
+    lines = code_lines("572").splitlines()
+    assert lines == ["alter vta2 dc = $rail", "alter vta1 dc = 0", "alter vta0 dc = $rail",
+                     "alter vtb2 dc = $rail", "alter vtb1 dc = $rail", "alter vtb0 dc = $rail",
+                     "alter vtc2 dc = 0", "alter vtc1 dc = $rail", "alter vtc0 dc = 0"]
+    with pytest.raises(ValueError):
+        code_lines("57")

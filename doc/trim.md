@@ -21,8 +21,8 @@ through the shared summing node. A move of all three codes therefore shifts the 
 differences of three steps, finer than any single step, and reaches lattice points that single
 moves cannot (design note "Trim search stopped short of the lattice's best"). The same move scales
 the whole gain and the LNA current by about a step, which lowers the reading by itself when it goes
-down and raises the current when it goes up. It is kept only where the reading falls by more than an
-eighth. No step up, of one path or of all three, may take the sum of the codes over 16, which bounds
+down and raises the current when it goes up. A move of all three down is therefore kept only where
+the reading falls by more than an eighth, and a move up on any fall. No step up, of one path or of all three, may take the sum of the codes over 16, which bounds
 the LNA current after trim (Results).
 
 The LNA self-bias moves the path gain with a time constant of 7.4 us at tt after a code step
