@@ -5,7 +5,7 @@ STAMP := build/.setup
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout netlist layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers model offset mismatch headroom-record signoff loading noise-map noise-check crossed floating-source trim-flow trim-picture pending clean
+.PHONY: layout netlist layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers model offset mismatch headroom-record signoff loading noise-map noise-check channels crossed floating-source trim-flow trim-picture pending clean
 
 setup: $(STAMP)
 
@@ -34,6 +34,10 @@ loading: $(STAMP) netlist
 
 noise-check: $(STAMP) netlist
 	$(PYTHON) -m sweeps.noise_check 4 tt,ss_hot
+
+# every 20 MHz channel at tt and ss_hot over the 30 mismatch samples, through the model
+channels: $(STAMP) netlist
+	$(PYTHON) -m sweeps.channels 8
 
 crossed: $(STAMP) netlist
 	$(PYTHON) -m sweeps.crossed 4

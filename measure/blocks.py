@@ -216,11 +216,19 @@ def fill(template, **values):
     return template
 
 
-def deck(title, header, netlist, body, step_code=False):
+def lo_body(nodesets, lo=LO, name="drives.txt"):
+    """The LO transient's deck body at f_LO = lo, its drives written to name."""
+    period = 1 / lo
+    body = fill(LO_DECK, step=f"{STEP:.3g}", stop=f"{(SETTLE + PERIODS) * period:.6g}",
+                start=f"{SETTLE * period:.6g}", nodesets=nodesets)
+    return body.replace("wrdata drives.txt", f"wrdata {name}")
+
+
+def deck(title, header, netlist, body, step_code=False, lo=LO):
     """A deck on signoff's header and netlist, with path a's lowest trim bit stepped if asked."""
     trim = f"pulse(0 {{vdd}} {STEP_AT:.3g} 10n 10n 1 2)" if step_code else "0"
     bench = fill(BENCH, trim_a0=trim)
-    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', top_level(), f".param flo={LO:.6g}",
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', top_level(), f".param flo={lo:.9g}",
                       bench, body, ".end", ""])
 
 

@@ -39,7 +39,7 @@ def crossings(t, y):
     return np.array(times), negative[steps]
 
 
-def drive_phase(t, y, name):
+def drive_phase(t, y, name, period=PERIOD):
     """Phase (deg at f_LO, a lag is positive) of the middle of the high half of a drive, and its duty."""
     times, rising = crossings(t, y)
     if times.size < 2 or np.any(rising[1:] == rising[:-1]):
@@ -50,11 +50,11 @@ def drive_phase(t, y, name):
     if len(highs) < PERIODS - 1:
         raise MeasureError(f"drive {name} has {len(highs)} high halves, at least {PERIODS - 1} are needed")
     periods = np.diff(highs[:, 0])
-    if np.any(np.abs(periods - PERIOD) > 0.02 * PERIOD):
+    if np.any(np.abs(periods - period) > 0.02 * period):
         raise MeasureError(f"drive {name} does not switch at f_LO")
     centres = highs.mean(axis=1)
-    phase = np.degrees(np.angle(np.mean(np.exp(2j * np.pi * centres / PERIOD))))
-    duty = np.mean(highs[:, 1] - highs[:, 0]) / PERIOD
+    phase = np.degrees(np.angle(np.mean(np.exp(2j * np.pi * centres / period))))
+    duty = np.mean(highs[:, 1] - highs[:, 0]) / period
     return float(phase), float(duty)
 
 
@@ -150,13 +150,13 @@ def trimmed(folder, parameters, table):
     report("trim_failures", search["failed"])
 
 
-def drives(folder):
+def drives(folder, name="drives.txt", period=PERIOD):
     """Time and the (true, complement) gate drives of each quad from the LO transient."""
     names = [f"{side}_{path}" for path in PATHS for side in ("lop", "lon")]
-    data = wrdata.read(folder / "drives.txt", names)
+    data = wrdata.read(folder / name, names)
     t = data["time"]
-    if t[-1] - t[0] < (PERIODS - 0.01) * PERIOD:
-        raise MeasureError(f"drives.txt spans {(t[-1] - t[0]) * 1e12:.0f} ps, {PERIODS} LO periods are needed")
+    if t[-1] - t[0] < (PERIODS - 0.01) * period:
+        raise MeasureError(f"{name} spans {(t[-1] - t[0]) * 1e12:.0f} ps, {PERIODS} LO periods are needed")
     return t, {path: (data[f"lop_{path}"], data[f"lon_{path}"]) for path in PATHS}
 
 
@@ -171,9 +171,7 @@ def bench(folder):
 
     simulate(folder, "operating_point.sp", blocks.deck(title("operating point"), header, netlist, blocks.OP_DECK))
     start = blocks.nodesets(folder / "operating_point.txt")
-    lo = blocks.fill(blocks.LO_DECK, step=f"{blocks.STEP:.3g}", stop=f"{(blocks.SETTLE + PERIODS) * PERIOD:.6g}",
-                     start=f"{blocks.SETTLE * PERIOD:.6g}", nodesets=start)
-    simulate(folder, "lo_phase.sp", blocks.deck(title("lo drive phases"), header, netlist, lo))
+    simulate(folder, "lo_phase.sp", blocks.deck(title("lo drive phases"), header, netlist, blocks.lo_body(start)))
     model, params = blocks.switch_device(netlist)
     sweep = blocks.fill(blocks.SWITCH_DECK, device=f"{model} {params}", model=model, low=blocks.GATE_LOW,
                         high=blocks.GATE_HIGH, increment=blocks.GATE_STEP)

@@ -22,11 +22,11 @@ FILES = ("operating_point.txt", "drives.txt", "switch_g.txt", "switches.txt", "p
 EXPECTED = ("cg_db", "cg_emf_db", "rejection_db", "band_2_db", "band_5_db", "band_9_db", "droop_db", "out_noise_nv")
 
 
-def path_coefficients(folder):
+def path_coefficients(folder, name="drives.txt", period=PERIOD):
     """{path: {harmonic: c}} from the drives through the lone switch's conductance."""
-    t, found = drives(folder)
+    t, found = drives(folder, name, period)
     volts, siemens = conversion.conductance(folder / "switch_g.txt")
-    return {path: conversion.coefficients(t, true, complement, volts, siemens, PERIOD)
+    return {path: conversion.coefficients(t, true, complement, volts, siemens, period)
             for path, (true, complement) in found.items()}
 
 
@@ -86,9 +86,20 @@ def chain_gain(folder):
     return tones.ratio_db(out, pin[WANTED]), tones.ratio_db(out, emf[WANTED])
 
 
-def parameters(folder):
-    """The model's parameters from the block benches' files, and a few figures met on the way."""
-    coefficients = path_coefficients(folder)
+def coefficient_values(coefficients):
+    """The model's coefficient parameters from {path: {harmonic: c}}."""
+    values = {}
+    for harmonic in conversion.HARMONICS:
+        for path in PATHS:
+            values[f"coefficient_{harmonic}_{path}_re"] = coefficients[path][harmonic].real
+            values[f"coefficient_{harmonic}_{path}_im"] = coefficients[path][harmonic].imag
+    return values
+
+
+def held_parameters(folder):
+    """Every parameter but the coefficients, from the benches with the LO held, and the figures met there.
+
+    None of them depends on the LO frequency."""
     ron = on_resistance(read_table(folder / "switches.txt", 2))
     gains = blocks.held_gains(read_table(folder / "paths.txt", 5))
     response = wrdata.read(folder / "if_response.txt", ["g"])
@@ -96,10 +107,6 @@ def parameters(folder):
     tau, step = settling(folder)
 
     values = {}
-    for harmonic in conversion.HARMONICS:
-        for path in PATHS:
-            values[f"coefficient_{harmonic}_{path}_re"] = coefficients[path][harmonic].real
-            values[f"coefficient_{harmonic}_{path}_im"] = coefficients[path][harmonic].imag
     for harmonic in conversion.HARMONICS:
         values[f"pin_over_emf_{harmonic}"] = conversion.pin_over_emf(harmonic, ron, blocks.SOURCE_OHM)
     values.update(blocks.gain_values(gains))
@@ -110,6 +117,15 @@ def parameters(folder):
     values["noise_source"] = blocks.source_density()
     figures = {"ron_ohm": ron, "if_fit_error_db": fit_error, "settle_us": 1e6 * tau, "code_step_pct": step,
                "if_droop_held_db": ifresponse.droop_db(shape)}
+    return values, figures
+
+
+def parameters(folder):
+    """The model's parameters from the block benches' files, and a few figures met on the way."""
+    coefficients = path_coefficients(folder)
+    values = coefficient_values(coefficients)
+    held, figures = held_parameters(folder)
+    values.update(held)
     return values, figures, coefficients
 
 
@@ -145,8 +161,9 @@ def cpu_seconds():
                (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
-def simulate_blocks(folder, chain=True):
-    """The block benches and, if asked, the single-tone chain, with the CPU seconds of each part."""
+def simulate_blocks(folder, chain=True, drives=True):
+    """The block benches, with the LO transient at the top channel and the single-tone chain if asked, and
+    the CPU seconds of each part."""
     header, netlist = signoff_files()
     for name in FILES:
         (folder / name).unlink(missing_ok=True)
@@ -161,9 +178,8 @@ def simulate_blocks(folder, chain=True):
 
     run("blocks", "operating_point.sp", "operating point", blocks.OP_DECK)
     start = blocks.nodesets(folder / "operating_point.txt")
-    run("blocks", "lo_phase.sp", "lo drives", blocks.fill(
-        blocks.LO_DECK, step=f"{blocks.STEP:.3g}", stop=f"{(blocks.SETTLE + blocks.PERIODS) * PERIOD:.6g}",
-        start=f"{blocks.SETTLE * PERIOD:.6g}", nodesets=start))
+    if drives:
+        run("blocks", "lo_phase.sp", "lo drives", blocks.lo_body(start))
     model, params = blocks.switch_device(netlist)
     run("blocks", "switch.sp", "switch conductance", blocks.fill(
         blocks.SWITCH_DECK, device=f"{model} {params}", model=model, low=blocks.GATE_LOW, high=blocks.GATE_HIGH,
