@@ -63,23 +63,27 @@ def read_table(path):
         raise SystemExit(f"{path} holds a value that is not a number") from None
 
 
-def read_codes(path):
+def read_search(path):
+    """The trim codes that a sample's bench printed, and the search's listed misses."""
     if not path.is_file():
         raise SystemExit(f"{path} is missing")
-    match = re.search(r"^trim_codes = (\d+)$", path.read_text(), re.M)
+    text = path.read_text()
+    match = re.search(r"^trim_codes = (\d+)$", text, re.M)
     if not match:
         raise SystemExit(f"{path} prints no trim codes")
-    return match[1].zfill(3)
+    misses = [line[len("listed miss: "):] for line in text.splitlines() if line.startswith("listed miss: ")]
+    return match[1].zfill(3), misses
 
 
 def collect(runs):
-    """{corner: {sample: (rows, codes, folder)}} from the run folders."""
+    """{corner: {sample: (rows, codes, folder, misses)}} from the run folders."""
     found = {}
     for corner in CORNERS:
         found[corner] = {}
         for sample in range(1, SAMPLES + 1):
             folder = runs / "spec" / "channels" / f"{corner}_sample_{sample}"
-            found[corner][sample] = (read_table(folder / "channels.txt"), read_codes(folder / "command.log"), folder)
+            codes, misses = read_search(folder / "command.log")
+            found[corner][sample] = (read_table(folder / "channels.txt"), codes, folder, misses)
     return found
 
 
@@ -89,7 +93,7 @@ def summary(found):
     for corner, samples in found.items():
         channels = [row["channel_mhz"] for row in next(iter(samples.values()))[0]]
         for index, channel in enumerate(channels):
-            rows = {sample: rows[index] for sample, (rows, _, _) in samples.items()}
+            rows = {sample: rows[index] for sample, (rows, *_) in samples.items()}
             if any(row["channel_mhz"] != channel for row in rows.values()):
                 raise SystemExit(f"the samples at {corner} do not list the same channels")
             before = min(rows, key=lambda sample: rows[sample]["rejection_db"])
@@ -115,7 +119,7 @@ def worst_at_trim(found):
             rows = samples[sample][0]
             return next(row["trimmed_rejection_db"] for row in rows if row["channel_mhz"] == TRIM_CHANNEL)
         sample = min(samples, key=after)
-        rows, codes, folder = samples[sample]
+        rows, codes, folder, _ = samples[sample]
         params = folder / f"params_{TRIM_CHANNEL}.txt"
         if not params.is_file():
             raise SystemExit(f"{params} is missing")
@@ -142,7 +146,8 @@ def document(table, found, chosen, run, printed):
         "",
     ]
     for corner in CORNERS:
-        codes = sorted({codes for _, codes, _ in found[corner].values()})
+        codes = sorted({codes for _, codes, _, _ in found[corner].values()})
+        missed = {sample: misses for sample, (_, _, _, misses) in found[corner].items() if misses}
         lines += [f"## {corner}", "",
                   "| channel (MHz) | f_LO (MHz) | conversion gain, mean (dB) | range over samples (dB) | "
                   "rejection before trim, worst (dB) | sample | after trim, worst (dB) | sample | "
@@ -156,7 +161,13 @@ def document(table, found, chosen, run, printed):
                          f"{row['after_db']:.1f} | {row['after_sample']} | {row['under']} |")
         worst = min(row["after_db"] for (name, _), row in table.items() if name == corner)
         lines += ["", f"The codes found at 5.8 GHz span {len(codes)} different settings. The least rejection after "
-                  f"trim over every channel and sample is {worst:.1f} dB.", ""]
+                  f"trim over every channel and sample is {worst:.1f} dB."]
+        if missed:
+            lines += [f"The search's own check listed a miss in {len(missed)} of {len(found[corner])} samples:", ""]
+            lines += [f"- sample {sample}: {'; '.join(misses)}" for sample, misses in sorted(missed.items())]
+        else:
+            lines += ["The search's own checks listed no miss."]
+        lines += [""]
     lines += ["## Inputs of the packet record", "",
               "The sample with the least rejection after trim at the 5.8 GHz channel, per corner:", "",
               "| corner | sample | codes | rejection after trim at 5.8 GHz (dB) |", "|---|---|---|---|"]
