@@ -1,4 +1,4 @@
-polka-triplet headroom and trim: saturation margins at the operating point, path gains with the lo held
+polka-triplet headroom and trim: saturation margins and supply current at the operating point, path gains with the lo held
 .include ../circuit/polka_triplet.sp
 
 .param vdd=1.2
@@ -40,6 +40,7 @@ XDUT rf_p rf_n lo_a lo_b lo_c trim_a2 trim_a1 trim_a0 trim_b2 trim_b1 trim_b0
 + trim_c2 trim_c1 trim_c0 if_p if_n vdd_lo vdd 0 polka_triplet
 
 .control
+set num_threads=1
 op
 * v_x, which the tia input pair sits on
 let vx_mv = 500 * (v(xdut.sum_p) + v(xdut.sum_n))
@@ -66,6 +67,8 @@ echo "sat_bias_out_mv $&sat_bias_out_mv" >> sat.txt
 
 let ron_ohm = 1 / @n.xdut.xcore.{core:switch_lop_a}.nsg13_lv_nmos[gds]
 echo "ron_ohm $&ron_ohm" >> levels.txt
+let vdd_ua = -1e6 * i(vdd)
+echo "vdd_ua $&vdd_ua" > supply.txt
 
 * baseband gain from the pins in three held states, path a at codes 0 1 4 5 6 7
 foreach state 101 110 011

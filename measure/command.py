@@ -14,6 +14,8 @@ TOP = ROOT / "circuit" / "polka_triplet.sp"
 INCLUDE = re.compile(r"(?m)^\.include\s+\.\./circuit/polka_triplet\.sp\s*$")
 # the deck's own supply, which the header's corner replaces as signoff does for a plain deck
 SUPPLY = re.compile(r"(?m)^\.param\s+vdd\s*=.*\n")
+# a deck that reads i(v.xdut.vsupply_BLOCK) gets a 0 V source in series with that block's vdd pin
+METER = re.compile(r"\bv\.xdut\.vsupply_(\w+)", re.I)
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"unable to open|undefined parameter|not a valid .* line|transient op finished", re.I | re.M)
 
@@ -36,13 +38,39 @@ def top_level():
     return "\n".join(line for line in TOP.read_text().splitlines() if not line.lower().startswith(".include"))
 
 
+def metered(top, blocks):
+    """The top level with each named block's vdd pin fed through a 0 V source VSUPPLY_BLOCK."""
+    if not blocks:
+        return top
+    lines = []
+    for line in top.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    for block in sorted(blocks):
+        found = [index for index, line in enumerate(lines) if line.split()[:1] == [f"X{block.upper()}"]]
+        if len(found) != 1:
+            raise MeasureError(f"the top level has no single instance X{block.upper()} to meter")
+        words = lines[found[0]].split()
+        if words[1:-1].count("vdd") != 1:
+            raise MeasureError(f"X{block.upper()} does not connect vdd exactly once")
+        lines[found[0]] = " ".join(f"vdd_{block}" if word == "vdd" else word for word in words)
+        ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".ends polka_triplet"]
+        if len(ends) != 1:
+            raise MeasureError("the top level does not end polka_triplet exactly once")
+        lines.insert(ends[0], f"VSUPPLY_{block.upper()} vdd vdd_{block} 0")
+    return "\n".join(lines)
+
+
 def render(deck, header, netlist):
     """A bench deck with signoff's header and netlist in place of the top level's include."""
     if len(INCLUDE.findall(deck)) != 1:
         raise MeasureError("the deck does not include ../circuit/polka_triplet.sp exactly once")
     devices = probes.flatten(Path(netlist).read_text())
+    blocks = {block.lower() for block in METER.findall(deck)}
     deck = SUPPLY.sub("", probes.substitute(deck, devices))
-    included = f'.include "{header}"\n.include "{netlist}"\n{top_level()}'
+    included = f'.include "{header}"\n.include "{netlist}"\n{metered(top_level(), blocks)}'
     return INCLUDE.sub(lambda _: included, deck)
 
 
@@ -63,8 +91,12 @@ def bench(name, folder):
     if not deck.is_file():
         raise MeasureError(f"{deck} is missing")
     header, netlist = signoff_files()
-    simulate(folder, f"{name}.sp", render(deck.read_text(), header, netlist))
-    importlib.import_module(f"measure.{name}").measure(folder)
+    module = importlib.import_module(f"measure.{name}")
+    # a module with decks() derives further decks from the bench's own
+    texts = module.decks(deck.read_text()) if hasattr(module, "decks") else {f"{name}.sp": deck.read_text()}
+    for file, text in texts.items():
+        simulate(folder, file, render(text, header, netlist))
+    module.measure(folder)
 
 
 def main():

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 from . import MeasureError
@@ -5,6 +7,26 @@ from .run import main, netlists, report
 
 STATES = {"101": (1, -1, 1), "110": (1, 1, -1), "011": (-1, 1, 1)}
 CODES = (0, 1, 4, 5, 6, 7)
+BLOCKS = ("core", "tia", "bias")
+# the metered blocks must add up to the bench's own vdd current; the trim pins' gate leakage is far below this
+SUPPLY_TOLERANCE = 1e-3
+CONTROL = re.compile(r"(?ms)^\.control$.*?^\.endc$")
+SUPPLY_CONTROL = "\n".join(
+    [".control", "set num_threads=1", "op", "let supply_v = v(vdd)", 'echo "supply_v $&supply_v" > blocks.txt']
+    + [line for block in BLOCKS for line in (f"let {block}_ua = 1e6 * i(v.xdut.vsupply_{block})",
+                                             f'echo "{block}_ua $&{block}_ua" >> blocks.txt')]
+    + [".endc"])
+
+
+def decks(deck):
+    """The bench's deck, and a copy that reads each block's vdd current at the same operating point.
+
+    The copy's 0 V sources in the blocks' supplies renumber the matrix, which moves the bench's
+    own figures in their fifth digit, so it runs apart.
+    """
+    if len(CONTROL.findall(deck)) != 1:
+        raise MeasureError("the headroom deck does not hold one control section")
+    return {"headroom.sp": deck, "blocks.sp": CONTROL.sub(lambda _: SUPPLY_CONTROL, deck)}
 
 
 def read_table(path, columns):
@@ -62,6 +84,39 @@ def trim_steps(gains):
     return steps
 
 
+def read_figures(path, names):
+    found = {}
+    for name, value in read_table(path, 2):
+        if name not in names:
+            raise MeasureError(f"{path.name} holds an unknown figure {name}")
+        if name in found:
+            raise MeasureError(f"{path.name} holds {name} twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"unreadable figure {name} {value} in {path.name}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
+    return found
+
+
+def supply_split(folder):
+    """vdd power (mW) of the LNAs, the TIA and the bias, and of the whole vdd supply."""
+    total = read_figures(folder / "supply.txt", ["vdd_ua"])["vdd_ua"]
+    found = read_figures(folder / "blocks.txt", ["supply_v"] + [f"{block}_ua" for block in BLOCKS])
+    blocks = sum(found[f"{block}_ua"] for block in BLOCKS)
+    if abs(blocks - total) > SUPPLY_TOLERANCE * abs(total):
+        raise MeasureError(f"the blocks draw {blocks:.6g} uA, the vdd supply of the bench {total:.6g} uA")
+    volts = found["supply_v"]
+    return {
+        "lna_mw": 1e-3 * volts * found["core_ua"],
+        "tia_mw": 1e-3 * volts * found["tia_ua"],
+        "bias_mw": 1e-3 * volts * found["bias_ua"],
+        "vdd_mw": 1e-3 * volts * total,
+    }
+
+
 def measure(folder):
     levels = dict(read_table(folder / "levels.txt", 2))
     for name in ("vx_mv", "ron_ohm"):
@@ -91,6 +146,9 @@ def measure(folder):
         report(f"trim_step_{low}_pct", own - cross)
         report(f"trim_own_{low}_pct", own)
         report(f"trim_cross_{low}_pct", cross)
+
+    for name, value in supply_split(folder).items():
+        report(name, value)
     print(f"source: operating point and .ac with the lo held, {netlists(folder)}")
 
 

@@ -1,8 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.headroom import measure
+from measure.headroom import decks, measure
 
 MARGINS = [
     ("sat_lna_p_mv", "142.5"),
@@ -26,6 +28,7 @@ MAGNITUDES = {
     7: (10.72, 9.845, 10.55),
 }
 PHASES = (0.2, -0.35, 0.6)
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def gains(code, swap=False):
@@ -36,10 +39,17 @@ def gains(code, swap=False):
 
 
 LEVELS = "vx_mv 412.5\nron_ohm 699.4\n"
+BLOCKS = {"supply_v": 1.2, "core_ua": 1574.06, "tia_ua": 508.309, "bias_ua": 63.106}
+
+
+def write_supply(folder, total=2145.48, blocks=BLOCKS):
+    (folder / "supply.txt").write_text(f"vdd_ua {total}\n")
+    (folder / "blocks.txt").write_text("".join(f"{name} {value}\n" for name, value in blocks.items()))
 
 
 def write_margins(folder, rows=MARGINS):
     (folder / "levels.txt").write_text(LEVELS)
+    write_supply(folder)
     path = folder / "sat.txt"
     path.write_text("".join(f"{name} {value}\n" for name, value in rows))
     return path
@@ -173,7 +183,7 @@ def test_garbled_levels(tmp_path, levels, message):
         measure(tmp_path)
 
 
-@pytest.mark.parametrize("missing", ["levels.txt", "sat.txt", "paths.txt"])
+@pytest.mark.parametrize("missing", ["levels.txt", "sat.txt", "paths.txt", "supply.txt", "blocks.txt"])
 def test_missing_file(tmp_path, run_main, missing):
     write_margins(tmp_path)
     write_paths(tmp_path)
@@ -182,3 +192,50 @@ def test_missing_file(tmp_path, run_main, missing):
         measure(tmp_path)
     code, message = run_main(measure, tmp_path)
     assert code == 1 and missing in message
+
+
+def test_supply_split(tmp_path, printed):
+    write_margins(tmp_path)
+    write_paths(tmp_path)
+    measure(tmp_path)
+    figures = printed()
+    assert figures["lna_mw"] == pytest.approx(1.2 * 1.57406, rel=1e-5)
+    assert figures["tia_mw"] == pytest.approx(1.2 * 0.508309, rel=1e-5)
+    assert figures["bias_mw"] == pytest.approx(1.2 * 0.063106, rel=1e-5)
+    assert figures["vdd_mw"] == pytest.approx(1.2 * 2.14548, rel=1e-5)
+
+
+@pytest.mark.parametrize("total, blocks, message", [
+    (2200.0, BLOCKS, "the blocks draw 2145.48 uA, the vdd supply of the bench 2200 uA"),
+    (2145.48, {**BLOCKS, "tia_ua": "5o8.3"}, "unreadable figure tia_ua"),
+    (2145.48, {name: value for name, value in BLOCKS.items() if name != "bias_ua"}, "blocks.txt lacks bias_ua"),
+    (2145.48, {**BLOCKS, "lo_ua": 1.0}, "unknown figure lo_ua"),
+])
+def test_supply_does_not_add_up(tmp_path, total, blocks, message):
+    write_margins(tmp_path)
+    write_paths(tmp_path)
+    write_supply(tmp_path, total, blocks)
+    with pytest.raises(MeasureError, match=message):
+        measure(tmp_path)
+
+
+def test_supply_twice(tmp_path):
+    write_margins(tmp_path)
+    write_paths(tmp_path)
+    (tmp_path / "supply.txt").write_text("vdd_ua 2145.48\nvdd_ua 2145.48\n")
+    with pytest.raises(MeasureError, match="supply.txt holds vdd_ua twice"):
+        measure(tmp_path)
+
+
+def test_decks():
+    deck = (ROOT / "benches" / "headroom.sp").read_text()
+    found = decks(deck)
+    assert list(found) == ["headroom.sp", "blocks.sp"]
+    assert found["headroom.sp"] == deck
+    stimulus = deck.split(".control", 1)[0]
+    assert found["blocks.sp"].startswith(stimulus)
+    assert "alterparam" not in found["blocks.sp"]
+    for block in ("core", "tia", "bias"):
+        assert f"i(v.xdut.vsupply_{block})" in found["blocks.sp"]
+    with pytest.raises(MeasureError, match="one control section"):
+        decks(stimulus)

@@ -72,6 +72,22 @@ def test_render(tmp_path):
     assert "\n.include" not in text.split(".subckt polka_triplet", 1)[1]
 
 
+def test_render_meters_block_supplies(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "cells_extracted.spice").read_text())
+    deck = "title\n.include ../circuit/polka_triplet.sp\nlet i = i(v.xdut.vsupply_core) + i(v.xdut.vsupply_tia)\n.end\n"
+    text = command.render(deck, "/run/header.spice", str(netlist))
+    lines = text.splitlines()
+    core = next(line for line in lines if line.startswith("XCORE"))
+    assert core.split()[-3:] == ["vdd_core", "vss", "core"]
+    assert next(line for line in lines if line.startswith("XTIA")).split()[-3] == "vdd_tia"
+    assert next(line for line in lines if line.startswith("XBIAS")).split()[-3] == "vdd"
+    assert "VSUPPLY_CORE vdd vdd_core 0" in lines and "VSUPPLY_TIA vdd vdd_tia 0" in lines
+    assert lines.index("VSUPPLY_CORE vdd vdd_core 0") < lines.index(".ends polka_triplet")
+    with pytest.raises(MeasureError, match="no single instance XLNA"):
+        command.render(deck.replace("vsupply_tia", "vsupply_lna"), "h", str(netlist))
+
+
 def test_render_needs_the_top_level(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text((CASES / "cells.spice").read_text())

@@ -220,7 +220,7 @@ as command benches (measure/command.py) that find those devices by their connect
 | startup | supplies ramped from 0 V in 1 us and in 100 us with the LO held, against the conducting operating point | bias_error_pct 5 us and lna_error_pct 100 us after the ramp, iref_ua |
 | subcarriers | .ac with the LO held at the 13 subcarrier IFs, 0.125 to 3.875 MHz | spread_db |
 | s11 | 50 ohm port through the 1:3 transformer (Q = 30) and bond wires, 0.065 us transient, reflection fitted apart from the image 4 MHz away over the last 0.05 us | s11_db |
-| headroom | operating point, and .ac path gains in three held LO states at path a's codes 0 to 7 | sat_min_mv, vx_mv, trim_step_N_pct, ron_ohm |
+| headroom | operating point, and .ac path gains in three held LO states at path a's codes 0 to 7. A second operating point with a 0 V source in the vdd pin of the core, the TIA and the bias gives each block's supply, and the three must add up to the first one's vdd current within 0.1% | sat_min_mv, vx_mv, trim_step_N_pct, ron_ohm, lna_mw, tia_mw, bias_mw, vdd_mw |
 | lo_drive | the LO buffer on the whole top level, so that the core's switch gates and LO tracks load it, 4.2 ns transient | edge_ps, skew_ps, duty_error_pct, lo_buffer_mw, lo_input_mw, lo_power_mw |
 | offset | operating point with the LO held, one mismatch sample per run | offset_mv |
 | mismatch | command, per sample: an LO transient of the buffer on the core for each quad's drives, a DC sweep of one switch for its conductance, held-LO .ac at 2 MHz for each path's gain at every code and .noise, combined band by band at the same IF in the SystemVerilog model (model/, Icarus), then the trim search on the same model | rejection_db, rejection_trim_db, trim_codes, lattice_best_db, allowed_best_db |
