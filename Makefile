@@ -4,13 +4,21 @@ PYTHON ?= python3
 STAMP := build/.setup
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+RUN ?= build/signoff/polka_triplet
+RUN_NAME ?=
+SCHEMATIC_RUN ?=
+SCHEMATIC_NAME ?= schematic run in $(SCHEMATIC_RUN)
+SPLIT_RUN ?=
+SPLIT_NAME ?= headroom run in $(SPLIT_RUN)
+RECORDS ?= doc
+PLOTS_OPTIONS ?=
 
-.PHONY: layout netlist layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers model offset mismatch headroom-record signoff loading noise-map noise-check crossed floating-source trim-flow trim-picture pending clean
+.PHONY: layout netlist layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers model offset mismatch headroom-record signoff loading noise-map noise-check crossed floating-source trim-flow trim-picture plots pending clean
 
 setup: $(STAMP)
 
 $(STAMP):
-	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest
+	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest matplotlib
 	mkdir -p build
 	touch $@
 
@@ -66,6 +74,14 @@ netlist: layout
 
 layout-picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py build/layout/core.gds doc/core_layout.png
+
+# the datasheet's plots and its table of rows from a finished sign-off run; PLOTS_OPTIONS=--no-records
+# leaves out the channel and packet plots
+plots: $(STAMP)
+	$(if $(RUN_NAME),,$(error RUN_NAME must name the run in $(RUN), for example RUN_NAME="CI run of commit 8ea8213"))
+	$(PYTHON) -m measure.plots $(RUN) --run "$(RUN_NAME)" --records $(RECORDS) --out doc/plots --table doc/plots/rows.md \
+		$(if $(SCHEMATIC_RUN),--schematic $(SCHEMATIC_RUN) --schematic-name "$(SCHEMATIC_NAME)") \
+		$(if $(SPLIT_RUN),--split $(SPLIT_RUN) --split-name "$(SPLIT_NAME)") $(PLOTS_OPTIONS)
 
 pending:
 	cat signoff/pending

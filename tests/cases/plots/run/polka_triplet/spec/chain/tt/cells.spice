@@ -1,0 +1,3 @@
+* The cells of bench chain
+* core, extracted by the project
+* core

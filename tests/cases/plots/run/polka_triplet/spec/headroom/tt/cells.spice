@@ -1,0 +1,3 @@
+* The cells of bench headroom
+* core, extracted by the project
+* core

@@ -1,0 +1,3 @@
+* The cells of bench mismatch
+* core, extracted by the project
+* core

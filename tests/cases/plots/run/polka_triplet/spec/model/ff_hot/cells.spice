@@ -1,0 +1,3 @@
+* The cells of bench model
+* core, extracted by the project
+* core

@@ -1,0 +1,3 @@
+* The cells of bench noise
+* core, extracted by the project
+* core

@@ -1,0 +1,3 @@
+* The cells of bench s11
+* core, extracted by the project
+* core

@@ -1,0 +1,3 @@
+* The cells of bench startup
+* core, extracted by the project
+* core

@@ -1,0 +1,3 @@
+* The cells of bench subcarriers
+* core, extracted by the project
+* core

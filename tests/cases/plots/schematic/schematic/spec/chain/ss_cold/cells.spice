@@ -1,0 +1,2 @@
+* The cells of bench chain
+* lo_buffer

@@ -1,0 +1,2 @@
+* The cells of bench s11
+* lo_buffer
