@@ -5,6 +5,7 @@ import json
 import re
 import shlex
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -174,7 +175,7 @@ def new_figure(columns=1):
 
 
 def footer(figure, text):
-    figure.text(0.01, 0.01, text, fontsize=6, color="0.3", ha="left", va="bottom", wrap=True)
+    figure.text(0.01, 0.01, textwrap.fill(text, 150), fontsize=6, color="0.3", ha="left", va="bottom")
     figure.text(0.99, 0.01, SCRIPT, fontsize=6, color="0.5", ha="right", va="bottom")
 
 
@@ -294,7 +295,7 @@ def plot_power(run, out, split=None):
                           f"vdd at the held-LO operating point: {blocks['vdd_mw']:.3f} mW",
               transform=axes.transAxes, ha="right", va="bottom", fontsize=7)
     where = (f"{run.name}" if carried else
-             f"{split.name} (headroom bench alone; the sign-off run does not carry the split yet)")
+             f"{split.name}, because the sign-off run does not carry the split yet")
     footer(figure, f"LO figures: chain bench, {run.name}, {described(run.netlists('chain', 'tt'))}. "
                    f"LNAs, TIA and bias: headroom operating point with the LO held, {where}, "
                    f"{described(source.netlists('headroom', 'tt'))}.")
