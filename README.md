@@ -201,6 +201,7 @@ the CPU time of every process that it ran.
 | `make noise-check` | the transient check of the noise estimate at tt and ss_hot: seeded 4kTR sources at the source and every switch, four draws a corner on the schematic, both corners side by side on eight cores, against the estimate's source and switch terms (doc/noise_check.md) |
 | `make crossed` | the short benches at the crossed corners outside the locked ones (doc/crossed.md) |
 | `make floating-source` | the chain at tt and ss_hot with the source's two halves floating, against the bench's grounded halves (doc/floating_source.md) |
+| `make plots` | the datasheet's plots and its table of rows in doc/plots, from the run folders of a finished sign-off run (`RUN`, named by `RUN_NAME`), with `SCHEMATIC_RUN` for the table's schematic columns and `SPLIT_RUN` for a headroom run that gives the LNA, TIA and bias power where `RUN` does not |
 | `make test` | the measurement code's tests |
 
 ## Benches
@@ -273,5 +274,5 @@ accuracy (doc/notes/ci-time.md).
 | flow/ | the trim search's settings and constraints for the OpenROAD flow |
 | signoff/ | the configurations, the locked limits and the pending list |
 | sweeps/ | the recorded sweeps |
-| doc/ | the design review, the noise budget, the layout, the design notes and the recorded run tables |
+| doc/ | the design review, the noise budget, the layout, the design notes, the recorded run tables and the datasheet's plots (doc/plots) |
 | tests/ | tests of the measurement code; inputs written here are in tests/cases, planted faults in tests/faults |
