@@ -5,7 +5,7 @@ STAMP := build/.setup
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: layout netlist layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers model offset mismatch headroom-record signoff loading noise-map noise-check crossed floating-source trim-flow trim-picture pending clean
+.PHONY: layout netlist layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers model offset mismatch headroom-record signoff loading noise-map noise-check crossed floating-source trim-flow trim-picture packet pending clean
 
 setup: $(STAMP)
 
@@ -43,6 +43,10 @@ floating-source: $(STAMP) netlist
 
 noise-map: $(STAMP) netlist
 	$(PYTHON) -m sweeps.noise_map 4
+
+# the inputs name each corner's model parameters, trim codes and run
+packet: $(STAMP)
+	$(PYTHON) -m sweeps.packet build/records/packet_inputs.json
 
 trim-flow: $(STAMP)
 	signoff sim $(CONFIG) trim_flow --corner tt --out build/signoff/trim_flow

@@ -8,22 +8,35 @@ ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "model"
 
 
-def simulate(folder, name, sources, arguments=()):
-    """Compile the sources with Icarus and run them; the output, also kept in folder/name.log."""
-    compiled, log = folder / f"{name}.vvp", folder / f"{name}.log"
+def compile_sources(folder, name, sources):
+    """Compile the sources with Icarus into folder/name.vvp."""
+    compiled = folder / f"{name}.vvp"
     try:
         built = subprocess.run(["iverilog", "-g2012", "-I", str(FOLDER), "-o", str(compiled), *map(str, sources)],
                                capture_output=True, text=True)
-        if built.returncode != 0:
-            raise MeasureError(f"iverilog failed: {built.stderr.strip()[:300]}")
+    except FileNotFoundError as error:
+        raise MeasureError(f"{error.filename} is not installed") from None
+    if built.returncode != 0:
+        raise MeasureError(f"iverilog failed: {built.stderr.strip()[:300]}")
+    return compiled
+
+
+def execute(compiled, log, arguments=()):
+    """Run a compiled model; the output, also kept in log."""
+    try:
         done = subprocess.run(["vvp", "-n", str(compiled), *arguments], capture_output=True, text=True)
     except FileNotFoundError as error:
         raise MeasureError(f"{error.filename} is not installed") from None
     output = done.stdout + done.stderr
     log.write_text(output)
     if done.returncode != 0 or "FATAL" in output:
-        raise MeasureError(f"{name} stopped: {output.strip()[-300:]}")
+        raise MeasureError(f"{log.stem} stopped: {output.strip()[-300:]}")
     return done.stdout
+
+
+def simulate(folder, name, sources, arguments=()):
+    """Compile the sources with Icarus and run them; the output, also kept in folder/name.log."""
+    return execute(compile_sources(folder, name, sources), folder / f"{name}.log", arguments)
 
 
 def figures(output, expected):

@@ -169,3 +169,77 @@ module if_noise (
             * $sqrt(density / (2.0 * period_s));
   end
 endmodule
+
+// The two fitted sections of the IF response as biquads at the sample period, by the bilinear
+// transform prewarped to be exact at the reference. A real filter keeps the phase of H there, so
+// only the size is normalised to 1 at the reference.
+module if_filter (
+  input  real reference,
+  input  real zero_hz,
+  input  real low_hz,
+  input  real low_q,
+  input  real high_hz,
+  input  real high_q,
+  input  real period_s,
+  input  bit  step,
+  input  real in,
+  output real out
+);
+  localparam real PI = 3.14159265358979323846;
+
+  real low_b0, low_b1, low_b2, low_a1, low_a2, high_b0, high_b1, high_b2, high_a1, high_a2, scale;
+  real low_state_1 = 0.0, low_state_2 = 0.0, high_state_1 = 0.0, high_state_2 = 0.0, middle, result;
+  real warp, w_zero, w_low, w_high, norm;
+  bit ready = 1'b0;
+
+  // size of b0 + b1 z^-1 + b2 z^-2 over 1 + a1 z^-1 + a2 z^-2 at z = exp(j theta)
+  function automatic real size_at(input real b0, input real b1, input real b2, input real a1, input real a2,
+                                  input real theta);
+    real top_re, top_im, bottom_re, bottom_im;
+    top_re = b0 + b1 * $cos(theta) + b2 * $cos(2.0 * theta);
+    top_im = -b1 * $sin(theta) - b2 * $sin(2.0 * theta);
+    bottom_re = 1.0 + a1 * $cos(theta) + a2 * $cos(2.0 * theta);
+    bottom_im = -a1 * $sin(theta) - a2 * $sin(2.0 * theta);
+    return $sqrt((top_re ** 2 + top_im ** 2) / (bottom_re ** 2 + bottom_im ** 2));
+  endfunction
+
+  always @(posedge step) begin
+    if (!ready) begin
+      if (!(period_s > 0.0 && reference > 0.0 && reference < 0.5 / period_s))
+        $fatal(1, "the IF filter needs a sample period under 1/(2 f_reference), not %g s", period_s);
+      warp = 2.0 * PI * reference / $tan(PI * reference * period_s);
+      w_zero = 2.0 * PI * zero_hz;
+      w_low = 2.0 * PI * low_hz;
+      w_high = 2.0 * PI * high_hz;
+
+      // low section: (s^2 + w_z s) / (s^2 + s w_l / Q_l + w_l^2)
+      norm = warp * warp + warp * w_low / low_q + w_low * w_low;
+      low_b0 = (warp * warp + warp * w_zero) / norm;
+      low_b1 = -2.0 * warp * warp / norm;
+      low_b2 = (warp * warp - warp * w_zero) / norm;
+      low_a1 = (2.0 * w_low * w_low - 2.0 * warp * warp) / norm;
+      low_a2 = (warp * warp - warp * w_low / low_q + w_low * w_low) / norm;
+
+      // high section: w_h^2 / (s^2 + s w_h / Q_h + w_h^2)
+      norm = warp * warp + warp * w_high / high_q + w_high * w_high;
+      high_b0 = w_high * w_high / norm;
+      high_b1 = 2.0 * w_high * w_high / norm;
+      high_b2 = w_high * w_high / norm;
+      high_a1 = (2.0 * w_high * w_high - 2.0 * warp * warp) / norm;
+      high_a2 = (warp * warp - warp * w_high / high_q + w_high * w_high) / norm;
+
+      scale = 1.0 / (size_at(low_b0, low_b1, low_b2, low_a1, low_a2, 2.0 * PI * reference * period_s)
+                     * size_at(high_b0, high_b1, high_b2, high_a1, high_a2, 2.0 * PI * reference * period_s));
+      ready = 1'b1;
+    end
+
+    // transposed direct form, one section after the other
+    middle = low_b0 * in + low_state_1;
+    low_state_1 = low_b1 * in - low_a1 * middle + low_state_2;
+    low_state_2 = low_b2 * in - low_a2 * middle;
+    result = high_b0 * middle + high_state_1;
+    high_state_1 = high_b1 * middle - high_a1 * result + high_state_2;
+    high_state_2 = high_b2 * middle - high_a2 * result;
+    out = scale * result;
+  end
+endmodule

@@ -201,6 +201,7 @@ the CPU time of every process that it ran.
 | `make noise-check` | the transient check of the noise estimate at tt and ss_hot: seeded 4kTR sources at the source and every switch, four draws a corner on the schematic, both corners side by side on eight cores, against the estimate's source and switch terms (doc/noise_check.md) |
 | `make crossed` | the short benches at the crossed corners outside the locked ones (doc/crossed.md) |
 | `make floating-source` | the chain at tt and ss_hot with the source's two halves floating, against the bench's grounded halves (doc/floating_source.md) |
+| `make packet` | an 802.11ba packet through the model with its noise at the corners of build/records/packet_inputs.json, with and without a blocker at the LO, against the input level (doc/packet.md, doc/packet.csv) |
 | `make test` | the measurement code's tests |
 
 ## Benches

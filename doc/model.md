@@ -120,8 +120,10 @@ value a sample, of variance S_out / (2 T_s) for the sample period T_s, from a se
 | harmonic_band | model/front_end.sv | one band: the source loading p_n and the sum of the three paths |
 | if_response | model/front_end.sv | H(f)/H(f_ref) of the two fitted sections |
 | settling_gain | model/front_end.sv | a path gain that follows its target with the self-bias time constant |
+| if_filter | model/front_end.sv | the two fitted sections of H as biquads at the sample period (bilinear transform prewarped at f_ref), normalised in size to 1 at f_ref |
 | if_noise | model/front_end.sv | seeded white Gaussian noise of a given density, one value a sample |
 | model_top | model/model_top.sv | reads every parameter, places the five bands, the three gains, the IF response and the noise, prints the figures and writes records |
+| packet_top | model/packet_top.sv | bands 3 and 1 at fixed codes on a sampled stimulus, through if_filter and with the output noise, for the packet record (doc/packet.md) |
 | mismatch_top | model/mismatch_top.sv | bands 1 and 3 at mid-code and at the same IF, for the rejection bench |
 | gain_table.svh | model/gain_table.svh | the path gains at every trim code and their sum at any three codes, included by model_top and the trim search's testbench |
 
@@ -145,6 +147,25 @@ holds one name and value a line, and `#` starts a comment.
 It prints cg_db (output over pin voltage in band 3), cg_emf_db (output over EMF in band 3),
 rejection_db (band 3 over band 1 at the same IF), band_2_db, band_5_db and band_9_db (each band
 over band 3), droop_db (H(2 MHz) over H(4.5 MHz)) and out_noise_nv (the square root of S_out).
+
+`packet_top` reads the same parameter file and codes, and a stimulus of one sample a line: the time
+and the complex envelopes (volts of EMF) of the wanted signal about 3 f_LO and of the blocker about
+f_LO, each lying above its LO harmonic. The output before the IF response is Re{y_3 x_3} + Re{y_1 x_1}
+with y_n the band's output at unit EMF and 2 MHz. It passes through if_filter at the stimulus's own
+sample period, which must be even, and the white noise S_out is added.
+
+| plusarg | default | meaning |
+|---|---|---|
+| +params=FILE | | the parameter file, required |
+| +codes=ABC | 444 | trim codes of paths a, b and c |
+| +stimulus=FILE | | the stimulus, required, `#` starts a comment |
+| +record=FILE | | the IF output, one sample a line, required |
+| +seed=S | 1 | seed of the noise |
+
+It prints cg_emf_db, fundamental_emf_db (band 1 from the EMF), rejection_db and out_noise_nv at
+2 MHz, and after the record the samples read and their period (samples, period_ns). A stimulus that
+is missing, holds fewer than two samples, has an unreadable line or strays from its sample period
+stops the run.
 
 ## Parameters
 
