@@ -13,7 +13,7 @@ SPLIT_NAME ?= headroom run in $(SPLIT_RUN)
 RECORDS ?= doc
 PLOTS_OPTIONS ?=
 
-.PHONY: layout netlist layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers model offset mismatch headroom-record signoff loading noise-map noise-check channels crossed floating-source trim-flow trim-picture plots pending clean
+.PHONY: layout netlist layout-picture setup test chain noise tia_loop startup s11 headroom lo_drive subcarriers model offset mismatch headroom-record signoff loading noise-map noise-check channels packet crossed floating-source trim-flow trim-picture plots pending clean
 
 setup: $(STAMP)
 
@@ -55,6 +55,10 @@ floating-source: $(STAMP) netlist
 
 noise-map: $(STAMP) netlist
 	$(PYTHON) -m sweeps.noise_map 4
+
+# the inputs name each corner's model parameters, trim codes and run
+packet: $(STAMP)
+	$(PYTHON) -m sweeps.packet build/records/packet_inputs.json
 
 trim-flow: $(STAMP)
 	signoff sim $(CONFIG) trim_flow --corner tt --out build/signoff/trim_flow

@@ -202,6 +202,7 @@ the CPU time of every process that it ran.
 | `make crossed` | the short benches at the crossed corners outside the locked ones (doc/crossed.md) |
 | `make floating-source` | the chain at tt and ss_hot with the source's two halves floating, against the bench's grounded halves (doc/floating_source.md) |
 | `make plots` | the datasheet's plots and its table of rows in doc/plots, from the run folders of a finished sign-off run (`RUN`, named by `RUN_NAME`), with `SCHEMATIC_RUN` for the table's schematic columns and `SPLIT_RUN` for a headroom run that gives the LNA, TIA and bias power where `RUN` does not |
+| `make packet` | an 802.11ba packet through the model with its noise at the corners of build/records/packet_inputs.json, with and without a blocker at the LO, against the input level (doc/packet.md, doc/packet.csv) |
 | `make test` | the measurement code's tests |
 
 ## Benches
