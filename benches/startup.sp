@@ -57,6 +57,11 @@ let pc_op = @n.xdut.xcore.{core:lna_p_c}.nsg13_lv_pmos[ids]
 foreach ramp 1u 100u
   alterparam tramp=$ramp
   reset
+  * reset drops the save list, and an unsaved device current reads its last value at every time
+  save xdut.xbias.vr @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
+  + @n.xdut.xcore.{core:lna_n_a}.nsg13_lv_nmos[ids] @n.xdut.xcore.{core:lna_p_a}.nsg13_lv_pmos[ids]
+  + @n.xdut.xcore.{core:lna_n_b}.nsg13_lv_nmos[ids] @n.xdut.xcore.{core:lna_p_b}.nsg13_lv_pmos[ids]
+  + @n.xdut.xcore.{core:lna_n_c}.nsg13_lv_nmos[ids] @n.xdut.xcore.{core:lna_p_c}.nsg13_lv_pmos[ids]
   * 301 us for both ramps: a record that ends 1 us after the last time read reads it wrongly.
   * a 1 us largest step: at 2 us one mismatch sample at ss_cold stalled in the slow ramp with a
   * timestep too small (doc/notes/startup-timestep.md)

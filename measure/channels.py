@@ -11,6 +11,9 @@ CHANNELS_MHZ = tuple(range(5500, 5801, 20))
 TRIM_CHANNEL_MHZ = 5800
 IF_HZ = 2e6
 FIGURES = ("cg_db", "cg_emf_db", "rejection_db")
+# every figure here is taken at 2 MHz, where the IF response is 1 by definition; with mismatch the
+# fitted response misses the held-LO .ac by up to 0.17 dB at 125 kHz, more than the model bench allows
+MOST_FIT_ERROR_DB = 0.3
 COLUMNS = ("channel_mhz", "lo_mhz", "cg_db", "cg_emf_db", "rejection_db", "trimmed_cg_db", "trimmed_rejection_db")
 
 
@@ -64,7 +67,7 @@ def write_table(path, rows):
 
 
 def measure(folder):
-    held, _ = model.held_parameters(folder)
+    held, held_figures = model.held_parameters(folder, MOST_FIT_ERROR_DB)
     values = channel_values(folder, held)
 
     # the trim search once, at the 5.8 GHz channel, on this sample's own parameters
@@ -95,6 +98,7 @@ def measure(folder):
     report("trim_search_db", found[0]["trimmed_db"])
     report("trim_codes", int(codes))
     report("trim_failures", found[0]["failed"])
+    report("if_fit_error_db", held_figures["if_fit_error_db"])
     print(f"source: lo transients at {len(CHANNELS_MHZ)} channels, switch sweep, held-lo .ac, .noise and code step "
           f"on {netlists(folder)}, combined in the SystemVerilog model")
 

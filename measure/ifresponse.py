@@ -49,7 +49,7 @@ def _low(s, h):
     return solution
 
 
-def fit(f, h):
+def fit(f, h, most_error_db=MOST_ERROR_DB):
     """The five parameters of response() from a held-LO .ac of the path gain, and its worst error (dB) in the band."""
     f = _vector(f, "frequency")
     h = _vector(h, "gain", allow_complex=True).astype(complex)
@@ -90,7 +90,7 @@ def fit(f, h):
     ratio = model / h[inside]
     ratio = ratio / np.exp(np.mean(np.log(ratio)))
     worst = float(np.max(np.abs(20 * np.log10(np.abs(ratio)))))
-    if worst > MOST_ERROR_DB:
+    if worst > most_error_db:
         raise MeasureError(f"the fitted IF response is {worst:.2f} dB from the .ac between "
                            f"{BAND[0]:g} and {BAND[1]:g} Hz")
     return parameters, worst

@@ -96,14 +96,14 @@ def coefficient_values(coefficients):
     return values
 
 
-def held_parameters(folder):
+def held_parameters(folder, most_fit_error_db=ifresponse.MOST_ERROR_DB):
     """Every parameter but the coefficients, from the benches with the LO held, and the figures met there.
 
     None of them depends on the LO frequency."""
     ron = on_resistance(read_table(folder / "switches.txt", 2))
     gains = blocks.held_gains(read_table(folder / "paths.txt", 5))
     response = wrdata.read(folder / "if_response.txt", ["g"])
-    shape, fit_error = ifresponse.fit(response["frequency"].real, response["g"])
+    shape, fit_error = ifresponse.fit(response["frequency"].real, response["g"], most_fit_error_db)
     tau, step = settling(folder)
 
     values = {}

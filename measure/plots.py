@@ -443,6 +443,10 @@ def read_records(path, columns):
             raise MeasureError(f"{path}: data row {number} has {len(row)} fields, not {len(columns)}")
         record = {"corner": row[0].strip()}
         for name, cell in zip(columns[1:], row[1:]):
+            # the packet record gives the blocker's level in dBm, or none
+            if name == "blocker" and cell.strip() == "none":
+                record[name] = None
+                continue
             try:
                 record[name] = float(cell)
             except ValueError:
@@ -498,12 +502,12 @@ def plot_channels(path, records, comments, out):
 def plot_packet(path, records, comments, out):
     figure, axes = new_figure()
     for corner, rows in by_corner(records, path, "level_dbm").items():
-        for blocker, style in ((0, "-"), (1, "--")):
-            chosen = [row for row in rows if row["blocker"] == blocker]
+        for blocker, style in ((False, "-"), (True, "--")):
+            chosen = [row for row in rows if (row["blocker"] is not None) == blocker]
             if not chosen:
-                raise MeasureError(f"{path} holds no row at {corner} with blocker {blocker}")
+                raise MeasureError(f"{path} holds no row at {corner} {'with' if blocker else 'without'} a blocker")
             level = [row["level_dbm"] for row in chosen]
-            label = f"{corner}, {'with' if blocker else 'no'} blocker"
+            label = f"{corner}, blocker at {chosen[0]['blocker']:g} dBm" if blocker else f"{corner}, no blocker"
             axes.plot(level, [row["snr_db"] for row in chosen], "o" + style, color=COLOURS[corner],
                       markersize=3, label=label, markerfacecolor="none" if blocker else None)
             axes.plot(level, [row["analytic_snr_db"] for row in chosen], style, color=COLOURS[corner],

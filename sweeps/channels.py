@@ -143,6 +143,9 @@ def document(table, found, chosen, run, printed):
         "of rtl/trim_search.sv runs once a sample, around the model at the 5.8 GHz channel, and its codes are",
         "then kept at every channel. The conversion gain is from the RF pins to the IF output at 2 MHz, at",
         "mid-code. The rejection is the third harmonic's gain over the fundamental's, both from the EMF.",
+        "Every figure is taken at 2 MHz, where the model's IF response is 1 by definition, so the record fits",
+        "the IF response with a tolerance of 0.3 dB rather than the model bench's 0.1 dB: with mismatch the",
+        "two fitted sections miss the held-LO .ac by up to about 0.17 dB at 125 kHz (if_fit_error_db below).",
         "",
     ]
     for corner in CORNERS:
@@ -220,7 +223,10 @@ def main():
     chosen = worst_at_trim(found)
     (ROOT / "doc" / "channels.md").write_text(document(table, found, chosen, run, printed))
     (ROOT / "doc" / "channels.csv").write_text(csv(table))
-    (FOLDER / "packet_inputs.json").write_text(json.dumps({"run": run, "corners": chosen}, indent=1) + "\n")
+    # the packet record takes the rejection from the model itself
+    inputs = {corner: {key: value for key, value in item.items() if key != "rejection_db"}
+              for corner, item in chosen.items()}
+    (FOLDER / "packet_inputs.json").write_text(json.dumps({"run": run, "corners": inputs}, indent=1) + "\n")
     print("\n".join(printed))
 
 

@@ -144,3 +144,18 @@ def test_missing_file(tmp_path, name):
     (tmp_path / name).unlink()
     with pytest.raises(MeasureError, match=name.replace(".", r"\.")):
         measure(tmp_path)
+
+
+def test_every_transient_of_the_deck_saves_the_lna_currents():
+    from pathlib import Path
+
+    lines = (Path(__file__).resolve().parents[1] / "benches" / "startup.sp").read_text().splitlines()
+    resets = [index for index, line in enumerate(lines) if line.strip() == "reset"]
+    assert resets
+    for index in resets:
+        following = lines[index + 1:]
+        saved = next(at for at, line in enumerate(following) if line.strip().startswith("save "))
+        ran = next(at for at, line in enumerate(following) if line.strip().startswith("tran "))
+        assert saved < ran
+        block = " ".join(following[saved:ran])
+        assert all(f"{{core:lna_{kind}_{path}}}" in block for kind in "np" for path in "abc")
