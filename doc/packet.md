@@ -36,24 +36,24 @@ response's mean gain over the subcarriers and the leak of the noise-free record 
 
 ## Inputs
 
-Source of every figure in this table: model, parameters from the block benches of CI run of commit 8ea8213, nominal devices.
+Source of every figure in this table: model, parameters from the block benches of signoff sim of the channel bench at commit 3a9c795.
 
 | corner | trim codes | mismatch sample | channel (MHz) | gain from the EMF (dB) | rejection R (dB) | output noise (nV/sqrt(Hz)) | noise figure (dB) | IF response over the subcarriers (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 444 | nominal devices | 5800 | 20.68 | 76.1 | 353 | 18.69 | -0.05 |
-| ss_hot | 444 | nominal devices | 5800 | 20.03 | 55.0 | 396 | 20.33 | -0.08 |
+| tt | 554 | 26 | 5800 | 20.94 | 32.8 | 355 | 18.48 | -0.05 |
+| ss_hot | 644 | 6 | 5800 | 20.39 | 32.2 | 395 | 19.96 | -0.08 |
 
 The last column is the mean power gain of the IF response at the 13 subcarriers against its gain
 at 2 MHz.
 
 ## Sensitivity
 
-Levels in dBm. Source: model, parameters from the block benches of CI run of commit 8ea8213, nominal devices.
+Levels in dBm. Source: model, parameters from the block benches of signoff sim of the channel bench at commit 3a9c795.
 
 | corner | sensitivity | blocker | sensitivity with the blocker | desensitisation (dB) | level from the noise figure | sensitivity over that level (dB) |
 |---|---|---|---|---|---|---|
-| tt | -73.5 | -9.5 | -70.0 | 3.55 | -74.3 | +0.72 |
-| ss_hot | -71.9 | -28.9 | -68.7 | 3.27 | -72.6 | +0.68 |
+| tt | -73.7 | -52.9 | -70.3 | 3.46 | -74.5 | +0.71 |
+| ss_hot | -72.3 | -52.1 | -69.0 | 3.29 | -73.0 | +0.67 |
 
 The level from the noise figure is -174 dBm/Hz + 10 log10(4 MHz) + NF + 3 dB + 12 dB, with the
 image band's 3 dB. The desensitisation exceeds 3 dB because the record's leak (see Noise-free record)
@@ -63,7 +63,7 @@ more than 3 dB of level.
 ## Against the third-harmonic reference
 
 The third-harmonic reference measured -83 dBm at a bit error rate of 1e-3 and 62.5 kb/s,
-with a noise figure of 14 dB (Table I). The model at tt reads -73.5 dBm, 9.5 dB short of it.
+with a noise figure of 14 dB (Table I). The model at tt reads -73.7 dBm, 9.3 dB short of it.
 Table I back-calculates the noise figures of the other receivers from sensitivity = -174 dBm/Hz +
 signal bandwidth + NF + SNR, without an image band, and the reference does not say whether its own
 measured 14 dB is the single- or the double-sideband figure. That formula gives -82.0 dBm for
@@ -72,13 +72,13 @@ gap splits as follows.
 
 | part of the gap at tt | dB |
 |---|---|
-| noise figure, model (18.69 dB) over the reference (14 dB) | 4.69 |
+| noise figure, model (18.48 dB) over the reference (14 dB) | 4.48 |
 | image band's noise, which the model counts and the reference's formula leaves out | 3.01 |
 | the reference's formula at 14 dB over its measured sensitivity | 1.05 |
-| the record's sensitivity over the level from the noise figure | 0.72 |
-| sum, equal to the gap | 9.46 |
+| the record's sensitivity over the level from the noise figure | 0.71 |
+| sum, equal to the gap | 9.25 |
 
-Source of the model's figures: model, parameters from the block benches of CI run of commit 8ea8213, nominal devices.
+Source of the model's figures: model, parameters from the block benches of signoff sim of the channel bench at commit 3a9c795.
 
 ## Noise-free record
 
@@ -89,14 +89,14 @@ subcarriers, which lie 125 kHz under it. Both raise P_off in proportion to the s
 expected SNR adds this leak as a power, and it is what separates the record from the analytic SNR
 at high levels.
 
-Source: model, parameters from the block benches of CI run of commit 8ea8213, nominal devices.
+Source: model, parameters from the block benches of signoff sim of the channel bench at commit 3a9c795.
 
 | corner | SNR, 0 to 4 MHz (dB) | SNR without the band limit (dB) | cost at the sensitivity (dB) | record against expected at 0 dB SNR and above, worst, without and with the blocker (dB) |
 |---|---|---|---|---|
-| tt | 21.4 | 27.8 | 0.55 | 0.68, 0.27 |
-| ss_hot | 21.6 | 25.7 | 0.52 | 0.15, 0.20 |
+| tt | 21.3 | 27.5 | 0.55 | 0.67, 0.20 |
+| ss_hot | 21.5 | 25.5 | 0.52 | 0.15, 0.26 |
 
-Without the band limit the record allows 25.7 to 27.8 dB, so the band edge takes the
+Without the band limit the record allows 25.5 to 27.5 dB, so the band edge takes the
 larger part of the leak.
 
 P_off holds 128 off-symbols of 3.5 us, so its noise scatters by about 2.4% (0.10 dB)
@@ -105,44 +105,44 @@ either, and the lowest levels are left out of the worst difference for that reas
 
 ## tt
 
-SNRs in dB, blocker at -9.5 dBm. Source: model, parameters from the block benches of CI run of commit 8ea8213, nominal devices.
+SNRs in dB, blocker at -52.9 dBm. Source: model, parameters from the block benches of signoff sim of the channel bench at commit 3a9c795.
 
 | level (dBm) | record | analytic | expected | record, blocker | analytic, blocker | expected, blocker |
 |---|---|---|---|---|---|---|
-| -90.0 | -3.85 | -3.75 | -3.81 | -7.75 | -7.13 | -7.19 |
-| -87.5 | -1.04 | -1.25 | -1.32 | -3.94 | -4.63 | -4.69 |
-| -85.0 | 0.48 | 1.25 | 1.16 | -1.55 | -2.13 | -2.20 |
-| -82.5 | 3.76 | 3.75 | 3.63 | 0.35 | 0.37 | 0.29 |
-| -80.0 | 6.12 | 6.25 | 6.07 | 2.93 | 2.87 | 2.76 |
-| -77.5 | 8.30 | 8.75 | 8.48 | 5.22 | 5.37 | 5.21 |
-| -75.0 | 10.81 | 11.25 | 10.80 | 7.59 | 7.87 | 7.63 |
-| -72.5 | 12.85 | 13.75 | 13.02 | 10.07 | 10.37 | 9.99 |
-| -70.0 | 15.06 | 16.25 | 15.05 | 11.98 | 12.87 | 12.25 |
-| -67.5 | 16.72 | 18.75 | 16.82 | 14.34 | 15.37 | 14.35 |
-| -65.0 | 18.24 | 21.25 | 18.27 | 16.17 | 17.87 | 16.23 |
-| -62.5 | 19.35 | 23.75 | 19.36 | 17.75 | 20.37 | 17.80 |
-| -60.0 | 20.06 | 26.25 | 20.13 | 18.97 | 22.87 | 19.02 |
-| -57.5 | 20.65 | 28.75 | 20.62 | 19.81 | 25.37 | 19.89 |
-| -55.0 | 20.91 | 31.25 | 20.93 | 20.42 | 27.87 | 20.47 |
+| -90.0 | -3.65 | -3.54 | -3.61 | -6.75 | -6.92 | -6.98 |
+| -87.5 | -0.85 | -1.04 | -1.12 | -4.02 | -4.42 | -4.48 |
+| -85.0 | 0.69 | 1.46 | 1.36 | -1.38 | -1.92 | -1.99 |
+| -82.5 | 3.95 | 3.96 | 3.83 | 0.46 | 0.58 | 0.49 |
+| -80.0 | 6.31 | 6.46 | 6.27 | 3.04 | 3.08 | 2.96 |
+| -77.5 | 8.49 | 8.96 | 8.67 | 5.57 | 5.58 | 5.41 |
+| -75.0 | 10.99 | 11.46 | 10.99 | 7.83 | 8.08 | 7.83 |
+| -72.5 | 13.01 | 13.96 | 13.18 | 10.26 | 10.58 | 10.18 |
+| -70.0 | 15.20 | 16.46 | 15.19 | 12.23 | 13.08 | 12.43 |
+| -67.5 | 16.84 | 18.96 | 16.94 | 14.51 | 15.58 | 14.51 |
+| -65.0 | 18.33 | 21.46 | 18.35 | 16.32 | 18.08 | 16.36 |
+| -62.5 | 19.40 | 23.96 | 19.41 | 17.81 | 20.58 | 17.89 |
+| -60.0 | 20.08 | 26.46 | 20.14 | 19.05 | 23.08 | 19.08 |
+| -57.5 | 20.64 | 28.96 | 20.62 | 19.88 | 25.58 | 19.92 |
+| -55.0 | 20.90 | 31.46 | 20.91 | 20.41 | 28.08 | 20.47 |
 
 ## ss_hot
 
-SNRs in dB, blocker at -28.9 dBm. Source: model, parameters from the block benches of CI run of commit 8ea8213, nominal devices.
+SNRs in dB, blocker at -52.1 dBm. Source: model, parameters from the block benches of signoff sim of the channel bench at commit 3a9c795.
 
 | level (dBm) | record | analytic | expected | record, blocker | analytic, blocker | expected, blocker |
 |---|---|---|---|---|---|---|
-| -90.0 | -5.57 | -5.38 | -5.47 | -6.38 | -8.75 | -8.83 |
-| -87.5 | -3.66 | -2.88 | -2.98 | -6.91 | -6.25 | -6.33 |
-| -85.0 | -1.01 | -0.38 | -0.49 | -4.02 | -3.75 | -3.84 |
-| -82.5 | 1.85 | 2.12 | 1.99 | -1.29 | -1.25 | -1.35 |
-| -80.0 | 4.37 | 4.62 | 4.45 | 1.12 | 1.25 | 1.14 |
-| -77.5 | 6.93 | 7.12 | 6.89 | 3.65 | 3.75 | 3.61 |
-| -75.0 | 9.13 | 9.62 | 9.28 | 5.86 | 6.25 | 6.05 |
-| -72.5 | 11.52 | 12.12 | 11.58 | 8.26 | 8.75 | 8.46 |
-| -70.0 | 13.67 | 14.62 | 13.75 | 10.74 | 11.25 | 10.80 |
-| -67.5 | 15.68 | 17.12 | 15.73 | 13.12 | 13.75 | 13.02 |
-| -65.0 | 17.45 | 19.62 | 17.42 | 14.88 | 16.25 | 15.07 |
-| -62.5 | 18.70 | 22.12 | 18.78 | 16.81 | 18.75 | 16.87 |
-| -60.0 | 19.86 | 24.62 | 19.79 | 18.34 | 21.25 | 18.36 |
-| -57.5 | 20.55 | 27.12 | 20.48 | 19.41 | 23.75 | 19.48 |
-| -55.0 | 20.91 | 29.62 | 20.92 | 20.22 | 26.25 | 20.27 |
+| -90.0 | -5.22 | -5.02 | -5.10 | -6.58 | -8.38 | -8.46 |
+| -87.5 | -3.26 | -2.52 | -2.61 | -6.73 | -5.88 | -5.96 |
+| -85.0 | -0.63 | -0.02 | -0.12 | -4.10 | -3.38 | -3.47 |
+| -82.5 | 2.21 | 2.48 | 2.35 | -1.12 | -0.88 | -0.98 |
+| -80.0 | 4.72 | 4.98 | 4.81 | 1.52 | 1.62 | 1.50 |
+| -77.5 | 7.28 | 7.48 | 7.24 | 3.88 | 4.12 | 3.97 |
+| -75.0 | 9.47 | 9.98 | 9.62 | 6.22 | 6.62 | 6.41 |
+| -72.5 | 11.84 | 12.48 | 11.90 | 8.60 | 9.12 | 8.81 |
+| -70.0 | 13.97 | 14.98 | 14.05 | 11.12 | 11.62 | 11.13 |
+| -67.5 | 15.94 | 17.48 | 15.98 | 13.37 | 14.12 | 13.33 |
+| -65.0 | 17.66 | 19.98 | 17.63 | 15.09 | 16.62 | 15.35 |
+| -62.5 | 18.85 | 22.48 | 18.93 | 17.07 | 19.12 | 17.10 |
+| -60.0 | 19.96 | 24.98 | 19.88 | 18.49 | 21.62 | 18.52 |
+| -57.5 | 20.59 | 27.48 | 20.53 | 19.53 | 24.12 | 19.59 |
+| -55.0 | 20.92 | 29.98 | 20.93 | 20.29 | 26.62 | 20.33 |
