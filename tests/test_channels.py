@@ -112,7 +112,7 @@ def test_packet_inputs_name_the_worst_sample_at_the_trim_channel(runs):
     assert found["tt"][2][3] == ["case 0 ends 7.0 dB under the lattice's best rejection"]
     text = record.document(record.summary(found), found, chosen, "a run", ["channels tt: ..."])
     assert "- sample 2: case 0 ends 7.0 dB" in text
-    text = record.csv(record.summary(found))
+    text = record.csv(record.summary(found), "a run")
     assert text.splitlines()[1] == "corner,channel_mhz,cg_db_mean,rejection_before_worst_db,rejection_after_worst_db"
     assert len(text.splitlines()) == 2 + 2 * len(channels.CHANNELS_MHZ)
 
