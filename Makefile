@@ -83,11 +83,11 @@ netlist: layout
 layout-picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py build/layout/core.gds doc/core_layout.png
 
-# the datasheet's plots and its table of rows from a finished sign-off run; PLOTS_OPTIONS=--no-records
+# the datasheet's plots and its table of rows from a finished sign-off run, the table into doc/datasheet.md; PLOTS_OPTIONS=--no-records
 # leaves out the channel and packet plots
 plots: $(STAMP)
 	$(if $(RUN_NAME),,$(error RUN_NAME must name the run in $(RUN), for example RUN_NAME="CI run of commit 8ea8213"))
-	$(PYTHON) -m measure.plots $(RUN) --run "$(RUN_NAME)" --records $(RECORDS) --out doc/plots --table doc/plots/rows.md \
+	$(PYTHON) -m measure.plots $(RUN) --run "$(RUN_NAME)" --records $(RECORDS) --out doc/plots --datasheet doc/datasheet.md \
 		$(if $(SCHEMATIC_RUN),--schematic $(SCHEMATIC_RUN) --schematic-name "$(SCHEMATIC_NAME)") \
 		$(if $(SPLIT_RUN),--split $(SPLIT_RUN) --split-name "$(SPLIT_NAME)") $(PLOTS_OPTIONS)
 

@@ -97,3 +97,24 @@ def test_garbled_record(tree, tmp_path, line, message):
     path.write_text(path.read_text() + line + "\n")
     with pytest.raises(SystemExit, match=message):
         main(arguments(tree, tmp_path))
+
+
+def test_table_goes_between_the_datasheet_s_markers(tree, tmp_path):
+    from measure.plots import ROWS_BEGIN, ROWS_END
+
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text(f"# sheet\n\nabove\n\n{ROWS_BEGIN}\nold table\n{ROWS_END}\n\nbelow\n")
+    main(arguments(tree, tmp_path / "plots", "--datasheet", str(sheet), "--no-records"))
+    text = sheet.read_text()
+    assert "old table" not in text and text.startswith("# sheet\n\nabove\n\n")
+    assert text.endswith(f"{ROWS_END}\n\nbelow\n")
+    assert text.count("| `function_tt`") == 1
+    main(arguments(tree, tmp_path / "plots", "--datasheet", str(sheet), "--no-records"))
+    assert sheet.read_text() == text
+
+
+def test_a_datasheet_without_markers_stops_the_table(tree, tmp_path):
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text("# sheet\n")
+    with pytest.raises(SystemExit, match="row markers"):
+        main(arguments(tree, tmp_path / "plots", "--datasheet", str(sheet), "--no-records"))

@@ -36,133 +36,36 @@ merged (doc/layout.md, doc/notes/finger-extraction.md).
 
 ## Results
 
-Each row's worst figure over the four corners, on the schematic netlists (`signoff sim
-signoff/polka_triplet.toml` with every bench and `--schematic`, commit edab951) and with the
-extracted core (the sign-off run of `.ci/run` on a clean clone at commit 5392692, whose figures for
-the rows that the run at 0df237b also had are the same). The LO buffer,
-TIA and bias are schematic in both columns. All figures are for nominal devices unless a row says
-otherwise. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and
-ff_hot (1.32 V, 85 C).
+The datasheet, doc/datasheet.md, is the reference for the block's figures. It holds every row of
+the specification and of the project with its limit and its figure at each corner, on the
+schematic netlists and with the extracted core, the power split with the LO share, the plots, the
+trim search's ports and the model's channel and packet records. Each figure there names its run.
 
-| row | limit | schematic, worst | extracted core, worst | status |
-|---|---|---|---|---|
-| conversion gain at tt, whole chain (function row) | at least 20 dB | 26.2 dB | 26.0 dB | met |
-| third harmonic over fundamental, nominal devices (function row) | at least 20 dB | 92.9 dB, ff_hot | 65.3 dB, ss_hot | met |
-| conversion gain, RF pins to IF output, 2 MHz IF | at least 20 dB | 24.2 dB, ss_cold | 23.5 dB, ss_cold | met |
-| IF response, gain at 2 MHz minus gain at 4.5 MHz | within 3 dB | 1.22 dB, ss_hot | 1.18 dB, ss_hot | met |
-| rejection before trim, worst of 30 samples at tt, model with block parameters | at least 20 dB | 22.7 dB (sample 21) | 22.7 dB (sample 14) | met |
-| DSB noise figure from 450 ohm, estimate from .noise with folded terms | at most 18 dB | 18.25 to 19.96 dB (ss_hot) | 18.75 to 20.69 dB (ss_hot) | missed, out of reach, pending |
-| TIA differential loop phase margin | at least 55 deg | 94.2 deg, ss_cold | 92.6 deg, ss_cold | met |
-| TIA common-mode loop phase margin | at least 55 deg | 82.3 deg, ff_hot | 82.2 deg, ff_hot | met |
-| bias error 5 us after the ramp (1 us and 100 us ramps) | at most 2% | 3e-4 %, ss_cold | 9e-6 %, ss_cold | met |
-| LNA self-bias error 100 us after the ramp (both ramps) | at most 2% | 5e-5 %, ss_hot | 8e-4 %, ss_hot | met |
-| total power with the LO running, LO inputs included, tt | at most 4 mW | 3.67 mW | 3.75 mW | met |
-| LO tree power, tt (reported) | | 1.10 mW | 1.17 mW | stretch |
-| model against transistors, conversion gain at 2 MHz | at most 1 dB | 0.51 dB, ss_cold | 0.48 dB, ss_cold | met |
-| S11 through the 1:3 transformer | at most -10 dB | -12.9 dB, ff_hot, 5500 MHz | -13.5 dB, ff_hot, 5500 MHz | stretch, met |
-| rejection after trim, worst of 30 samples at tt, model with the trim search | at least 35 dB | not run | 32.8 dB (sample 26) | stretch, missed |
-| trim_bench: failed checks of the trim search around the model, 22 searches | 0 | not run | 0 | met |
-| trim_reset: outputs unknown after reset, Icarus | 0 | not run | 0 | met |
-| trim_setup_slack, trim_hold_slack: slow and fast corners, 5% derate, stock OpenROAD flow | at least 0 ns | | 7.95 ns, 0.128 ns | met |
-| trim_route: detailed-route violations of the trim search | 0 | | 0 | met |
-| lo_budget: LO tree power at tt (project row) | at most 0.8 mW | 1.10 mW | 1.17 mW | missed, pending |
-| lo_edge: slowest LO edge at the switch gates, drawn core as the load (project row) | at most 35 ps | 48.0 ps, ss_hot | 58.8 ps, ss_hot | missed, pending |
-| lo_skew, lo_duty: crossing skew and duty error (project rows) | at most 3 ps, 1.5% | 2.16 ps, 0.66% | 2.50 ps, 0.69% | met |
-| nominal_rejection: whole chain, nominal devices (project row) | at least 50 dB | 92.9 dB, ff_hot | 65.3 dB, ss_hot | met |
-| subcarrier_flatness: gain spread over the 13 subcarriers, LO held (project row) | at most 3 dB | 1.23 dB, ss_hot | 1.15 dB, ss_hot | met |
-| output offset, 30 samples, LO held (project row) | sigma at most 60 mV | 8.2 mV, tt | 9.8 mV, tt | met |
-| headroom: least V_DS - V_DSsat of the current sources (project row) | at least 50 mV | 79 mV, ss_cold | 79 mV, ss_cold | met |
-| bias_reference: bias core current at the operating point (project row) | 5 to 20 uA | 6.9 uA, ss_cold | 6.9 uA, ss_cold | met |
-| LNA self-bias error over 30 samples at ss_cold (project row) | at most 2% | not run | 0.029% | met |
-| core_path_spread: spread of the three path gains, core alone (signoff/core.toml) | at most 1% | 0% | 0.010%, ff_hot | met |
+In short, from {CI} (core extracted, LO buffer, TIA and bias schematic):
 
-The schematic core has no LO tracks, so its LO rows read the lighter load of the switch gates and
-the estimated routes alone; the extracted column is the one that the rows judge. The schematic run
-left out the 30 start-up samples at ss_cold. The mismatch draws of the rejection and offset rows
-follow the netlist's devices, so the two columns, and the runs before the merged netlist, draw
-different samples: on Magic's netlist of the same drawing a scratch run of the mismatch bench
-reads 21.8 dB at its worst sample (24), and on the drawing before the paths were shielded 19.8 dB
-with the same method (doc/mismatch.md). The planted faults (a start-up pull-up with its gate on vdd, a 250 fF route typo on LO
-phase b, a layout slip that leaves the switch and amplifier gates without their contacts, and a
-trim search that waits 10 us instead of 100 us after a code change) are each caught by the row or
-check that they aim at, in the same CI run. The noise figure row is
-reported as an error there, because signoff reads each of the locked row's three attempts as the
-path of a record file, and the lock gives them as sentences (signoff/pending).
+| rows | status |
+|---|---|
+| function_tt, function, conversion_gain, if_response, rejection, the TIA's two phase margins, bias_startup, lna_startup, power, model_agreement, the trim search's bench, reset test, slacks and routing, output_offset, headroom, subcarrier_flatness, lo_skew, lo_duty, nominal_rejection, lna_startup_mismatch, bias_reference, core_path_spread | met at every corner |
+| noise_figure | 18.75 dB at tt and 20.69 dB at ss_hot against at most 18 dB: out of reach after three recorded attempts, printed as an error (signoff/pending) |
+| lo_edge | 58.8 ps at ss_hot against at most 35 ps: missed, pending |
+| lo_budget | 1.17 mW at tt against at most 0.8 mW: missed, pending |
+| crossed_lo_skew | 8.1 ps and 1.90% at the skewed corners outside the locked ones: missed, pending |
+| s11 (stretch) | -13.5 dB at worst against -10 dB: met |
+| rejection_trimmed (stretch) | 32.8 dB at the worst of 30 samples against 35 dB: missed |
+| lo_power (stretch) | 1.17 mW at tt, 31% of the 3.75 mW total: reported |
 
-### Power and the LO share
+The LO tree, the buffer supply with the charge that the LO inputs draw, is the main open point: it
+misses its budget and its edge time together, and every sizing tried on the lighter schematic load
+needed about 1.5 mW for 35 ps at ss_hot (doc/notes/lo-buffer-floorplan.md). The planted faults (a
+start-up pull-up with its gate on vdd, a 250 fF route typo on LO phase b, a layout slip that leaves
+the switch and amplifier gates without their contacts, and a trim search that waits 10 us instead
+of 100 us after a code change) are each caught by the row or check that they aim at, in the same
+CI run. The sign-off ends `SIGNOFF OPEN`: every failing row stands in `signoff/pending`, which CI
+prints.
 
-The product exists to cut LO power, so the chain reports the LO tree whole: the buffer supply and
-the charge that the three LO inputs draw from whatever drives them, at vdd and f_LO. Figures from
-the chain bench with the extracted core (CI run of commit 0df237b).
-
-| corner | LO buffer supply | LO inputs | LNAs, TIA and bias | total | LO share |
-|---|---|---|---|---|---|
-| tt | 0.883 mW | 0.290 mW | 2.574 mW | 3.748 mW | 31% |
-| ss_cold | 0.683 mW | 0.226 mW | 1.370 mW | 2.279 mW | 40% |
-| ss_hot | 0.684 mW | 0.226 mW | 2.229 mW | 3.139 mW | 29% |
-| ff_hot | 1.095 mW | 0.361 mW | 4.612 mW | 6.069 mW | 24% |
-
-The three LO inputs deliver 125 fC a period at tt, most of it into the 25 fF routes that carry
-the phases to the buffers' input inverters. The LO tree takes 1.17 mW at tt against its 0.8 mW
-budget, and with the drawn core as its load the buffer's edges at the slow corners are 56 to
-59 ps against 35 ps: every sizing tried on the lighter schematic load needed about 1.5 mW for 35 ps
-at ss_hot (doc/notes/lo-buffer-floorplan.md). Both rows stay pending. The first cut's LO buffers
-took 1.94 mW of 3.80 mW on the schematic, with the LO inputs not counted.
-
-The noise figure misses 18 dB at every corner: the switches sit near the floor that three
-charge-holding quads set (about 16 dB at 290 K, 17 dB at 85 C) and the LNA side would have to
-fall by half, which the power limit does not allow beside the LO tree (doc/noise_budget.md, with
-the three recorded attempts). The estimate itself was checked against a transient with seeded 4kTR
-sources at the source and every switch (`make noise-check`, four draws a corner on the schematic):
-the source and switch terms came out 1.5 dB (tt) and 0.7 dB (ss_hot) under the estimate's,
-weighted for the sources' 50 ps hold, with standard errors of 1.0 dB, so the check shows no sign
-that the estimate flatters the noise figure and no more than that (doc/noise_check.md). The
-sign-off ends `SIGNOFF OPEN`: every failing row and every part not built yet stands in
-`signoff/pending`, which CI prints.
-
-### Model
-
-The real-number SystemVerilog model (doc/model.md) takes every parameter from block simulations
-at the same corner: each quad's conversion coefficient from its simulated drives through the
-switch conductance, each path's gain at all eight codes of all three paths on the real TIA, the IF
-response, the self-bias time constant of a code step and the noise density. Its `model` bench
-compares it with its own 0.3 us single-tone chain on the extracted core (CI run of commit 0df237b).
-
-| corner | model (dB) | transistors (dB) | difference (dB) | model's nominal rejection (dB) | third-harmonic edge loss (dB) |
-|---|---|---|---|---|---|
-| tt | 26.06 | 26.03 | 0.03 | 76.1 | 0.21 |
-| ss_cold | 23.93 | 23.45 | 0.48 | 56.6 | 1.08 |
-| ss_hot | 24.14 | 23.69 | 0.45 | 55.0 | 1.33 |
-| ff_hot | 26.87 | 26.80 | 0.08 | 77.1 | 0.09 |
-
-At the slow corners the coefficient reads about 0.3 dB high against the chain on a 0 ohm source,
-which is most of the difference there. The model does not see the coupling between the paths'
-nets in the drawn core, so its nominal rejection is not the chain's.
-
-### Trim search
-
-The trim search (rtl/trim_search.sv, doc/trim.md) sets the three LNA trim codes after power-up.
-With a test tone at the LO fundamental it lowers the tone's IF amplitude by coordinate descent
-over each path's code and all three codes together, waits 100 us after every code change for the
-LNA self-bias, and keeps the codes' sum at 16 or under, so that the LNA current after trim adds at
-most about 0.2 mW at tt. Its testbench runs it around the model with parameters from block benches
-on the drawn core, and the mismatch bench runs it on each sample (Results above).
-
-| port | direction | width | function and timing |
-|---|---|---|---|
-| clk | in | 1 | 50 MHz clock |
-| rst_n | in | 1 | asynchronous reset, active low; its release must be synchronised to clk outside the block |
-| start | in | 1 | a high level on a clock edge while idle starts a search |
-| meas_req | out | 1 | rises on a clock edge 5000 clocks (100 us) after the last code change and stays high until a clock edge that sees meas_valid |
-| meas_valid | in | 1 | high for the clock edge at which meas_amp holds the reading; none within 50 000 clocks (1 ms) ends the search with error |
-| meas_amp | in | 16 | IF amplitude of the test tone, linear, unsigned |
-| trim_a, trim_b, trim_c | out | 3 each | the codes applied to the three LNAs, 4 after reset, changing only on clock edges |
-| busy | out | 1 | high while a search runs |
-| done | out | 1 | high from the end of a search until the next start |
-| error | out | 1 | the last search ended on a measurement that never came |
-
-All outputs come from registers that reset sets, and the flow's constraints give the inputs 1 to
-6 ns and the outputs 0 to 6 ns against the 20 ns clock (doc/trim.md, Flow).
+The trim search (rtl/trim_search.sv, doc/trim.md) sets the three LNA trim codes after power-up by
+coordinate descent on the IF amplitude of a test tone at the LO fundamental. Its ports are in the
+datasheet, section Trim search. The real-number SystemVerilog model is described in doc/model.md.
 
 ## Set-up and use
 
@@ -170,7 +73,8 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE` for the
 layout script, Icarus Verilog for the model and the trim search's testbenches, and the kit's stock
 OpenROAD flow in `$FLOW_HOME` with its Yosys (which reads the RTL with slang), OpenROAD and KLayout. Only a last line of `SIGNOFF PASS` from
-`signoff run` is signed off. Python 3 with numpy and pytest runs the measurement code.
+`signoff run` is signed off. Python 3 with numpy and pytest runs the measurement code, and
+matplotlib draws the datasheet's plots.
 
 On a fresh machine with `make` (Debian's package of that name, which `.ci/run` installs), the
 first command runs the main job (the whole chain at the typical corner, printing its figures)
@@ -201,7 +105,8 @@ the CPU time of every process that it ran.
 | `make noise-check` | the transient check of the noise estimate at tt and ss_hot: seeded 4kTR sources at the source and every switch, four draws a corner on the schematic, both corners side by side on eight cores, against the estimate's source and switch terms (doc/noise_check.md) |
 | `make crossed` | the short benches at the crossed corners outside the locked ones (doc/crossed.md) |
 | `make floating-source` | the chain at tt and ss_hot with the source's two halves floating, against the bench's grounded halves (doc/floating_source.md) |
-| `make plots` | the datasheet's plots and its table of rows in doc/plots, from the run folders of a finished sign-off run (`RUN`, named by `RUN_NAME`), with `SCHEMATIC_RUN` for the table's schematic columns and `SPLIT_RUN` for a headroom run that gives the LNA, TIA and bias power where `RUN` does not |
+| `make plots` | the datasheet's plots in doc/plots and its table of rows in doc/datasheet.md, from the run folders of a finished sign-off run (`RUN`, named by `RUN_NAME`), with `SCHEMATIC_RUN` for the table's schematic columns and `SPLIT_RUN` for a headroom run that gives the LNA, TIA and bias power where `RUN` does not |
+| `make channels` | the model's conversion gain and rejection at every 20 MHz channel from 5.5 to 5.8 GHz over the 30 mismatch samples at tt and ss_hot, before and after a trim found at 5.8 GHz (doc/channels.md); it also writes the packet record's inputs |
 | `make packet` | an 802.11ba packet through the model with its noise at the corners of build/records/packet_inputs.json, with and without a blocker at the LO, against the input level (doc/packet.md, doc/packet.csv) |
 | `make test` | the measurement code's tests |
 

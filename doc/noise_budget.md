@@ -30,7 +30,7 @@ For 18 dB at ss_hot, the switches at their floor (49 units, which needs edges as
 | 2 | LNA PMOS 256/0.5 um and NMOS 24/0.5 um at twice the current, 9.6 pF coupling capacitors, triode bias shortened, servo with its own pole, first-cut LO buffer on the short routes | 18.52 | 17.84 | 19.46 | 19.32 | noise bench after the LNA commit (schematic) |
 | 3 | the 0.8 mW LO buffer | 18.52 | 18.26 | 19.96 | 19.45 | the run of the table above (schematic) |
 
-doc/noise_map.md maps the design of attempt 3 against the switch width and the LNA's gate geometry at tt and ss_hot. No single change there reaches 18 dB: 0.8 um switches or a 48 um NMOS gain 0.2 to 0.3 dB at tt and under 0.3 dB at ss_hot, a 384 um PMOS 0.1 dB, and the first cut's short PMOS loses 2.2 dB. The figures of the extracted core are in the README.
+doc/noise_map.md maps the design of attempt 3 against the switch width and the LNA's gate geometry at tt and ss_hot. No single change there reaches 18 dB: 0.8 um switches or a 48 um NMOS gain 0.2 to 0.3 dB at tt and under 0.3 dB at ss_hot, a 384 um PMOS 0.1 dB, and the first cut's short PMOS loses 2.2 dB. The figures of the extracted core are in the datasheet.
 
 ## Checking the estimate
 

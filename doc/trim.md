@@ -36,7 +36,7 @@ The testbench's searches took 1 to 27 measurements, at most about 5.5 ms with it
 
 ## Ports and parameters
 
-The ports and their timing are listed in polka-triplet, section Trim search. Every output comes
+The ports and their timing are listed in the datasheet, section Trim search. Every output comes
 from a register that reset sets, or from the state register alone (busy): the codes to 4 and the
 flags low.
 
