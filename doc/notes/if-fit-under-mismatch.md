@@ -9,6 +9,6 @@ the fit missed by 0.12 to 0.17 dB at 125 kHz while it stayed within 0.08 dB abov
 Every figure of the channel record is taken at 2 MHz, where the model normalises the IF response
 to 1, so the fit's shape does not enter it. The record now fits with a tolerance of 0.3 dB and
 prints the fit error of each sample (if_fit_error_db, 0.03 to 0.28 dB at tt in the run at commit
-3a9c795). The model bench keeps its 0.1 dB on nominal devices. The packet record takes the IF
-response of the chosen samples across the whole channel, where 0.2 dB at the lowest subcarrier
-moves the mean gain over the 13 subcarriers by about 0.02 dB.
+3a9c795). The model bench keeps its 0.1 dB on nominal devices. The packet record uses the IF
+response across the whole channel. Its two samples fit within 0.12 dB (tt, sample 26) and 0.04 dB
+(ss_hot, sample 6), the larger error at the lowest subcarrier.
