@@ -125,7 +125,8 @@ value a sample, of variance S_out / (2 T_s) for the sample period T_s, from a se
 | model_top | model/model_top.sv | reads every parameter, places the five bands, the three gains, the IF response and the noise, prints the figures and writes records |
 | packet_top | model/packet_top.sv | bands 3 and 1 at fixed codes on a sampled stimulus, through if_filter and with the output noise, for the packet record (doc/packet.md) |
 | mismatch_top | model/mismatch_top.sv | bands 1 and 3 at mid-code and at the same IF, for the rejection bench |
-| gain_table.svh | model/gain_table.svh | the path gains at every trim code and their sum at any three codes, included by model_top and the trim search's testbench |
+| gain_table.svh | model/gain_table.svh | the path gains at every trim code and their sum at any three codes, included by model_top, packet_top and the trim search's testbench |
+| model_parameters.svh | model/model_parameters.svh | the names of the full parameter set, the band of each harmonic and the code and decibel helpers, included by model_top and packet_top |
 
 The parameter reader (model/parameters.svh) is included by both top modules. A parameter file
 holds one name and value a line, and `#` starts a comment.
