@@ -12,3 +12,9 @@ The save line is now repeated after each `reset`. At tt with the extracted core 
 100 us after the ramp reads 0.0014% (1 us ramp) and 0.0007% (100 us ramp), against 1.1e-5% and
 2.7e-5% before (`signoff sim signoff/polka_triplet.toml startup --corner tt`), far inside the 2%
 of the row.
+
+The corners show more. In the schematic run of every bench at commit a56a48a the LNA error reads
+0.38% at ss_hot, where the bench read 6e-5% before, and 0.45% at the worst of the 30 mismatch
+samples at ss_cold (sample 19), where the run at commit 0df237b read 0.029% with the extracted
+core. The slow self-bias is still settling at 100 us there. Both rows keep a margin of four or more
+to their 2%.
