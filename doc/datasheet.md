@@ -72,7 +72,7 @@ secondary elsewhere. Every figure below is taken at one of four corners:
 ## Electrical characteristics
 
 Every row of the specification and of the project, with its limit and its figure at each corner.
-The extracted columns come from the sign-off run named under the table, with the core simulated
+The extracted columns come from the sign-off run named with the table, with the core simulated
 from its extraction. The schematic columns come from a run of every bench with `--schematic` at
 the commit named there. A row judged on the model says so in its netlists column. Rows that run at
 tt only, at no corner (the trim search's logic and flow) or over mismatch samples say so in their
@@ -93,7 +93,7 @@ error. Status of the rows that are not met:
 | rejection_trimmed | 32.8 dB, sample 26 at tt | at least 35 dB | stretch, missed: the trim steps of 3.1 to 4.6% leave too coarse a lattice, and in sample 13 none of the 512 codes reaches 35 dB |
 | crossed_lo_skew | 8.1 ps and 1.90% | 3 ps and 1.5% | project row at the skewed corners outside the locked ones (doc/crossed.md), pending |
 
-Every other row is met at every corner it runs at, on both netlists.
+Every other row is met at every corner where it runs, in both columns.
 
 ## Trim search
 
