@@ -41,7 +41,7 @@ the specification and of the project with its limit and its figure at each corne
 schematic netlists and with the extracted core, the power split with the LO share, the plots, the
 trim search's ports and the model's channel and packet records. Each figure there names its run.
 
-In short, from {CI} (core extracted, LO buffer, TIA and bias schematic):
+In short, from the CI run of commit 843f473 (core extracted, LO buffer, TIA and bias schematic):
 
 | rows | status |
 |---|---|

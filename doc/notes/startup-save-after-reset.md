@@ -16,5 +16,6 @@ of the row.
 The corners show more. In the schematic run of every bench at commit a56a48a the LNA error reads
 0.38% at ss_hot, where the bench read 6e-5% before, and 0.45% at the worst of the 30 mismatch
 samples at ss_cold (sample 19), where the run at commit 0df237b read 0.029% with the extracted
-core. The slow self-bias is still settling at 100 us there. Both rows keep a margin of four or more
-to their 2%.
+core. With the extracted core the CI run of commit 843f473 reads 0.37% at ss_hot and 0.49% at the
+worst sample at ss_cold (sample 23). The slow self-bias is still settling at 100 us there. Both
+rows keep a margin of four or more to their 2%.
