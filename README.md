@@ -163,6 +163,9 @@ minutes of bench runs, without the model bench: Magic gave every gate finger a d
 | core_paths | 4 | 19 to 24 s | 1.5 | |
 | tia_loop, subcarriers | 8 | 2 to 8 s | 0.4 | |
 
+The latest clean-clone run, the CI run of commit 1af3a84, took 16 minutes, with its bench runs summing to
+85.4 minutes and 86.7 CPU minutes for every process of the run.
+
 Each LO period of the whole circuit takes about 60 time steps, set by the breakpoints of the three
 pulse LO sources; smoother sources took fewer steps but lost accuracy, or took as long at the same
 accuracy (doc/notes/ci-time.md).
