@@ -11,6 +11,8 @@ ROUNDS, ITERATIONS = 4, 20
 # band that the fit must hold, and how closely
 BAND = (1e5, 5e6)
 MOST_ERROR_DB = 0.1
+# the model's parameters of the response, with the IF at which it is 1
+NAMES = ("if_reference_hz", "if_zero_hz", "if_low_hz", "if_low_q", "if_high_hz", "if_high_q")
 
 
 def response(f, parameters):

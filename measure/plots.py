@@ -12,7 +12,7 @@ from pathlib import Path
 import matplotlib
 import numpy as np
 
-from . import MeasureError, wrdata
+from . import MeasureError, ifresponse, realmodel, wrdata
 from .ifresponse import response
 from .noise import FOLDED_LIMIT
 from .startup import BIAS_AFTER, DEVICES, LNA_AFTER, RAMPS, SETTLED_PCT
@@ -195,24 +195,6 @@ def limit_line(axes, value, text, style="--", colour="0.2"):
 
 # 1: conversion gain against IF
 
-def model_parameters(path):
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    names = ("if_reference_hz", "if_zero_hz", "if_low_hz", "if_low_q", "if_high_hz", "if_high_q")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split("#", 1)[0].split()
-        if len(words) == 2 and words[0] in names:
-            try:
-                found[words[0]] = float(words[1])
-            except ValueError:
-                raise MeasureError(f"{path}: {words[0]} reads {words[1]!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"{path} lacks {', '.join(missing)}")
-    return found
-
-
 def plot_conversion_gain(run, out):
     figure, axes = new_figure()
     frequency = np.logspace(np.log10(30e3), np.log10(10e6), 200)
@@ -221,7 +203,7 @@ def plot_conversion_gain(run, out):
     for corner in CORNERS:
         colour = COLOURS[corner]
         folder = run.bench("model", corner)
-        parameters = model_parameters(folder / "model_top_params.txt")
+        parameters = realmodel.read_parameters(folder / "model_top_params.txt", ifresponse.NAMES)
         shape = np.abs(response(frequency, parameters) / response(parameters["if_reference_hz"], parameters))
         cg_model = run.figure("model", corner, "cg_model_db")
         axes.plot(frequency / 1e6, cg_model + 20 * np.log10(shape), color=colour, linewidth=1.2, label=corner)

@@ -57,6 +57,25 @@ def figures(output, expected):
     return printed
 
 
+def read_parameters(path, names):
+    """The named values of a parameter file, as write_parameters writes it; each must be there."""
+    if not Path(path).is_file():
+        raise MeasureError(f"{path} is missing")
+    found = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        words = line.split("#", 1)[0].split()
+        if words and words[0] in names:
+            try:
+                name, value = words
+                found[name] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable line {line!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
 def write_parameters(path, parameters):
     lines = [f"{name} {value:.12g}\n" for name, value in parameters.items()]
     path.write_text(f"# written by measure/{Path(__file__).name}\n" + "".join(lines))

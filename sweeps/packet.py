@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, noise, realmodel
+from measure import MeasureError, ifresponse, noise, realmodel
 from measure.blocks import SOURCE_OHM, T0
 from measure.ifresponse import response
 from measure.model import noise_figure_db
@@ -162,23 +162,6 @@ def channel_shape_db(parameters):
     return float(10 * np.log10(gains.mean()))
 
 
-def read_parameters(path):
-    """The IF response's parameters from a model parameter file."""
-    wanted_names = ("if_reference_hz", "if_zero_hz", "if_low_hz", "if_low_q", "if_high_hz", "if_high_q")
-    found = {}
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0] in wanted_names:
-            try:
-                found[fields[0]] = float(fields[1])
-            except (IndexError, ValueError):
-                raise MeasureError(f"{path}: unreadable line {line!r}") from None
-    missing = set(wanted_names) - set(found)
-    if missing:
-        raise MeasureError(f"{path} does not give {', '.join(sorted(missing))}")
-    return found
-
-
 def read_inputs(path):
     try:
         inputs = json.loads(Path(path).read_text())
@@ -297,7 +280,7 @@ def summarise(results, corners):
     for corner, entry in corners.items():
         result = results[corner]
         result["nf_db"] = nf = nf_of(result["figures"])
-        result["shape_db"] = shape = channel_shape_db(read_parameters(entry["params"]))
+        result["shape_db"] = shape = channel_shape_db(realmodel.read_parameters(entry["params"], ifresponse.NAMES))
         result["explained_dbm"] = noise_floor_dbm(nf) + REQUIRED_SNR_DB
         converted = result["blocker_dbm"] - result["figures"]["rejection_db"]
         result["table"] = []

@@ -107,3 +107,18 @@ def test_reading_too_soon_after_a_code_change(model, tmp_path):
     assert amplitude(10e-6 + 42e-6 - 0.25e-6) == pytest.approx(after, rel=2e-3)
     soon = amplitude(10e-6)
     assert abs(soon - after) > 0.8 * abs(after - before)
+
+
+def test_parameter_file_read_back_by_name(tmp_path):
+    from measure import MeasureError, realmodel
+
+    path = tmp_path / "params.txt"
+    realmodel.write_parameters(path, {"if_low_hz": 2.2e4, "if_low_q": 0.9, "settle_s": 7e-6})
+    assert realmodel.read_parameters(path, ("if_low_hz", "if_low_q")) == {"if_low_hz": 2.2e4, "if_low_q": 0.9}
+    with pytest.raises(MeasureError, match="lacks if_high_hz"):
+        realmodel.read_parameters(path, ("if_low_hz", "if_high_hz"))
+    path.write_text("if_low_hz 2.2e4 extra\n")
+    with pytest.raises(MeasureError, match="unreadable line"):
+        realmodel.read_parameters(path, ("if_low_hz",))
+    with pytest.raises(MeasureError, match="missing"):
+        realmodel.read_parameters(tmp_path / "none.txt", ("if_low_hz",))
