@@ -7,9 +7,9 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 RUN ?= build/signoff/polka_triplet
 RUN_NAME ?=
 SCHEMATIC_RUN ?=
-SCHEMATIC_NAME ?= schematic run in $(SCHEMATIC_RUN)
+SCHEMATIC_NAME ?=
 SPLIT_RUN ?=
-SPLIT_NAME ?= headroom run in $(SPLIT_RUN)
+SPLIT_NAME ?=
 RECORDS ?= doc
 PLOTS_OPTIONS ?=
 
@@ -25,14 +25,15 @@ $(STAMP):
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# a missed row still ends in success once the bench has printed its figures; a failed run does not
 chain noise tia_loop startup s11 headroom lo_drive subcarriers model: $(STAMP) netlist
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	$(PYTHON) -m sweeps.bench $(CONFIG) $@ --corner $(CORNER)
 
 offset: $(STAMP) netlist
 	$(PYTHON) -m sweeps.record offset tt,ss_cold
 
 mismatch: $(STAMP) netlist
-	signoff sim $(CONFIG) mismatch --corner tt --samples 30
+	$(PYTHON) -m sweeps.bench $(CONFIG) mismatch --corner tt --samples 30
 
 headroom-record: $(STAMP) netlist
 	$(PYTHON) -m sweeps.record headroom tt,ss_cold,ss_hot,ff_hot
@@ -61,7 +62,7 @@ packet: $(STAMP)
 	$(PYTHON) -m sweeps.packet build/records/packet_inputs.json
 
 trim-flow: $(STAMP)
-	signoff sim $(CONFIG) trim_flow --corner tt --out build/signoff/trim_flow
+	$(PYTHON) -m sweeps.bench $(CONFIG) trim_flow --corner tt --out build/signoff/trim_flow
 
 # the routed trim search's GDS, drawn small for the docs
 trim-picture: trim-flow
@@ -87,6 +88,8 @@ layout-picture: layout
 # leaves out the channel and packet plots
 plots: $(STAMP)
 	$(if $(RUN_NAME),,$(error RUN_NAME must name the run in $(RUN), for example RUN_NAME="CI run of commit 8ea8213"))
+	$(if $(SCHEMATIC_RUN),$(if $(SCHEMATIC_NAME),,$(error SCHEMATIC_NAME must name the run in $(SCHEMATIC_RUN) by its commit and command)))
+	$(if $(SPLIT_RUN),$(if $(SPLIT_NAME),,$(error SPLIT_NAME must name the run in $(SPLIT_RUN) by its commit and command)))
 	$(PYTHON) -m measure.plots $(RUN) --run "$(RUN_NAME)" --records $(RECORDS) --out doc/plots --datasheet doc/datasheet.md \
 		$(if $(SCHEMATIC_RUN),--schematic $(SCHEMATIC_RUN) --schematic-name "$(SCHEMATIC_NAME)") \
 		$(if $(SPLIT_RUN),--split $(SPLIT_RUN) --split-name "$(SPLIT_NAME)") $(PLOTS_OPTIONS)

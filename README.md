@@ -72,9 +72,8 @@ datasheet, section Trim search. The real-number SystemVerilog model is described
 The project needs `signoff`, the sign-off command installed on this machine, together with
 ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE` for the
 layout script, Icarus Verilog for the model and the trim search's testbenches, and the kit's stock
-OpenROAD flow in `$FLOW_HOME` with its Yosys (which reads the RTL with slang), OpenROAD and KLayout. Only a last line of `SIGNOFF PASS` from
-`signoff run` is signed off. Python 3 with numpy and pytest runs the measurement code, and
-matplotlib draws the datasheet's plots.
+OpenROAD flow in `$FLOW_HOME` with its Yosys (which reads the RTL with slang), OpenROAD and KLayout.
+Python 3 with numpy and pytest runs the measurement code, and matplotlib draws the datasheet's plots.
 
 On a fresh machine with `make` (Debian's package of that name, which `.ci/run` installs), the
 first command runs the main job (the whole chain at the typical corner, printing its figures)
@@ -84,6 +83,10 @@ and the second passes the tests:
 make chain
 make test
 ```
+
+When a row is missed, the main job still ends without an error once the chain has printed its
+figures, and the row's own line says so (at tt it begins `row lo_budget, missed`). A bench run that
+fails still stops the job, and only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 
 Both install what they need first (`make setup`), and the bench targets draw the core and write
 its merged extraction first (`make netlist`). CI runs `.ci/run`, which installs its packages, runs
@@ -105,7 +108,7 @@ the CPU time of every process that it ran.
 | `make noise-check` | the transient check of the noise estimate at tt and ss_hot: seeded 4kTR sources at the source and every switch, four draws a corner on the schematic, both corners side by side on eight cores, against the estimate's source and switch terms (doc/noise_check.md) |
 | `make crossed` | the short benches at the crossed corners outside the locked ones (doc/crossed.md) |
 | `make floating-source` | the chain at tt and ss_hot with the source's two halves floating, against the bench's grounded halves (doc/floating_source.md) |
-| `make plots` | the datasheet's plots in doc/plots and its table of rows in doc/datasheet.md, from the run folders of a finished sign-off run (`RUN`, named by `RUN_NAME`), with `SCHEMATIC_RUN` for the table's schematic columns and `SPLIT_RUN` for a headroom run that gives the LNA, TIA and bias power where `RUN` does not |
+| `make plots` | the datasheet's plots in doc/plots and its table of rows in doc/datasheet.md, from the run folders of a finished sign-off run (`RUN`, named by `RUN_NAME`), with `SCHEMATIC_RUN` (named by `SCHEMATIC_NAME`) for the table's schematic columns and `SPLIT_RUN` (named by `SPLIT_NAME`) for a headroom run that gives the LNA, TIA and bias power where `RUN` does not. The datasheet names the runs by these names and never by their folders |
 | `make channels` | the model's conversion gain and rejection at every 20 MHz channel from 5.5 to 5.8 GHz over the 30 mismatch samples at tt and ss_hot, before and after a trim found at 5.8 GHz (doc/channels.md); it also writes the packet record's inputs |
 | `make packet` | an 802.11ba packet through the model with its noise at the corners of build/records/packet_inputs.json, with and without a blocker at the LO, against the input level (doc/packet.md, doc/packet.csv) |
 | `make test` | the measurement code's tests |
@@ -182,6 +185,6 @@ accuracy (doc/notes/ci-time.md).
 | rtl/ | the trim search |
 | flow/ | the trim search's settings and constraints for the OpenROAD flow |
 | signoff/ | the configurations, the locked limits and the pending list |
-| sweeps/ | the recorded sweeps |
+| sweeps/ | the recorded sweeps, and the runner of the bench targets (`make chain` and the others) |
 | doc/ | the design review, the noise budget, the layout, the design notes, the recorded run tables and the datasheet's plots (doc/plots) |
 | tests/ | tests of the measurement code; inputs written here are in tests/cases, planted faults in tests/faults |
