@@ -413,3 +413,9 @@ capacitance between paths and the LO load, and the model's figures set beside th
        estimate shows no sign of flattering the noise figure. More draws of 2.2 us each would
        narrow that, and no row rests on it.
      - ``make noise-check`` (doc/noise_check.md).
+   * - H9
+     - The datasheet put the test tone at f_LO, which converts to DC that the servo removes, and
+       left FLOOR's detector scale unstated.
+     - moderate
+     - Section Trim search gives the tone's offset and meas_amp's scale.
+     - No run: text only.

@@ -140,6 +140,15 @@ descent over each path's code and all three codes together. It waits 100 us afte
 for the LNA self-bias, and keeps the codes' sum at 16 or under, which bounds the extra LNA current
 after trim to about 0.2 mW at tt. Its operation and its flow results are in doc/trim.md.
 
+The test tone sits beside the LO fundamental inside the IF passband, at f_LO + 2 MHz with 20 mV of
+EMF in the testbench. A tone exactly at f_LO converts to DC, which the coupling capacitors and the
+LNAs' DC servo remove, so the detector would read only noise and offset. At the scale of meas_amp
+below and that tone, FLOOR (256 counts, a parameter of the RTL) is about 60 dB of rejection at tt,
+in the model with the extracted core's parameters (trim_bench, reported in doc/trim.md).
+A detector of another scale, or a tone of another level, needs FLOOR scaled with it: at 100 uV a
+count, 256 counts would be about 20 dB, under the untrimmed rejection of every sample of the
+testbench at tt, and every search would end on its first reading with the codes at 444.
+
 | port | direction | width | function and timing |
 |---|---|---|---|
 | clk | in | 1 | 50 MHz clock |
@@ -147,7 +156,7 @@ after trim to about 0.2 mW at tt. Its operation and its flow results are in doc/
 | start | in | 1 | a high level on a clock edge while idle starts a search |
 | meas_req | out | 1 | rises on a clock edge 5000 clocks (100 us) after the last code change and stays high until a clock edge that sees meas_valid |
 | meas_valid | in | 1 | high for the clock edge at which meas_amp holds the reading; none within 50 000 clocks (1 ms) ends the search with error |
-| meas_amp | in | 16 | IF amplitude of the test tone, linear, unsigned |
+| meas_amp | in | 16 | peak amplitude of the test tone at the IF output, linear, unsigned, 1 uV a count |
 | trim_a, trim_b, trim_c | out | 3 each | the codes applied to the three LNAs, 4 after reset, changing only on clock edges |
 | busy | out | 1 | high while a search runs |
 | done | out | 1 | high from the end of a search until the next start |
