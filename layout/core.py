@@ -36,7 +36,7 @@ SIZES = {
 AMP_SPLIT = 2
 SERVO_SEGMENTS = 5
 
-ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 M1, V1, M2, V2, M3, V3, M4, V4, M5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
 TV1, TM1 = (125, 0), (126, 0)
 M4_LABEL = (50, 25)
@@ -152,6 +152,18 @@ def mos(key, directions=None, width=None, fingers=None):
         cut(cell, V2, chosen[0], y)
         square(cell, M3, chosen[0], y, 0.145)
         pins[terminal] = (chosen[0], y)
+
+    # the row's ties stand at the ends of a device, so one whose diffusion reaches farther than TIE_SPACING from
+    # both ends carries a tie of its own below the middle of its gate, fed down to the channel
+    if active.width() / 2 + GAP > TIE_SPACING:
+        if kind != "nmos":
+            raise RuntimeError(f"{name}: a long pmos needs an n-well tie, which is not drawn")
+        tap = pcell("ptap1", w="1u", l="1u")
+        x, y = round(active.center().x * 200) / 200, min(box.bottom for box in poly) - 0.8
+        cell.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(x - 0.5, y - 0.5))))
+        stack(cell, x, y, 1, 3)
+        pins["t"] = (x, y)
+        directions["t"] = "down"
 
     return finish(cell, pins, directions, kind == "pmos")
 
@@ -281,8 +293,9 @@ class Stack:
         self.paths, self.shield = dict(paths or {}), shield
 
     def row(self, entries, tie=None):
-        """entries: (item, {terminal: net}, mirrored). A tie is put at both ends and wherever the latch-up rule
-        (20 um from any diffusion to a tie) needs one."""
+        """entries: (item, {terminal: net}, mirrored). A tie is put at both ends and wherever TIE_SPACING of devices
+        has passed, for the latch-up rule (20 um from any part of a diffusion to a tie). A device longer than the
+        spacing covers carries its own tie (mos)."""
         if tie:
             spaced, run = [tie], 0.0
             for entry in entries:
@@ -550,8 +563,9 @@ def path_block():
                                  "trim2", "trim1", "trim0", "vdd", "vss"], quiet=quiet)
     ground, supply = (tie("ptap1"), {"t": "vss"}, False), (tie("ntap1"), {"t": "vdd"}, False)
 
+    # t is the substrate tie that a long device carries (mos)
     def device(key, d, g, s, **options):
-        return (mos(key, **options), {"d": d, "g": g, "s": s}, False)
+        return (mos(key, **options), {"d": d, "g": g, "s": s, "t": "vss"}, False)
 
     # servo segments two to a row, the gate feed beside the last
     for side in ("p", "n"):
@@ -724,9 +738,25 @@ PORTS = ("rf_p rf_n lop_a lon_a lop_b lon_b lop_c lon_c sum_p sum_n srv_p srv_n 
          "trim_a2 trim_a1 trim_a0 trim_b2 trim_b1 trim_b0 trim_c2 trim_c1 trim_c0 vdd vss").split()
 
 
+def latch_up(top, reach=20.0):
+    """Parts of n+ diffusion outside the n-well that lie farther than reach from every substrate tie. Each tie is
+    grown by reach with its corners cut at 45 degrees, which nowhere reaches farther than reach in straight
+    distance, so a part passed lies within reach of a tie."""
+    def region(spec):
+        return db.Region(top.begin_shapes_rec(layer(spec))).merged()
+
+    activ, well, psd = region(ACTIV), region(NWELL), region(PSD)
+    far = (activ - psd - well) - ((activ & psd) - well).sized(round(reach / layout.dbu), 0)
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in far.each()]
+
+
 if __name__ == "__main__":
     target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds")
     top, plan = core()
+    far = latch_up(top)
+    if far:
+        raise RuntimeError(f"{len(far)} parts of n+ diffusion lie more than 20 um from a substrate tie, the first at "
+                           f"{far[0].center()}")
     target.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(target))
     print(f"core {plan.width:.1f} x {plan.height:.1f} um, {plan.width * plan.height:.0f} um2, written to {target}")
