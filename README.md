@@ -187,4 +187,4 @@ accuracy (doc/notes/ci-time.md).
 | signoff/ | the configurations, the locked limits and the pending list |
 | sweeps/ | the recorded sweeps, and the runner of the bench targets (`make chain` and the others) |
 | doc/ | the design review, the noise budget, the layout, the design notes, the recorded run tables and the datasheet's plots (doc/plots) |
-| tests/ | tests of the measurement code; inputs written here are in tests/cases, planted faults in tests/faults |
+| tests/ | tests of the measurement code and the layout script; inputs written here are in tests/cases, planted faults in tests/faults |

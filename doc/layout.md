@@ -32,7 +32,7 @@ Every interdigitated row is symmetric about its centre. The letters are the path
 | coupling capacitors (both rows) | A_p W B_p W C_p W C_n W B_n W A_n |
 | amplifier rows | T D T A_p A_n T B_p B_n T C_p C_n T C_n C_p T B_n B_p T A_n A_p T D T |
 
-In the switch row each quad is split in two halves. The first half holds the devices from rf_p (lop to if_p, lon to if_n), the second those from rf_n (lon to if_p, lop to if_n). Each amplifier is drawn as two halves of half its fingers, and LVS merges the two. The dummy at each end of an amplifier row is a single finger, enough to give the end fingers their neighbourhood (it was half an amplifier before, 16 more devices for the simulator; doc/notes/ci-time.md). The bias, servo and trim devices of a path are one cell placed three times, so the three paths carry identical devices and identical local wiring. Inside it, the servo segments and the gate feed stand two to a row, the self-bias, NMOS gate-bias and trim devices share a row, the PMOS gate-bias devices and the mirror stand in an n-well row, and the servo pole capacitor sits on top.
+In the switch row each quad is split in two halves. The first half holds the devices from rf_p (lop to if_p, lon to if_n), the second those from rf_n (lon to if_p, lop to if_n). Each amplifier is drawn as two halves of half its fingers, and LVS merges the two. The dummy at each end of an amplifier row is a single finger, enough to give the end fingers their neighbourhood (it was half an amplifier before, 16 more devices for the simulator; doc/notes/ci-time.md). The bias, servo and trim devices of a path are one cell placed three times, so the three paths carry identical devices and identical local wiring. Inside it, the servo segments and the gate feed stand two to a row, each with a substrate tie below the middle of its gate (see Latch-up), the self-bias, NMOS gate-bias and trim devices share a row, the PMOS gate-bias devices and the mirror stand in an n-well row, and the servo pole capacitor sits on top.
 
 ## Path separation
 
@@ -59,6 +59,12 @@ The seven shields are 3 um apart and run 43 um, from one end tie of the switch r
 
 Note that LO_SPACE must be set again if the switch pitch or the switch row order changes. A larger value leaves the lower (shorter) tracks with more capacitance than lop_a, and a smaller one leaves them with less.
 
+## Latch-up
+
+The kit's rule LU.b asks that every part of an n+ diffusion in the p-well lie within 20 um of a substrate tie. The rows put a tie wherever 14 um of devices have passed (TIE_SPACING in the script), so a tie stands at each end of a long device, and those two alone leave the middle of a servo segment's 40.7 um diffusion more than 20 um from a tie. The kit's KLayout deck does not flag that, because it flags only a diffusion that no grown tie touches at all. A device whose diffusion reaches more than TIE_SPACING from both its ends (the five servo segments of each side and the gate feed) therefore carries a 1 by 1 um ptap1 of its own just below the middle of its gate, fed down on Metal3 to vss in the channel below.
+
+Before it writes the GDS, the script grows every substrate tie by 20 um with its corners cut at 45 degrees and refuses a drawing that leaves any part of n+ diffusion outside the n-well uncovered. The cut corners make this test stricter than straight distance. tests/test_layout_ties.py plants a slip that leaves these devices without their own tie and checks that the script refuses the drawing. On the drawing of commit d2e8783, the farthest part of any n+ diffusion lies 11.3 um from a tie, measured by sampling every diffusion in straight distance (a one-off script, not committed).
+
 ## Routing rules
 
 | rule | value |
@@ -70,7 +76,7 @@ Note that LO_SPACE must be set again if the switch pitch or the switch row order
 | LO nets | one track each between vss shields, track to shield 1.5 um, never lengthened |
 | IF nets | never lengthened |
 | capacitors of a row | a vss wall between each two |
-| ties | wherever 14 um of devices have passed in a row, for the 20 um latch-up rule |
+| ties | wherever 14 um of devices have passed in a row, and below the middle of the gate of any NMOS whose diffusion reaches more than 14 um from both its ends (the servo segments and the gate feed), for the 20 um latch-up rule |
 | MIM in one device | at most 5625 um2, so larger capacitors are drawn as pieces in parallel, 2 um apart |
 
 The coupling capacitors of 80 by 80 um are drawn as two pieces of 80 by 40 um with joined plates.
@@ -85,8 +91,8 @@ The run below drew the netlist in circuit/core.sp, circuit/switch_quad.sp and ci
 | amplifier NMOS | 24/0.5, 4 | two halves of 12/0.5, 2 fingers |
 | amplifier PMOS | 256.08/0.5, 24 | two halves of 128.04/0.5, 12 fingers |
 | amplifier row dummies | | one finger at each row end, 10.67/0.5 PMOS and 6/0.5 NMOS |
-| servo segments | 0.15/40 | NMOS, five per side |
-| gate feed, self-bias | 0.15/30, 0.15/20 | NMOS |
+| servo segments | 0.15/40 | NMOS, five per side, each with its own substrate tie |
+| gate feed, self-bias | 0.15/30, 0.15/20 | NMOS, the gate feed with its own substrate tie |
 | PMOS gate bias | 0.15/9 (PMOS), 0.15/12 (NMOS) | |
 | mirror | 32.01/0.5, 3 | PMOS |
 | reference | 7.2/1, 1 | NMOS |
@@ -100,22 +106,23 @@ The run below drew the netlist in circuit/core.sp, circuit/switch_quad.sp and ci
 
 ## Results
 
-Unless a table says otherwise, the figures come from `signoff run signoff/core.toml` at commit 720c640 on the extracted layout, with build/layout/core.gds written by `make layout` just before. The core_paths bench holds the LO in the states 101, 110 and 011 through 100 ohm, drives the RF pins from 225 ohm on each side, and takes each path's gain at 2 MHz with trim at mid-code on the real TIA and bias schematics.
+Unless a table says otherwise, the figures come from `signoff run signoff/core.toml` at commit d2e8783 on the extracted layout, with build/layout/core.gds written by `make layout` just before. The core_paths bench holds the LO in the states 101, 110 and 011 through 100 ohm, drives the RF pins from 225 ohm on each side, and takes each path's gain at 2 MHz with trim at mid-code on the real TIA and bias schematics.
 
 | check | result |
 |---|---|
-| size | 536.9 by 440.3 um (the script's outline), core.area_um2 = 234,922 um2 |
+| size | 536.9 by 446.9 um (the script's outline), core.area_um2 = 238,486 um2 |
 | DRC, the kit's KLayout deck on one thread | no violation (density and antenna rules not run) |
+| latch-up, the script's own test at 20 um (see Latch-up) | passed |
 | LVS, Magic and netgen | 125 devices and 26 ports match |
-| wiring capacitance (core.wiring_fF) | 6959 fF |
+| wiring capacitance (core.wiring_fF) | 6913 fF |
 | planted fault layout_open_gate | caught by LVS |
 
 | corner | spread of path gains (limit 1%) | mean path gain (V/V) | a | b | c |
 |---|---|---|---|---|---|
-| tt | 0.009% | 32.170 | 32.170 | 32.168 | 32.170 |
-| ss_cold | 0.008% | 27.849 | 27.849 | 27.847 | 27.849 |
-| ss_hot | 0.008% | 29.338 | 29.338 | 29.336 | 29.339 |
-| ff_hot | 0.010% | 34.838 | 34.839 | 34.836 | 34.840 |
+| tt | 0.009% | 32.308 | 32.308 | 32.306 | 32.309 |
+| ss_cold | 0.008% | 27.957 | 27.957 | 27.955 | 27.957 |
+| ss_hot | 0.009% | 29.472 | 29.472 | 29.470 | 29.473 |
+| ff_hot | 0.010% | 35.007 | 35.008 | 35.005 | 35.008 |
 
 The schematic gives no spread at all, because its three paths are identical. The drawing before the path separation gave 0.33 to 0.40%, falling from path a to path c at every corner.
 
