@@ -36,6 +36,11 @@ XDUT rf_p rf_n lo_a lo_b lo_c trim_a2 trim_a1 trim_a0 trim_b2 trim_b1 trim_b0
 * with a timestep too small
 .option method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-13
 
+* the operating point is found by gmin stepping from the start: at ff_hot a newton solve from every
+* node at zero fails (on a singular matrix at the tia's zero_n, with the present core), and ngspice
+* then reaches the same point by gmin stepping anyway
+.option noopiter
+
 .control
 set wr_singlescale
 set wr_vecnames
