@@ -61,7 +61,7 @@ Note that LO_SPACE must be set again if the switch pitch or the switch row order
 
 ## Latch-up
 
-The kit's rule LU.b asks that every part of an n+ diffusion in the p-well lie within 20 um of a substrate tie. The rows put a tie wherever 14 um of devices have passed (TIE_SPACING in the script), so a tie stands at each end of a long device, and those two alone leave the middle of a servo segment's 40.7 um diffusion more than 20 um from a tie. The kit's KLayout deck does not flag that, because it flags only a diffusion that no grown tie touches at all. A device whose diffusion reaches more than TIE_SPACING from both its ends (the five servo segments of each side and the gate feed) therefore carries a 1 by 1 um ptap1 of its own just below the middle of its gate, fed down on Metal3 to vss in the channel below.
+The kit's rule LU.b asks that every part of an n+ diffusion in the p-well lie within 20 um of a substrate tie. The rows put a tie wherever 14 um of devices have passed (TIE_SPACING in the script), so a tie stands at each end of a long device, and those two alone can leave the middle of a servo segment's 40.7 um diffusion more than 20 um from a tie. The kit's KLayout deck does not flag that, because it flags only a diffusion that no grown tie touches at all. A device whose diffusion reaches more than TIE_SPACING from both its ends (the five servo segments of each side and the gate feed) therefore carries a 1 by 1 um ptap1 of its own just below the middle of its gate, fed down on Metal3 to vss in the channel below.
 
 Before it writes the GDS, the script grows every substrate tie by 20 um with its corners cut at 45 degrees and refuses a drawing that leaves any part of n+ diffusion outside the n-well uncovered. The cut corners make this test stricter than straight distance. tests/test_layout_ties.py plants a slip that leaves these devices without their own tie and checks that the script refuses the drawing. On the drawing of commit d2e8783, the farthest part of any n+ diffusion lies 11.3 um from a tie, measured by sampling every diffusion in straight distance (a one-off script, not committed).
 
