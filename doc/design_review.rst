@@ -370,7 +370,8 @@ capacitance between paths and the LO load, and the model's figures set beside th
        are compared at 2 MHz, and the self-bias time constant comes from a code step
        (doc/model.md). The model reads 0.03 to 0.48 dB from the chain over the corners. With
        the corrected coefficients the rejection row reads lower than before for the same draws,
-       22.7 dB at its worst sample on the redrawn core (doc/mismatch.md).
+       22.7 dB at its worst sample on the redrawn core, with the draws of the drawing before the
+       substrate ties (H10).
      - The ``model`` bench at every corner (row ``model_agreement``). The ``mismatch`` bench with
        the same code (row ``rejection``). Tests of the coefficient on square and trapezoidal
        waves with known answers, swapped and reversed drives, and the model's parameter reader.
@@ -419,3 +420,10 @@ capacitance between paths and the LO load, and the model's figures set beside th
      - moderate
      - Section Trim search gives the tone's offset and meas_amp's scale.
      - No run: text only.
+   * - H10
+     - The documents gave the draws of the drawing before the substrate ties, whose netlist
+       orders its devices differently.
+     - moderate
+     - Figures from ``make mismatch`` at commit 078fffd: 0.17 dB margin, under the model's
+       0.29 dB gap to the whole chain.
+     - ``make mismatch``.

@@ -51,7 +51,7 @@ In short, from the CI run of commit 843f473 (core extracted, LO buffer, TIA and 
 | lo_budget | 1.17 mW at tt against at most 0.8 mW: missed, pending |
 | crossed_lo_skew | 8.1 ps and 1.90% at the skewed corners outside the locked ones: missed, pending |
 | s11 (stretch) | -13.5 dB at worst against -10 dB: met |
-| rejection_trimmed (stretch) | 32.8 dB at the worst of 30 samples against 35 dB: missed |
+| rejection_trimmed (stretch) | 30.7 dB at the worst of 30 samples (sample 8, run of `make mismatch` at commit 078fffd) against 35 dB: missed |
 | lo_power (stretch) | 1.17 mW at tt, 31% of the 3.75 mW total: reported |
 
 The LO tree, the buffer supply with the charge that the LO inputs draw, is the main open point: it

@@ -17,7 +17,7 @@ Each quad's conversion coefficient for bands 1 and 3 comes from its two drives t
 
 The path gains are solved from the three held states as in the headroom bench. R_on is the mean of 1/gds over the six conducting switches. These switches are the only inner devices that the bench names. The switch of the sweep is its own instance, so in a sample it carries a mismatch draw of its own, and the coefficients of the three quads differ only through their drives.
 
-A sample takes 8 to 13 s of one thread at tt with eight samples side by side, the trim search in Icarus included (the run of Rejection after trim). The held states are set with `alter` rather than `alterparam` and `reset`, so that each operating point starts from the last one.
+A sample takes 10 to 15 s of one thread at tt with eight samples side by side, the trim search in Icarus included (the run of Rejection after trim, from the times of each sample's first and last files). The held states are set with `alter` rather than `alterparam` and `reset`, so that each operating point starts from the last one.
 
 ## Source loading of the two modes
 
@@ -60,23 +60,23 @@ The rejection is about the square root of 3 times the rms of the combined error 
 
 ## Result at tt
 
-Model with block parameters from the extracted core (the drawing with each path's nets shielded, Magic's netlist with its fingers merged) and the schematic LO buffer, TIA and bias, in the sign-off run of `.ci/run` on a clean clone at commit 0df237b (30 fixed-seed samples at tt, the same samples as `make mismatch`).
+Model with block parameters from the extracted core (the drawing with each path's nets shielded and its substrate ties, Magic's netlist with its fingers merged) and the schematic LO buffer, TIA and bias, from `make mismatch` at commit 078fffd (30 fixed-seed samples at tt, the samples of the sign-off run).
 
 | figure | worst | range over 30 samples | median | sigma |
 |---|---|---|---|---|
-| rejection_db | 22.7 dB (sample 14) | 22.7 to 43.6 dB | 30.6 dB | 5.6 dB |
-| gain_error_pct | | 0.21 to 1.51% | 0.73% | 0.39% |
-| phase_error_deg | | 0.08 to 1.02 deg | 0.50 deg | 0.26 deg |
+| rejection_db | 20.2 dB (sample 24) | 20.2 to 43.4 dB | 28.6 dB | 4.3 dB |
+| gain_error_pct | | 0.12 to 1.53% | 0.68% | 0.38% |
+| phase_error_deg | | 0.10 to 1.04 deg | 0.50 deg | 0.26 deg |
 | coefficient_3 | | 0.2060 to 0.2077 | 0.2071 | |
-| pin_over_emf_1 | | 0.648 to 0.656 | | |
-| pin_over_emf_3 | | 0.535 to 0.543 | | |
-| ron_ohm | | 690 to 714 ohm | | |
+| pin_over_emf_1 | | 0.649 to 0.655 | | |
+| pin_over_emf_3 | | 0.536 to 0.543 | | |
+| ron_ohm | | 692 to 713 ohm | | |
 
-The row holds with 2.7 dB to spare. A sample took 5 to 18 s of one ngspice thread with eight runs side by side, the LO phase fault's 30 reruns included.
+The row holds at its worst sample by 0.17 dB (20.171 dB), less than the model's difference from the whole chain, 0.29 dB at this sample. A whole-chain transient of sample 24 at tt reads 19.88 dB, under the 20 dB, with tight tolerances (reltol 1e-4, trtol 7, at most 5 ps a step), 19.86 dB with tighter ones (reltol 2e-5, at most 2.5 ps a step), and 20.17 dB with the chain bench's (reltol 2e-3, trtol 20, at most 20 ps a step). These are scratch runs at commit 078fffd, not benches of the project: the chain bench's circuit with the sample's draws, the source floating with 225 ohm a side, codes 444, and one tone a run, at f_LO + 2 MHz and at 3 f_LO + 2 MHz, each referred to its source EMF. In the sign-off run of `.ci/run` at commit 0df237b a sample took 5 to 18 s of one ngspice thread with eight runs side by side, the LO phase fault's 30 reruns included.
 
-The draws follow the devices of the netlist, so each netlist draws its own set. On Magic's netlist of the same drawing, whose fingers are devices of their own, the worst sample reads 21.8 dB (sample 24, a scratch run of the same bench), and on the drawing before the paths were shielded 19.8 dB (sample 24, commit c09eef0), a miss of 0.2 dB. The same draws of that drawing gave 21.6 dB at sample 24 with the method before, in the sign-off run at commit fdb1e74, which took ideal square-wave coefficients with each drive's mid-swing phase and duty, and the fundamental's path gains at 3 MHz. Two corrections lower the figure. At 3 MHz the held-LO gain is about 0.3 dB under its value at 2 MHz, which the method before read as rejection. The conversion coefficients from the drives through the switch conductance stand at |c_1| = 0.682 and |c_3| = 0.207 at tt, a ratio of 3.29 where square waves give 3, so the fundamental reaches the IF 0.8 dB stronger relative to the third. Near each crossing both switch pairs conduct weakly (each at about an eighth of its on conductance at tt), and the IF node then holds the charge of the flat parts of the wave, which favours the fundamental. The chain on a 0 ohm source reads both coefficients within 0.04 dB of the formula at tt, and the fundamental's within 0.03 dB at ss_hot (Real-number model, Conversion coefficient). The coefficients also place each drive's switching where its conductance turns, not where it crosses mid-swing.
+The draws follow the devices of the netlist, so each netlist draws its own set, and a drawing that keeps every device but lists them in another order draws another set. On Magic's netlist of the drawing of commit 0df237b, whose fingers are devices of their own, the worst sample reads 21.8 dB (sample 24, a scratch run of the same bench), and on the drawing before the paths were shielded 19.8 dB (sample 24, commit c09eef0), a miss of 0.2 dB. The same draws of that drawing gave 21.6 dB at sample 24 with the method before, in the sign-off run at commit fdb1e74, which took ideal square-wave coefficients with each drive's mid-swing phase and duty, and the fundamental's path gains at 3 MHz. Two corrections lower the figure. At 3 MHz the held-LO gain is about 0.3 dB under its value at 2 MHz, which the method before read as rejection. The conversion coefficients from the drives through the switch conductance stand at |c_1| = 0.682 and |c_3| = 0.207 at tt, a ratio of 3.29 where square waves give 3, so the fundamental reaches the IF 0.8 dB stronger relative to the third. Near each crossing both switch pairs conduct weakly (each at about an eighth of its on conductance at tt), and the IF node then holds the charge of the flat parts of the wave, which favours the fundamental. The chain on a 0 ohm source reads both coefficients within 0.04 dB of the formula at tt, and the fundamental's within 0.03 dB at ss_hot (Real-number model, Conversion coefficient). The coefficients also place each drive's switching where its conductance turns, not where it crosses mid-swing.
 
-Over the 30 samples the rms gain error is 0.88% and the rms phase error 0.61 degree (1.07% in radians), so the LO phase term dominates: it is the larger of the two in 18 samples, and in the worst sample both are near 0.9% (0.91 degree against 0.90% of gain). The phase term comes from the LO buffer, whose phase mismatch of about 0.7 degree sigma per drive misses its 0.5 degree budget (design note "LO buffer beside the quads"). Before the core's six LO tracks were given equal capacitance, the extraction delayed quad b's drives by about 3 ps and the worst sample of an earlier set of draws fell to 22.1 dB (design note "Unequal LO nets in the first core layout").
+Over the 30 samples the rms gain error is 0.83% and the rms phase error 0.61 degree (1.07% in radians), so the LO phase term dominates: it is the larger of the two in 20 samples. In the worst sample both are large, 1.04 degree (1.81% in radians) against 1.53% of gain. The phase term comes from the LO buffer, whose phase mismatch of about 0.7 degree sigma per drive misses its 0.5 degree budget (design note "LO buffer beside the quads"). Before the core's six LO tracks were given equal capacitance, the extraction delayed quad b's drives by about 3 ps and the worst sample of an earlier set of draws fell to 22.1 dB (design note "Unequal LO nets in the first core layout").
 
 ## Rejection after trim
 
@@ -92,55 +92,58 @@ best rejection over all 512 codes (lattice_best_db, lattice_codes), the best amo
 sum the search may reach, 16 or less (allowed_best_db, allowed_codes), the measurements taken, and
 trim_failures, the testbench's misses for that search, which gate nothing here.
 
-From `signoff sim signoff/polka_triplet.toml mismatch --corner tt --samples 30` at commit e72e77f,
-with the same draws as the result above. The sign-off run of `.ci/run` at commit 5392692 gave the
-same rejection_trim_db in every sample.
+From `make mismatch` (`signoff sim signoff/polka_triplet.toml mismatch --corner tt --samples 30`) at
+commit 078fffd, the run of the result above.
 
 | sample | before trim | after trim | codes found | best of 512 codes | its codes | best with a sum of 16 or less | its codes | measurements |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 30.8 dB | 41.1 dB | 454 | 41.7 dB | 333 | 41.7 dB | 333 | 17 |
-| 2 | 42.5 dB | 44.3 dB | 555 | 55.2 dB | 333 | 55.2 dB | 333 | 15 |
-| 3 | 38.6 dB | 38.6 dB | 444 | 39.2 dB | 000 | 39.2 dB | 000 | 9 |
-| 4 | 32.0 dB | 36.6 dB | 445 | 40.2 dB | 667 | 37.3 dB | 333 | 17 |
-| 5 | 28.1 dB | 34.5 dB | 455 | 36.5 dB | 232 | 36.5 dB | 232 | 25 |
-| 6 | 28.6 dB | 40.6 dB | 544 | 40.6 dB | 544 | 40.6 dB | 544 | 17 |
-| 7 | 30.9 dB | 41.6 dB | 454 | 45.7 dB | 676 | 43.3 dB | 232 | 17 |
-| 8 | 30.7 dB | 37.2 dB | 545 | 38.9 dB | 767 | 37.2 dB | 545 | 16 |
-| 9 | 39.9 dB | 43.0 dB | 555 | 43.8 dB | 777 | 43.0 dB | 555 | 15 |
-| 10 | 26.2 dB | 45.3 dB | 344 | 45.3 dB | 344 | 45.3 dB | 344 | 18 |
-| 11 | 30.4 dB | 35.9 dB | 445 | 37.3 dB | 667 | 35.9 dB | 445 | 26 |
-| 12 | 37.0 dB | 38.6 dB | 333 | 38.6 dB | 333 | 38.6 dB | 333 | 18 |
-| 13 | 26.4 dB | 34.8 dB | 654 | 35.0 dB | 765 | 34.8 dB | 654 | 22 |
-| 14 | 22.7 dB | 38.5 dB | 464 | 38.5 dB | 464 | 38.5 dB | 464 | 17 |
-| 15 | 26.2 dB | 33.7 dB | 344 | 37.1 dB | 567 | 35.6 dB | 456 | 18 |
-| 16 | 30.2 dB | 39.0 dB | 544 | 39.0 dB | 544 | 39.0 dB | 544 | 17 |
-| 17 | 42.4 dB | 42.4 dB | 444 | 48.7 dB | 222 | 48.7 dB | 222 | 9 |
-| 18 | 37.3 dB | 38.6 dB | 333 | 40.4 dB | 666 | 39.3 dB | 222 | 18 |
-| 19 | 32.0 dB | 41.9 dB | 544 | 42.4 dB | 766 | 41.9 dB | 544 | 17 |
-| 20 | 33.4 dB | 37.3 dB | 454 | 37.8 dB | 333 | 37.8 dB | 333 | 17 |
-| 21 | 26.5 dB | 43.3 dB | 565 | 43.3 dB | 565 | 43.3 dB | 565 | 17 |
-| 22 | 35.6 dB | 36.8 dB | 555 | 38.9 dB | 333 | 38.9 dB | 333 | 15 |
-| 23 | 36.7 dB | 36.7 dB | 444 | 36.7 dB | 444 | 36.7 dB | 444 | 9 |
-| 24 | 28.8 dB | 44.8 dB | 455 | 44.8 dB | 455 | 44.8 dB | 455 | 16 |
-| 25 | 27.3 dB | 41.8 dB | 434 | 48.3 dB | 656 | 47.2 dB | 101 | 26 |
-| 26 | 26.7 dB | 32.8 dB | 554 | 36.5 dB | 765 | 34.4 dB | 322 | 15 |
-| 27 | 43.6 dB | 58.8 dB | 333 | 75.2 dB | 222 | 75.2 dB | 222 | 9 |
-| 28 | 27.6 dB | 37.4 dB | 445 | 44.3 dB | 223 | 44.3 dB | 223 | 19 |
-| 29 | 28.4 dB | 38.5 dB | 655 | 38.8 dB | 766 | 38.5 dB | 655 | 12 |
-| 30 | 30.4 dB | 36.3 dB | 545 | 38.8 dB | 767 | 36.3 dB | 545 | 15 |
+| 1 | 28.1 dB | 40.6 dB | 223 | 40.6 dB | 223 | 40.6 dB | 223 | 20 |
+| 2 | 30.8 dB | 40.3 dB | 544 | 40.3 dB | 766 | 40.3 dB | 544 | 17 |
+| 3 | 32.9 dB | 34.5 dB | 333 | 45.3 dB | 677 | 39.0 dB | 455 | 18 |
+| 4 | 36.4 dB | 38.2 dB | 555 | 43.0 dB | 777 | 38.2 dB | 555 | 15 |
+| 5 | 26.4 dB | 33.8 dB | 233 | 36.0 dB | 566 | 34.5 dB | 010 | 28 |
+| 6 | 29.8 dB | 36.0 dB | 545 | 36.1 dB | 767 | 36.0 dB | 545 | 15 |
+| 7 | 43.4 dB | 43.4 dB | 444 | 43.4 dB | 444 | 43.4 dB | 444 | 9 |
+| 8 | 26.0 dB | 30.7 dB | 646 | 42.7 dB | 323 | 42.7 dB | 323 | 13 |
+| 9 | 33.3 dB | 39.4 dB | 222 | 39.4 dB | 222 | 39.4 dB | 222 | 19 |
+| 10 | 36.5 dB | 40.3 dB | 222 | 40.3 dB | 222 | 40.3 dB | 222 | 19 |
+| 11 | 25.3 dB | 36.8 dB | 556 | 41.8 dB | 334 | 41.8 dB | 334 | 18 |
+| 12 | 30.7 dB | 42.9 dB | 544 | 43.7 dB | 766 | 42.9 dB | 544 | 17 |
+| 13 | 29.4 dB | 35.4 dB | 544 | 36.8 dB | 766 | 35.4 dB | 544 | 17 |
+| 14 | 26.9 dB | 33.6 dB | 455 | 35.3 dB | 233 | 35.3 dB | 233 | 16 |
+| 15 | 27.0 dB | 46.3 dB | 233 | 46.3 dB | 233 | 46.3 dB | 233 | 19 |
+| 16 | 30.8 dB | 42.9 dB | 554 | 49.4 dB | 776 | 42.9 dB | 554 | 16 |
+| 17 | 33.5 dB | 35.3 dB | 554 | 40.6 dB | 333 | 40.6 dB | 333 | 23 |
+| 18 | 27.3 dB | 35.2 dB | 445 | 36.8 dB | 323 | 36.8 dB | 323 | 26 |
+| 19 | 30.7 dB | 38.3 dB | 454 | 38.3 dB | 454 | 38.3 dB | 454 | 17 |
+| 20 | 27.6 dB | 36.2 dB | 455 | 36.2 dB | 455 | 36.2 dB | 455 | 16 |
+| 21 | 23.7 dB | 36.1 dB | 464 | 43.2 dB | 121 | 43.2 dB | 121 | 17 |
+| 22 | 28.4 dB | 34.5 dB | 554 | 35.6 dB | 332 | 35.6 dB | 332 | 23 |
+| 23 | 31.8 dB | 39.6 dB | 544 | 45.4 dB | 766 | 39.6 dB | 544 | 17 |
+| 24 | 20.2 dB | 35.2 dB | 244 | 37.5 dB | 467 | 35.2 dB | 244 | 19 |
+| 25 | 26.6 dB | 35.5 dB | 556 | 43.4 dB | 223 | 43.4 dB | 223 | 18 |
+| 26 | 27.8 dB | 36.9 dB | 554 | 36.9 dB | 554 | 36.9 dB | 554 | 15 |
+| 27 | 27.7 dB | 34.9 dB | 554 | 37.2 dB | 232 | 37.2 dB | 232 | 23 |
+| 28 | 28.2 dB | 48.4 dB | 434 | 48.4 dB | 434 | 48.4 dB | 434 | 27 |
+| 29 | 29.0 dB | 47.4 dB | 554 | 47.4 dB | 554 | 47.4 dB | 554 | 23 |
+| 30 | 28.8 dB | 36.8 dB | 545 | 49.8 dB | 323 | 49.8 dB | 323 | 15 |
 
-The trim lifts the worst sample from 22.7 dB to 32.8 dB (sample 26), and 4 of the 30 samples stay
-under the 35 dB of the stretch row (5, 13, 15 and 26, at 34.5, 34.8, 33.7 and 32.8 dB). In samples
-13 and 26 no code within the limit on the codes' sum reaches 35 dB (34.8 and 34.4 dB at best), and
-in sample 13 none of all 512 does (34.998 dB at best, at 765). The lattice's points are the trim legs' steps,
-3.1% of a path's gain from code 4 to 5 and 4.6% from 3 to 4 at tt, and at that spacing the residual
-left at the nearest point is comparable to the 35 dB target. The row is a stretch row and gates
-nothing. It stays missed, with 32.8 dB as its figure.
+The trim lifts the worst sample before trim, 24, from 20.2 dB to 35.2 dB. The worst after trim is
+sample 8 at 30.7 dB, and 6 of the 30 samples stay under the 35 dB of the stretch row (3, 5, 8, 14,
+22 and 27, at 34.5, 33.8, 30.7, 33.6, 34.5 and 34.9 dB). Every sample has a code among the 512 that
+reaches 35 dB (sample 14 at 35.3 dB is the least), and within the limit on the codes' sum every
+sample but 5 has one (34.5 dB at best in sample 5, where 566, of sum 17, reaches 36.0 dB). The
+misses have two causes. In samples 3 and 8 the search ended where a pass over its four coordinates
+kept no new code, at 333 and 646, 10.8 and 12.0 dB under the best code that it may reach. In the
+other four it ended 0.7 to 2.3 dB under that code, which itself reaches only 34.5 to 37.2 dB: the
+lattice's points are the trim legs' steps, 3.1% of a path's gain from code 4 to 5 and 4.6% from 3
+to 4 at tt, and at that spacing the residual left at the nearest point is comparable to the 35 dB
+target. The row is a stretch row and gates nothing. It
+stays missed, with 30.7 dB as its figure.
 
 The testbench's check against the best of all 512 codes (at most 6 dB under it) misses in samples
-2, 17, 25, 27 and 28, by 6.4 to 16.5 dB, all of them at 37 dB or more after trim. In sample 27
-the search ended on a reading under the floor, at 58.8 dB. In sample 17 none of the eight first
-steps from mid-code lowered the reading. These misses are listed in the samples' logs.
+3, 8, 16, 21, 25 and 30, by 6.5 to 13.0 dB. Samples 3 and 8 end under 35 dB, the other four at
+35.5 dB or more. These misses are listed in the samples' logs.
 
 ## Limits
 
