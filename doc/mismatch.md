@@ -93,7 +93,8 @@ sum the search may reach, 16 or less (allowed_best_db, allowed_codes), the measu
 trim_failures, the testbench's misses for that search, which gate nothing here.
 
 From `make mismatch` (`signoff sim signoff/polka_triplet.toml mismatch --corner tt --samples 30`) at
-commit 078fffd, the run of the result above.
+commit 078fffd, the run of the result above. The sign-off run of `.ci/run` on a clean clone at
+commit db59e1a printed the same figures in every sample.
 
 | sample | before trim | after trim | codes found | best of 512 codes | its codes | best with a sum of 16 or less | its codes | measurements |
 |---|---|---|---|---|---|---|---|---|
@@ -138,8 +139,7 @@ kept no new code, at 333 and 646, 10.8 and 12.0 dB under the best code that it m
 other four it ended 0.7 to 2.3 dB under that code, which itself reaches only 34.5 to 37.2 dB: the
 lattice's points are the trim legs' steps, 3.1% of a path's gain from code 4 to 5 and 4.6% from 3
 to 4 at tt, and at that spacing the residual left at the nearest point is comparable to the 35 dB
-target. The row is a stretch row and gates nothing. It
-stays missed, with 30.7 dB as its figure.
+target. The row is a stretch row and gates nothing. It stays missed, with 30.7 dB as its figure.
 
 The testbench's check against the best of all 512 codes (at most 6 dB under it) misses in samples
 3, 8, 16, 21, 25 and 30, by 6.5 to 13.0 dB. Samples 3 and 8 end under 35 dB, the other four at
