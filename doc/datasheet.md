@@ -225,7 +225,7 @@ trim 30.7 dB (sample 8), against the 35 dB of the stretch row (run of `make mism
 078fffd, model with block parameters from the extracted core). The worst sample's margin, 0.17 dB,
 is smaller than the model's difference from the whole chain, and on the whole chain this sample
 reads under 20 dB: 19.88 dB in a scratch whole-chain transient with tight tolerances at commit
-078fffd (Rejection before trim, Result at tt).
+078fffd, core extracted and the other blocks schematic (Rejection before trim, Result at tt).
 
 ### Input match
 

@@ -72,7 +72,7 @@ Model with block parameters from the extracted core (the drawing with each path'
 | pin_over_emf_3 | | 0.536 to 0.543 | | |
 | ron_ohm | | 692 to 713 ohm | | |
 
-The row holds at its worst sample by 0.17 dB (20.171 dB), less than the model's difference from the whole chain, 0.29 dB at this sample. A whole-chain transient of sample 24 at tt reads 19.88 dB, under the 20 dB, with tight tolerances (reltol 1e-4, trtol 7, at most 5 ps a step), 19.86 dB with tighter ones (reltol 2e-5, at most 2.5 ps a step), and 20.17 dB with the chain bench's (reltol 2e-3, trtol 20, at most 20 ps a step). These are scratch runs at commit 078fffd, not benches of the project: the chain bench's circuit with the sample's draws, the source floating with 225 ohm a side, codes 444, and one tone a run, at f_LO + 2 MHz and at 3 f_LO + 2 MHz, each referred to its source EMF. In the sign-off run of `.ci/run` at commit 0df237b a sample took 5 to 18 s of one ngspice thread with eight runs side by side, the LO phase fault's 30 reruns included.
+The row holds at its worst sample by 0.17 dB (20.171 dB), less than the model's difference from the whole chain, 0.29 dB at this sample. A whole-chain transient of sample 24 at tt reads 19.88 dB, under the 20 dB, with tight tolerances (reltol 1e-4, trtol 7, at most 5 ps a step), 19.86 dB with tighter ones (reltol 2e-5, at most 2.5 ps a step), and 20.17 dB with the chain bench's (reltol 2e-3, trtol 20, at most 20 ps a step). These are scratch runs at commit 078fffd, not benches of the project: the chain bench's circuit with the core extracted and the LO buffer, TIA and bias schematic, with the sample's draws, the source floating with 225 ohm a side, codes 444, and one tone a run, at f_LO + 2 MHz and at 3 f_LO + 2 MHz, each referred to its source EMF. In the sign-off run of `.ci/run` at commit 0df237b a sample took 5 to 18 s of one ngspice thread with eight runs side by side, the LO phase fault's 30 reruns included.
 
 The draws follow the devices of the netlist, so each netlist draws its own set, and a drawing that keeps every device but lists them in another order draws another set. On Magic's netlist of the drawing of commit 0df237b, whose fingers are devices of their own, the worst sample reads 21.8 dB (sample 24, a scratch run of the same bench), and on the drawing before the paths were shielded 19.8 dB (sample 24, commit c09eef0), a miss of 0.2 dB. The same draws of that drawing gave 21.6 dB at sample 24 with the method before, in the sign-off run at commit fdb1e74, which took ideal square-wave coefficients with each drive's mid-swing phase and duty, and the fundamental's path gains at 3 MHz. Two corrections lower the figure. At 3 MHz the held-LO gain is about 0.3 dB under its value at 2 MHz, which the method before read as rejection. The conversion coefficients from the drives through the switch conductance stand at |c_1| = 0.682 and |c_3| = 0.207 at tt, a ratio of 3.29 where square waves give 3, so the fundamental reaches the IF 0.8 dB stronger relative to the third. Near each crossing both switch pairs conduct weakly (each at about an eighth of its on conductance at tt), and the IF node then holds the charge of the flat parts of the wave, which favours the fundamental. The chain on a 0 ohm source reads both coefficients within 0.04 dB of the formula at tt, and the fundamental's within 0.03 dB at ss_hot (Real-number model, Conversion coefficient). The coefficients also place each drive's switching where its conductance turns, not where it crosses mid-swing.
 
